@@ -13,7 +13,7 @@ cref vref 0 10p
 * reference loop, dac, mirror array and filter
 xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
 xdac vdd 0 idac m b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
-xcore vdd 0 ng ngf m ncas out1 out2 out3 out4 repl repl_en repl_enb core
+xcore 0 ng ngf m ncas ncas out1 out2 out3 out4 repl core
 xfilter ng ngf 0 filter
 
 * code 51 held after calibration
@@ -53,10 +53,6 @@ rdoneb doneb_src doneb 1k
 * replica on as the unfiltered reference, every drain at 0.6 v
 * the replica shares the master gate line ahead of the filter, so the difference between
 * it and an output is the filter drop alone
-vrepl repl_en_src 0 {vdd}
-rrepl repl_en_src repl_en 1k
-vreplb repl_enb_src 0 0
-rreplb repl_enb_src repl_enb 1k
 vrepl_drain repl 0 0.6
 vout1 out1 0 0.6
 vout2 out2 0 0.6

@@ -1,4 +1,4 @@
-.subckt fold vdd vss in out repl_en repl_enb dg dcas
+.subckt fold vdd vss in out repl_en repl_enb dg dcas ncas rgate
 
 * input side, diode at gate
 xinda in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1 $ gm/id 15 at 5 ua, 600 um2 a side for 0.2% ratio sigma
@@ -55,6 +55,11 @@ xhalfs in repl_enb half_drain vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * off state
 xoff gate repl_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ holds the mirror gate at vdd while the replica is off
+
+* replica cascode gate switch, ncas while on and vss while off
+xrgn rgate repl_en ncas vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrgp rgate repl_enb ncas vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrgoff rgate repl_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 cw_in in vss 20f $ wire estimate
 .ends fold

@@ -9,11 +9,11 @@ xref vdd vss en vref pg pg pcas ncas ng idac pgood_a refloop
 xdac vdd vss idac m b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
 
 * mirror array and gate filter
-xcore vdd vss ng ngf m ncas iout1 iout2 iout3 iout4 repl repl_en repl_enb core
+xcore vss ng ngf m ncas rgate iout1 iout2 iout3 iout4 repl core
 xfilter ng ngf vss filter
 
 * replica fold and comparator
-xfold vdd vss repl rext repl_en repl_enb dg dcas fold
+xfold vdd vss repl rext repl_en repl_enb dg dcas ncas rgate fold
 xcmp vdd vss rext vref cmpclk cmp_a strongarm
 
 * logic interface
@@ -47,4 +47,5 @@ cw_done done vss 20f
 cw_doneb doneb vss 20f
 cw_repl_en repl_en vss 20f
 cw_repl_enb repl_enb vss 20f
+cw_rgate rgate vss 20f
 .ends
