@@ -3,9 +3,9 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic test cal signoff clean crossings ramp
+.PHONY: all tables logic layout test cal signoff clean crossings ramp
 
-all: tables logic
+all: tables logic layout
 
 tables: build/tables/nmos_tt.csv
 
@@ -16,6 +16,11 @@ logic: build/sar_cosim.so
 
 build/sar_cosim.so: rtl/sar.sv rtl/sar_cosim.v rtl/build_cosim.sh
 	sh rtl/build_cosim.sh
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/placement.py
+	$(PYTHON) layout/core.py --gds $@
 
 # the main job: one calibration of the whole IP at the typical corner
 cal: all

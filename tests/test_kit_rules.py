@@ -133,3 +133,12 @@ def test_diagonal_edge_fails(tmp_path):
     code, figures = run(cases.diagonal_case(tmp_path / "a.gds", METAL1))
     assert code != 0
     assert "violations" not in figures
+
+
+@pytest.mark.parametrize("gap, expected", [(0.21, 2), (0.25, 0)])
+def test_two_wide_lines_closer_than_their_width(tmp_path, gap, expected):
+    # each line is wide, so the pair is counted from both sides
+    path = cases.lines_case(tmp_path / "a.gds", METAL1, 0.5, gap, 2.0, narrow_width=0.5)
+    code, figures = run(path)
+    assert code == 0
+    assert figures["m1_e_violations"] == expected

@@ -167,36 +167,38 @@ def longest_run(pieces):
 def spacing_violations_horizontal(shapes, width, run, space):
     """Wide parts facing another shape across a horizontal gap below the space."""
     boxes = [bounding_box(shape) for shape in shapes]
-    shrunk = gdstk.offset(shapes, -width / 2, join="miter", precision=PRECISION)
-    wide = gdstk.offset(shrunk, width / 2, join="miter", precision=PRECISION) if shrunk else []
     found = []
-    for part in wide:
-        x, y = part.points[0]
-        owners = [index for index, shape in enumerate(shapes)
-                  if boxes[index][0] - PRECISION <= x <= boxes[index][2] + PRECISION
-                  and boxes[index][1] - PRECISION <= y <= boxes[index][3] + PRECISION
-                  and intersect([part], [shape])]
-        if len(owners) != 1:
-            raise RuleError("a wide part lies in no single shape")
-        owner = owners[0]
-        for low, high, level in horizontal_edges(part):
-            for side in (1, -1):
-                probe = (0.5 * (low + high), level + side * 2 * PRECISION)
-                if part.contain(probe):
+    for owner, shape in enumerate(shapes):
+        # opening of each shape on its own, so that close shapes do not merge
+        shrunk = gdstk.offset([shape], -width / 2, join="miter", precision=PRECISION)
+        if not shrunk:
+            continue
+        grown = gdstk.offset(shrunk, width / 2, join="miter", precision=PRECISION)
+        for part in intersect(grown, [shape]):
+            found += facing(shapes, boxes, owner, part, run, space)
+    return found
+
+
+def facing(shapes, boxes, owner, part, run, space):
+    found = []
+    for low, high, level in horizontal_edges(part):
+        for side in (1, -1):
+            probe = (0.5 * (low + high), level + side * 2 * PRECISION)
+            if part.contain(probe):
+                continue
+            # the part of the edge that is the shape's own boundary
+            skin = gdstk.rectangle((low, level), (high, level + side * 2 * PRECISION))
+            if not subtract([skin], [shapes[owner]]):
+                continue
+            band = gdstk.rectangle((low, level), (high, level + side * (space - PRECISION)))
+            band_low, band_high = sorted((level, level + side * space))
+            for index, (x0, y0, x1, y1) in enumerate(boxes):
+                if index == owner or x1 < low or x0 > high or y1 < band_low or y0 > band_high:
                     continue
-                # the part of the edge that is the shape's own boundary
-                skin = gdstk.rectangle((low, level), (high, level + side * 2 * PRECISION))
-                if not subtract([skin], [shapes[owner]]):
-                    continue
-                band = gdstk.rectangle((low, level), (high, level + side * (space - PRECISION)))
-                band_low, band_high = sorted((level, level + side * space))
-                for index, (x0, y0, x1, y1) in enumerate(boxes):
-                    if index == owner or x1 < low or x0 > high or y1 < band_low or y0 > band_high:
-                        continue
-                    closer = [piece for piece in intersect([band], [shapes[index]])
-                              if piece.area() > PRECISION ** 2]
-                    if closer and longest_run(closer) > run + PRECISION:
-                        found.append((low, high, level, index))
+                closer = [piece for piece in intersect([band], [shapes[index]])
+                          if piece.area() > PRECISION ** 2]
+                if closer and longest_run(closer) > run + PRECISION:
+                    found.append((low, high, level, index))
     return found
 
 
