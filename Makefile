@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout test cal signoff clean crossings ramp
+.PHONY: all tables logic layout kit-rules test cal signoff clean crossings ramp
 
 all: tables logic layout
 
@@ -22,6 +22,10 @@ layout: build/gds/core.gds
 build/gds/core.gds: layout/core.py layout/placement.py
 	$(PYTHON) layout/core.py --gds $@
 
+# the project's own measure of LU.b and the wide-line spacing rules on the drawn core
+kit-rules: layout
+	$(PYTHON) tools/kit_rules.py build/gds/core.gds --cell core --strict
+
 # the main job: one calibration of the whole IP at the typical corner
 cal: all
 	signoff sim signoff/startcal.toml cal --corner tt --samples 0
@@ -32,6 +36,7 @@ signoff: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory kit-rules
 	$(MAKE) --no-print-directory signoff
 
 clean:

@@ -142,3 +142,10 @@ def test_two_wide_lines_closer_than_their_width(tmp_path, gap, expected):
     code, figures = run(path)
     assert code == 0
     assert figures["m1_e_violations"] == expected
+
+
+@pytest.mark.parametrize("far_edge, expected", [(19.9, 0), (20.1, 1)])
+def test_strict_exit_follows_violations(tmp_path, far_edge, expected):
+    code, figures = run(cases.latchup_case(tmp_path / "a.gds", far_edge), "--strict")
+    assert code == expected
+    assert figures["violations"] == expected

@@ -6,8 +6,8 @@ Wide-line spacing: beside a line wider than a width, over a parallel run longer 
 run, the space to another shape is at least a limit. Layer numbers, derived layers and
 values are the kit's (libs.tech/klayout/tech/drc, sg13g2_tech_default.json).
 
-Prints figures as "name = number" and exits 0 once the measurement is complete, whatever
-it found; a file, cell or shape it cannot read exits 2.
+Prints figures as "name = number" and exits 0 once the measurement is complete, or 1 with
+--strict where it found a violation; a file, cell or shape it cannot read exits 2.
 """
 
 import argparse
@@ -216,6 +216,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("gds")
     parser.add_argument("--cell", help="cell to measure (default: the only top cell)")
+    parser.add_argument("--strict", action="store_true", help="exit 1 on any violation")
     arguments = parser.parse_args(argv)
 
     try:
@@ -232,7 +233,7 @@ def main(argv=None):
         print(f"kit_rules: {error}", file=sys.stderr)
         return 2
     print(f"violations = {total}")
-    return 0
+    return 1 if arguments.strict and total else 0
 
 
 if __name__ == "__main__":
