@@ -1,6 +1,6 @@
-.subckt fold vdd vss in out repl_en repl_enb dg dcas ncas rgate
+.subckt fold vdd vss in out repl_en repl_enb dg dcas ncas rgate vref sense
 
-* input side, diode at gate
+* input side
 xinda in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1 $ gm/id 15 at 5 ua, 600 um2 a side for 0.2% ratio sigma
 xindb in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xindc in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
@@ -21,8 +21,7 @@ xindq in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xindr in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xinds in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xindt in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
-xinc gate dcas in_src in_src sg13_lv_pmos w=200u l=0.5u ng=10 $ shares the dac cascode line, main device keeps 0.2 v
-xlevel gate in vss rppd w=2u l=5.5u $ 75 mv down from the gate, splits the replica drain error between cold and hot
+xinc in dcas in_src in_src sg13_lv_pmos w=200u l=0.5u ng=10 $ shares the dac cascode line, main device keeps 0.16 v cold
 
 * output side into rext
 xoutda out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
@@ -46,6 +45,24 @@ xoutdr out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xoutds out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xoutdt out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xoutc out dcas out_src out_src sg13_lv_pmos w=200u l=0.5u ng=10
+
+* input node held at vref
+* the amplifier drives the mirror gate in place of a diode connection, which would leave the
+* replica drain at vdd less v_sg (0.57 v at slow_cold and 1.08 v, 0.96 v at fast_hot)
+xbiasa bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ dac unit, 0.43 ua
+xbiasb bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xbiasc bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xbiasd bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xbiass nbias repl_enb bias_top vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ minimum switch
+xbiasn nbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 $ 1.7 ua
+xbiasoff nbias repl_enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ minimum switch
+xtaila tail nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 $ 3.4 ua tail, vdsat under 0.1 v
+xtailb tail nbias vss vss sg13_lv_nmos w=4u l=2u ng=1
+xsense amp_mid sense tail vss sg13_lv_nmos w=10u l=1u ng=2 $ gm/id 25, tail keeps 0.26 v cold
+xvref gate vref tail vss sg13_lv_nmos w=10u l=1u ng=2
+xloadd amp_mid amp_mid vdd vdd sg13_lv_pmos w=6u l=1.5u ng=1 $ current density of a fold unit, for a small systematic offset
+xloado gate amp_mid vdd vdd sg13_lv_pmos w=6u l=1.5u ng=1
+xcomp gate in cap_cmim w=31.6u l=31.6u $ 1.5 pf miller, 70 degrees at 5 mhz
 
 * half-lsb source, two dac units in series
 xhalfa half_mid dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1

@@ -13,7 +13,7 @@ xcore vss ng ngf m ncas rgate iout1 iout2 iout3 iout4 repl core
 xfilter ng ngf vss filter
 
 * replica fold and comparator
-xfold vdd vss repl rext repl_en repl_enb dg dcas ncas rgate fold
+xfold vdd vss repl rext repl_en repl_enb dg dcas ncas rgate vref repl fold
 xcmp vdd vss rext vref cmpclk cmp_a strongarm
 
 * logic interface
