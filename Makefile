@@ -3,7 +3,7 @@ export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout kit-rules test cal signoff clean crossings ramp
+.PHONY: all tables logic layout kit-rules layout-plot test cal signoff clean crossings ramp
 
 all: tables logic layout
 
@@ -21,6 +21,10 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.py layout/placement.py
 	$(PYTHON) layout/core.py --gds $@
+
+# picture of the drawn core for the datasheet, outside CI
+layout-plot: layout
+	klayout -zz -r layout/render.py -rd gds=build/gds/core.gds -rd png=doc/core.png
 
 # the project's own measure of LU.b and the wide-line spacing rules on the drawn core
 kit-rules: layout

@@ -41,23 +41,47 @@ meas tran supply avg i(vsupply) from=75u to=80u
 let idd = abs(supply) * 1e6
 echo "idd_ua = $&idd"
 
-* code and replica drain during the search
+* code, and the replica drain at the last decision
 meas tran supply_level find v(vsup) at=79u
 let half = supply_level / 2
 let code = 0
 let weight = 1
+let last_bit = 0
 foreach bit 0 1 2 3 4 5 6
   meas tran level find v(code$bit) at=79u
   if level gt half
     let code = code + weight
+    if weight eq 1
+      let last_bit = 1
+    end
   end
   let weight = weight * 2
 end
 echo "code = $&code"
-meas tran replica min v(xdut.xana.repl) from=20u to=27u
-echo "v_replica = $&replica"
 meas tran done_time when v(done)=$&half rise=1
 let done_us = done_time * 1e6
 echo "done_us = $&done_us"
+let before_start = done_time - 0.3e-6
+let before_stop = done_time - 0.02e-6
+meas tran replica avg v(xdut.xana.repl) from=$&before_start to=$&before_stop
+echo "v_replica = $&replica"
+
+* each output's change across DONE, where the replica and fold switch off; bit 0 is set
+* until the last decision, so one dac unit, a ratio of (182 + code + 1) / (182 + code),
+* is taken out where that decision cleared it
+let code_before = code + 1 - last_bit
+let unit_ratio = (182 + code_before) / (182 + code)
+set worst_shift = 0
+foreach out 1 2 3 4
+  meas tran before avg i(vout$out) from=$&before_start to=$&before_stop
+  meas tran after avg i(vout$out) from=75u to=80u
+  let shift = (after / before * unit_ratio - 1) * 100
+  echo "done_shift$out = $&shift"
+  let shift_size = abs(shift)
+  if shift_size gt $worst_shift
+    set worst_shift = "$&shift_size"
+  end
+end
+echo "done_shift_pct = $worst_shift"
 .endc
 .end
