@@ -1,6 +1,6 @@
 bias_start: reference loop start-up from enable or from a supply ramp
 .include $ROOT/cells/refloop.spice
-.include $ROOT/benches/refloop_load.spice
+.include $ROOT/benches/refloop_core.inc
 
 * tramp 0 is an enable step at full supply, otherwise the supply ramps with en tied to it
 .param tdelay = 2u
@@ -9,7 +9,8 @@ bias_start: reference loop start-up from enable or from a supply ramp
 .param tenable = {tramp > 0 ? tramp : 2n}
 .param tref = {tramp > 0 ? tdelay + 0.99*tramp : tdelay}
 .param tstop = {tdelay + tenable + 30u}
-.param tmax = {tramp > 1e-5 ? tramp/2000 : 20n}
+* with a 500 ns step limit the 1 ms ramp stalled near its end in the dac turnaround
+.param tmax = {tramp > 1e-5 ? tramp/5000 : 20n}
 
 * supply, enable and reference
 vsupply vdd_src 0 pwl(0 {vstart} {tdelay} {vstart} {tdelay + tsupply} {vdd})
@@ -23,13 +24,14 @@ cref vref 0 10p
 * time origin of the settling figure, read back by the control block
 vtref tref 0 {tref}
 
-xref vdd 0 en vref pg pg pcas ncas top idac pgood_a refloop
-
-* master behind its cascode and dac turnaround, as the loop sees them
-xload top ncas idac refloop_load
+xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
 
 .option method=gear reltol=1e-4
-.save v(tref) v(vref) v(xref.x) v(pg) v(pcas) v(ncas) v(top) v(vdd) v(en) v(pgood_a) i(vsupply)
+* 100 gohm from every node to ground gives the nodes that only leakage holds, with the supply or
+* the loop off, a defined operating point. Without it the initial point fell back to a transient
+* op at slow_cold and ss_cold_high. It adds at most 13 pa, far below the start-up currents.
+.option rshunt=1e11
+.save v(tref) v(vref) v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(vdd) v(en) v(pgood_a) i(vsupply)
 
 .tran 10n {tstop} 0 {tmax}
 

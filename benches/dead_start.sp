@@ -1,10 +1,11 @@
 dead_start: reference loop start-up from its dead state with the supply and EN already up
 .include $ROOT/cells/refloop.spice
-.include $ROOT/benches/refloop_load.spice
+.include $ROOT/benches/refloop_core.inc
 
 * supply and enable are up from time zero; the initial operating point holds the gate
-* lines, the loop node and the op-amp's bias and first-stage nodes at the state of no
-* current, with the op-amp's first stage low so that its drivers pull the gate line up
+* lines, the loop node, the dac reference and the op-amp's bias and first-stage nodes at
+* the state of no current, with the op-amp's first stage low so that its drivers pull the
+* gate line up
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
 ven en_src 0 {vdd}
@@ -12,15 +13,17 @@ ren en_src en 1k
 vref vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 10p
-.ic v(pg)={vdd} v(pcas)={vdd} v(ncas)=0 v(xref.x)=0 v(xref.nb)=0 v(xref.xota.o1)=0 v(xref.xota.d1)={vdd} v(top)=0 v(xload.m)=0
+.ic v(pg)={vdd} v(pcas)={vdd} v(ncas)=0 v(xref.x)=0 v(xref.nb)=0 v(xref.xota.o1)=0 v(xref.xota.d1)={vdd} v(ng)=0 v(m)=0 v(ngf)=0 v(rgate)=0
++ v(idac)=0 v(dg)={vdd} v(dcas)={vdd}
 
-xref vdd 0 en vref pg pg pcas ncas top idac pgood_a refloop
-
-* master behind its cascode and dac turnaround, as the loop sees them
-xload top ncas idac refloop_load
+xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
 
 .option method=gear reltol=1e-4
-.save v(vref) v(xref.x) v(pg) v(pcas) v(ncas) v(top) v(vdd) v(en) v(pgood_a) i(vsupply)
+* 100 gohm from every node to ground gives the nodes that only leakage holds, with the supply or
+* the loop off, a defined operating point. Without it the initial point fell back to a transient
+* op at slow_cold and ss_cold_high. It adds at most 13 pa, far below the start-up currents.
+.option rshunt=1e11
+.save v(vref) v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(vdd) v(en) v(pgood_a) i(vsupply) i(vout1)
 
 .tran 10n 30u 0 20n
 
@@ -28,22 +31,46 @@ xload top ncas idac refloop_load
 set num_threads=1
 run
 
-* the final value is taken at the end of the run
+* each part settles to 1% of its value at the end of the run
 let vx = v(xref.x)
 let n_end = length(vx) - 1
 let final_x = vx[n_end]
 let outside = abs(vx - final_x) gt 0.01*final_x
-let t_out = time*outside
-let settle_us = 1e6*vecmax(t_out)
-if settle_us lt 0
-  let settle_us = 0
+let settle_x_us = 1e6*vecmax(time*outside)
+
+let vncas = v(ncas)
+let final_ncas = vncas[n_end]
+let outside = abs(vncas - final_ncas) gt 0.01*final_ncas
+let settle_ncas_us = 1e6*vecmax(time*outside)
+
+let iout = -i(vout1)
+let final_out = iout[n_end]
+let outside = abs(iout - final_out) gt 0.01*abs(final_out)
+let settle_out_us = 1e6*vecmax(time*outside)
+
+let settle_us = settle_x_us
+if settle_ncas_us gt settle_us
+  let settle_us = settle_ncas_us
 end
+if settle_out_us gt settle_us
+  let settle_us = settle_out_us
+end
+
 * a loop that ends the run away from vref has not started: it reports 1000 us
 let final_vref = v(vref)[n_end]
 if final_x lt 0.9*final_vref
   let settle_us = 1000
 end
-print final_x
+
+* so does a run that did not begin dead, which happens when the initial operating point
+* falls back to ngspice's transient op and drops the .ic
+let initial_x = vx[0]
+if initial_x gt 0.1*final_vref
+  let settle_us = 1000
+end
+let final_out_ua = 1e6*final_out
+print initial_x final_x final_ncas final_out_ua
+print settle_x_us settle_ncas_us settle_out_us
 print settle_us
 .endc
 .end

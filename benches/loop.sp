@@ -1,6 +1,6 @@
 loop: reference loop phase margin by tian's method at pg
 .include $ROOT/cells/refloop.spice
-.include $ROOT/benches/refloop_load.spice
+.include $ROOT/benches/refloop_core.inc
 
 * supply, enable and reference
 vsupply vdd_src 0 {vdd}
@@ -13,22 +13,19 @@ cref vref 0 10p
 
 * loop under test
 * the probe sits between the op-amp output and the gate line, both sources zero at dc
-xref vdd 0 en vref pgota pg pcas ncas top idac pgood_a refloop
+xref vdd 0 en vref pgota pg pcas ncas ng idac pgood_a refloop
 vprobe pgota pg dc 0 ac 1
 iprobe 0 pgota dc 0 ac 0
 
-* master behind its cascode and dac turnaround, as the loop sees them
-xload top ncas idac refloop_load
-
-.option method=gear reltol=1e-4
-* the loop's own operating point as a starting guess: without it gmin stepping fails and
-* ngspice falls back to a transient operating point at slow_cold and the high resistor spread
-.nodeset v(xref.x)={vref} v(pg)={vdd-0.6} v(pcas)={vdd-0.75} v(ncas)=0.65 v(top)=0.4 v(idac)=0.34
+* operating points by source stepping alone, which powers the loop up from zero as its
+* start-up expects. With dac, core and fold in place, plain newton and gmin stepping fail at
+* slow_cold from any partial nodeset, and reltol=1e-4 makes the stepping itself fail there.
+.option gminsteps=0
 
 .control
 set num_threads=1
 op
-print v(xref.x) v(pg) v(pcas) v(ncas) v(top) v(idac) v(pgood_a)
+print v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(m) v(idac) v(dg) v(dcas) v(repl) v(rext) v(pgood_a)
 
 * voltage injection, then current injection
 ac dec 60 10 1g
