@@ -49,11 +49,21 @@ let ugf_hz = vecmin(mark_f)
 let at_ugf = freq_hz eq ugf_hz
 let phase_ugf = vecmin(phase_deg*at_ugf + 1e30*(1 - at_ugf))
 let dc_gain_db = gain_db[0]
+
+* with a pole in the right half plane the unwrapped phase climbs instead of falling, so
+* a phase above zero at the crossing is read 360 degrees lower; a loop whose gain is
+* negative at dc feeds back positively and reports -180
+if phase_ugf gt 0
+  let phase_ugf = phase_ugf - 360
+end
 let pm_deg = 180 + phase_ugf
 if ugf_hz gt 1e29
   let pm_deg = -180
 end
 if dc_gain_db lt 0
+  let pm_deg = -180
+end
+if abs(phase_deg[0]) gt 90
   let pm_deg = -180
 end
 print dc_gain_db ugf_hz
