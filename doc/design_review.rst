@@ -96,4 +96,66 @@ The plan was reviewed before any circuit was drawn by working concrete cases thr
      - Calibrated current and noise can pass on the schematic core while a drawn core with a 4 mV drop along its source line shifts one output by 3 to 4%.
      - medium
      - ``cal``, its mismatch samples and ``noise`` must run on the core netlist extracted from the GDS built in the same run, and fail if that netlist is missing.
-     - pending until the core is drawn
+     - ``signoff/startcal.toml`` gives the core its layout (``build/gds/core.gds``, built by ``make layout``), so every bench of the configuration simulates the netlist that signoff extracts in the same run; a missing GDS fails the run
+
+The landed first cut and the plan for the drawn core were reviewed once more in the same way. Rows T1 to T5 and B1 to B5 are the findings of that round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The core's main devices run at gm/ID 8 without degeneration, so 1 mV between two sources moves an output by about 0.8%. About 600 uA flows in the core's ground during the search, and the replica's 100 uA stops at DONE after the code is frozen.
+     - high
+     - Every unit has the same source contacts and its own via stack into a Metal4 mesh over the tie rails, with the star (the vss pin) at the array centroid. ``layout/core.py`` solves the drawn source network at the kit's sheet and per-cut resistances, with every device on (search) and with the replica off (after DONE).
+     - project row ``core_ground`` in ``signoff/core.toml`` (figure ``core_ground.drop_mv``, at most 0.2 mV); ``cal`` prints each output's change across DONE (``done_shift_pct``)
+   * - T2
+     - ``core.spice`` held four main and four cascode dummies as row ends, and a 60-finger single row would be 450 um long.
+     - medium
+     - A two-dimensional array of two-finger units whose lower half is the point reflection of the upper half, so each device's ten fingers are placed symmetrically about the centre. Cascodes sit in their own rows above and below, a full ring of dummy fingers surrounds the main array, and ``layout/placement.py`` is the one placement list of the drawing and of ``tools/gen_core.py``.
+     - LVS of the drawn core in ``signoff/core.toml``; ``calibrated_current_mismatch`` on the extracted core
+   * - T3
+     - The replica drain followed VDD less the fold's V_SG (0.49 V at slow_cold, 0.90 V at fast_hot, outputs at 0.6 V), so the replica read up to 0.27% high at fast_hot.
+     - medium
+     - The fold's input is a cascode drain held at VREF by a small amplifier that drives the mirror gate (doc/notes/fold-replica-drain.md).
+     - ``replica`` bench at every corner, project row ``replica_match`` (at most 0.2%)
+   * - T4
+     - Eight fixed-seed samples at tt show no 3-sigma tail.
+     - medium
+     - The model carries the tail from block spreads to a 3-sigma error and a yield.
+     - the model is not built yet and is listed in ``signoff/pending``
+   * - T5
+     - The loop, bias_start and dead_start benches loaded the reference loop with a stand-in (a superseded turnaround, one master, 10 of 60 cascodes on ncas).
+     - low
+     - The three benches drive the real dac7, core, filter and fold through ``benches/refloop_core.inc``; dead_start also times the ncas line and one output.
+     - ``loop``, ``bias_startup`` and ``startup_dead_state`` at every corner
+   * - B1
+     - At slow_cold and 1.08 V the fold's diode node sits at 0.57 V, so the replica drain cannot be held at 0.6 V below it, and a hold bias drawn from VREF moves I_R when REPL_EN falls.
+     - high
+     - The input node is no longer the diode node. The amplifier's tail comes from four DAC units, VREF meets only a MOS gate, and the amplifier is switched off with REPL_EN.
+     - ``replica`` bench at slow_cold and just below the PGOOD trip (1.02 V); its loop in ``fold_loop`` with project row ``fold_loop`` (at least 55 degrees)
+   * - B2
+     - A model that runs the cal and trim transients and 30 comparator transients would take about 24 minutes a corner, and a fault on it doubles that.
+     - high
+     - The model's transistor calibration is the DC trim search, and the faults aim at short benches (``loop`` and LVS here).
+     - the whole CI time in the README; the model itself is not built yet
+   * - B3
+     - ``$SIGNOFF_HEADER`` loads the mismatch sections only for a row with samples, so a model's own mismatch benches would draw no mismatch.
+     - medium-high
+     - The model's command writes its own statistical header and fails on a zero spread.
+     - not built yet (``signoff/pending``)
+   * - B4
+     - Calibration is closed-loop, so a model that returns VREF/R_ext agrees with the transistors within 0.56%, and a missing DAC unit moves model and transistors together.
+     - medium
+     - Project rows on the model's code and untrimmed current; the model's circuit fault is caught by ``trim_step``.
+     - not built yet (``signoff/pending``)
+   * - B5
+     - Extraction is capacitance only, so no simulated row sees a drawn ground drop; a replica return through two via cuts against an output's eight would cost 0.27% on every output.
+     - medium
+     - Equal return paths by construction (the script stops if the source contact counts differ), and the drop computed from the drawn geometry.
+     - ``core_ground`` as in T1; the planted layout fault ``layout_column_sign`` is caught by LVS

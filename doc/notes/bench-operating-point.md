@@ -15,3 +15,5 @@ The frozen-code benches set `.option gminsteps=0`, which sends every operating p
 ## The loop bench
 
 The loop bench's operating point failed gmin stepping at every corner and source stepping too at slow_cold with rspread 1.25, where ngspice fell back to a transient operating point (signoff noted it). The figures were right, but such a point may leave a node unsettled. A `.nodeset` of the loop's own nodes (X at VREF, the gate and cascode lines, the master top and the DAC turnaround) now lets plain Newton converge at all six corner and spread points, with no stepping, and the phase margins are unchanged to 0.001 degree (`signoff sim signoff/startcal.toml loop --at rspread=0.8,1.25` at tt, slow_cold and fast_hot).
+
+Once the loop bench drove the real dac7, core, filter and fold, this nodeset no longer converged at slow_cold, and the bench now goes straight to source stepping instead (doc/notes/refloop-bench-convergence.md).
