@@ -8,7 +8,9 @@ power-up calibration of the whole IP
 .control
 set num_threads=1
 save vsupply#branch vout1#branch vout2#branch vout3#branch vout4#branch v(vsup) v(done) v(xdut.xana.repl) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(rext) v(vref)
-tran 10n 80u 0 50n
+* a 20 ns step limit through the calibration: with a longer one the transient stalled in a
+* comparator decision at ss, 1.32 V, -40 C (doc/notes/crossing-calibration-step.md)
+tran 10n 80u 0 20n
 
 * final value and settling of each output
 set worst_error = 0

@@ -14,7 +14,9 @@ alter @vstep1[pwl] = [ 0 0 40u 0 80u 0.3 160u -0.2 180u 0 ]
 alter @vstep2[pwl] = [ 0 0 180u 0 220u 0.3 300u -0.2 320u 0 ]
 alter @vstep3[pwl] = [ 0 0 320u 0 360u 0.3 440u -0.2 460u 0 ]
 alter @vstep4[pwl] = [ 0 0 460u 0 500u 0.3 580u -0.2 600u 0 ]
-tran 10n 600u 0 0.2u
+* a 20 ns step limit through the calibration: with a longer one the transient stalled in a
+* comparator decision at ss, 1.32 V, -40 C (doc/notes/crossing-calibration-step.md)
+tran 10n 600u 0 20n
 
 set worst = 0
 set start = ( 40u 180u 320u 460u )

@@ -62,22 +62,27 @@ vout4 out4 0 0.6
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-op
-let reference = -i(vrepl_drain)
+* the operating point is the last point of a dc sweep of the supply from zero, each point
+* starting from the one before it: a plain op reached it only by the transient fallback at
+* two crossing corners (doc/notes/trim-search-operating-point.md)
+let supply_top = @vsupply[dc]
+dc vsupply 0 $&supply_top 0.01
+let last = length(v(vdd)) - 1
+let reference = -i(vrepl_drain)[last]
 let shift = 0
 let output = 1
 while output <= 4
   if output = 1
-    let current = -i(vout1)
+    let current = -i(vout1)[last]
   end
   if output = 2
-    let current = -i(vout2)
+    let current = -i(vout2)[last]
   end
   if output = 3
-    let current = -i(vout3)
+    let current = -i(vout3)[last]
   end
   if output = 4
-    let current = -i(vout4)
+    let current = -i(vout4)[last]
   end
   let change = abs(100*(current - reference)/reference)
   if change > shift
@@ -85,7 +90,7 @@ while output <= 4
   end
   let output = output + 1
 end
-let drop_uv = 1e6*(v(ng) - v(ngf))
+let drop_uv = 1e6*(v(ng)[last] - v(ngf)[last])
 echo "shift_pct = $&shift"
 echo "drop_uv = $&drop_uv"
 .endc

@@ -12,7 +12,9 @@ save vout1#branch vout2#branch vout3#branch vout4#branch v(vsup) v(vdd)
 let high_step = 1.32 - @vsupply[dc]
 let low_step = 1.08 - @vsupply[dc]
 alter @vsupply_step[pwl] = [ 0 0 40u 0 80u $&high_step 160u $&low_step ]
-tran 10n 160u 0 0.2u
+* a 20 ns step limit through the calibration: with a longer one the transient stalled in a
+* comparator decision at ss, 1.32 V, -40 C (doc/notes/crossing-calibration-step.md)
+tran 10n 160u 0 20n
 
 set worst = 0
 foreach out 1 2 3 4

@@ -1,11 +1,16 @@
 * dc trim search, rounded by the half-lsb source as in the product
+* each trial is the last point of a dc sweep of the supply from zero, every point starting
+* from the one before it (a slow power-up): plain source stepping failed at one trial code
+* at ss, 1.32 V, -40 C (doc/notes/trim-search-operating-point.md)
 .control
 set num_threads=1
+let supply_top = @vsupply[dc]
 foreach bit 6 5 4 3 2 1 0
   alterparam b$bit=1
   reset
-  op
-  if v(rext) ge v(vref)
+  dc vsupply 0 $&supply_top 0.01
+  let last = length(v(rext)) - 1
+  if v(rext)[last] ge v(vref)[last]
     alterparam b$bit=0
   end
 end
