@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn by working concrete cases thr
      - The crossings first named were not the ones the specification's ranges allow. ss transistors with bcs capacitors take the loop from 58 to about 53 degrees.
      - medium
      - The crossings are ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ss with bcs passives and ff with wcs passives, with ``loop``, ``leakage`` and ``bias_start`` among the benches run.
-     - ``make crossings``: every row met at the four crossings, loop at least 67.3 degrees (doc/crossings.md)
+     - ``make crossings``: every row met at the four crossings, with the whole calibration, noise, compliance and supply on the extracted core; loop at least 67.3 degrees (doc/crossings.md)
    * - R8
      - A filter bypass that opened two clocks after DONE stays shorted if the host stops CLK at DONE.
      - low
@@ -81,7 +81,7 @@ The plan was reviewed before any circuit was drawn by working concrete cases thr
      - Six devices of 200 um2 with dummy rows need about 4,000 um2, and a 15,000 um2 filter capacitor buys nothing at 100 kHz.
      - low
      - Core 5,000 um2 at 340 um2 per output, filter capacitor of a few pF.
-     - area of the drawn core (pending)
+     - ``make layout`` (layout/core.py): the drawn core is 84.8 by 82.65 um, 7,009 um2, over the plan's 5,000 um2; the 60 main and 36 dummy fingers of 36 um2 take 3,456 um2, and the spacing, the cascode rows, the ground mesh and the gate lines the rest. The filter capacitor (cap_cmim, 50 by 50 um, 3.8 pF) lies outside the core and is not drawn.
    * - S1
      - Printing every one-sided figure as a magnitude lets an unstable loop (-60 degrees prints 60), a short trim range, a negative slack and a comparator sigma of 3.3 mV (which prints 2.0 mV as a magnitude) pass.
      - high

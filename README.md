@@ -58,16 +58,18 @@ Run: `signoff run signoff/startcal.toml` inside `.ci/run` on a clean clone of co
 
 ## Use
 
-Two commands do all the set-up. The first runs one calibration of the whole IP at the typical corner and prints the code and the four output currents (i1 to i4, in uA). The second runs the tests: pytest, then `signoff run` on each configuration in `signoff/`, then it prints `signoff/pending`.
+Two commands do all the set-up. The first runs one calibration of the whole IP at the typical corner and prints the code and the four output currents (i1 to i4, in uA). The second runs the tests: pytest, the kit-rule script on the drawn core, then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core alone, `signoff/startcal.toml` for the whole IP), then it prints `signoff/pending`.
 
 ```
 make cal
 make test
 ```
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Python 3 with pytest, and `signoff`, the project's sign-off command. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the packages that it can and checks for the rest.
+`make layout` draws the core (`layout/core.py`, written to `build/gds/core.gds`, never committed) and prints each device's source-to-ground resistance times its current; `make kit-rules` measures the kit's LU.b and wide-line spacing rules on it (`tools/kit_rules.py`); `make layout-plot` redraws `doc/core.png`.
 
-Two longer runs stay outside CI: `make crossings` (the block benches at the four crossing corners, a few minutes, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner, about 40 minutes a corner on one thread, doc/design_review.rst row S2).
+The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys, Python 3 with pytest, gdstk and numpy, KLayout (for the layout picture only), and `signoff`, the project's sign-off command, which draws on the kit's own DRC, LVS and extraction decks. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the packages that it can and checks for the rest.
+
+Two longer runs stay outside CI: `make crossings` (the block benches and the whole calibration with its noise, compliance and supply benches at the four crossing corners, about 25 minutes on 8 cores, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner; its last run took about 45 minutes a corner on one thread, doc/design_review.rst row S2).
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet.
 
@@ -75,11 +77,12 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit a block; `refloop`, `startcal_analog` and `startcal` are the levels above them |
+| `cells/` | one hand-written SPICE subcircuit a block; `refloop`, `startcal_analog` and `startcal` are the levels above them; `core.spice` and `dac7.spice` are typed out by generators in `tools/` and say so |
+| `layout/` | the gdstk script of the drawn core, its placement list (shared with `tools/gen_core.py`) and the KLayout script of its picture |
 | `rtl/` | the sequencer and SAR in SystemVerilog, the d_cosim wrapper and its build script |
 | `benches/` | plain ngspice decks, one a bench |
-| `tools/` | device and cell tables from ngspice sweeps, generators of the regular netlists |
-| `tests/` | pytest tests of the Python tools, with their cases in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tools/` | device and cell tables from ngspice sweeps, generators of the regular netlists, the kit-rule script, the plot script |
+| `tests/` | pytest tests of the Python tools, with their drawn cases in `tests/cases/`; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the four crossing corners, run by `make crossings` outside CI (doc/crossings.md) |
-| `doc/` | datasheet, design review and design notes |
+| `doc/` | datasheet, design review, crossing results, design notes and the plots |

@@ -13,3 +13,5 @@ The same solver stall as in doc/notes/comparator-supply-stall.md: after a long s
 Copies of the failing decks were run with other settings. At ss_cold_high, cal ran through with a 20 ns or a 10 ns step limit, or with the trapezoidal method at 50 ns, and found code 71 and an error of 0.0727% in all three; compliance ran through with a 20 ns limit but stalled with the trapezoidal method at 0.2 us and with extra breakpoints 20 ns ahead of every clock edge. The replica bench ran through with a 20 ns limit or with gshunt 1e-12. cal, cal_ramp, compliance, supply and replica now limit the step to 20 ns, a setting of the solver and not of the circuit. At tt one cal run took 2 min 53 s against 2 min 36 s with 50 ns, on the same load.
 
 The 1 ms supply ramp of `make ramp` was last run with the 50 ns limit (signoff/pending names its deck); the 1 us ramp of the ramp_calibration row runs with 20 ns in CI.
+
+Every run in this note simulated the core extracted from the drawn GDS, with the other blocks as schematics; the copies were run with ngspice directly from the decks that `signoff sim` wrote.

@@ -11,3 +11,5 @@ Each trial is a fresh operating point at a new code. The benches skip plain Newt
 ## Fix
 
 Each trial is now the last point of a DC sweep of the supply from 0 V to the corner's VDD in 10 mV steps, each point starting from the one before it: a slow power-up, the way the circuit starts in use. On copies of the noise deck it converged at ss_cold_high, tt, slow_cold and fast_hot and found codes 71, 50, 71 and 28, the codes of the calibration transient at the same corners; a run takes 36 to 70 s, against 26 to 60 s before. The leakage bench takes its operating point the same way.
+
+Every run in this note simulated the core extracted from the drawn GDS, with the other blocks as schematics; the copies were run with ngspice directly from the decks that `signoff sim` wrote.
