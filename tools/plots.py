@@ -41,7 +41,7 @@ def rerun(run_dir, marker, extra, folder):
 def calibration_plot(runs, outdir):
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
-        rerun(Path(runs) / "cal" / "tt", "tran 10n 80u 0 50n", "wrdata wave.txt vout1#branch v(done) v(rext) v(vref)", folder)
+        rerun(Path(runs) / "cal" / "tt", "tran 10n 80u 0 20n", "wrdata wave.txt vout1#branch v(done) v(rext) v(vref)", folder)
         data = np.loadtxt(folder / "wave.txt")
     time_us = data[:, 0] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
@@ -56,7 +56,7 @@ def calibration_plot(runs, outdir):
     bottom.set_ylabel("V")
     bottom.legend(loc="lower right", fontsize=8)
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("Power-up calibration, tt, schematic")
+    figure.suptitle("Power-up calibration, tt, extracted core")
     figure.tight_layout()
     figure.savefig(Path(outdir) / "calibration.png")
 
@@ -75,7 +75,7 @@ def trim_plot(runs, outdir):
     axis.axhline(100, color="gray", linewidth=0.8)
     axis.set_xlabel("trim code")
     axis.set_ylabel("IOUT1 (uA)")
-    axis.set_title("Output current against trim code, tt, schematic")
+    axis.set_title("Output current against trim code, tt, extracted core")
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(Path(outdir) / "trim.png")

@@ -12,4 +12,8 @@ Each trial is a fresh operating point at a new code. The benches skip plain Newt
 
 Each trial is now the last point of a DC sweep of the supply from 0 V to the corner's VDD in 10 mV steps, each point starting from the one before it: a slow power-up, the way the circuit starts in use. On copies of the noise deck it converged at ss_cold_high, tt, slow_cold and fast_hot and found codes 71, 50, 71 and 28, the codes of the calibration transient at the same corners; a run takes 36 to 70 s, against 26 to 60 s before. The leakage bench takes its operating point the same way.
 
+## Again at the high end of the resistor spread
+
+The first clean-clone run with the supply sweep lost the noise figure at slow_cold with rspread 1.25. There the trim range is used up (every trial leaves REXT below VREF, 0.584 V with code 127), and the operating point of the frozen code failed in source stepping and then in ngspice's transient fallback, for the frozen state and for each of the four noise analyses, which find their own operating point. The op-based search of the commit before had failed at slow_cold too once the core was extracted (code 98 at rspread 1, no figure at 1.25), so this was not new with the sweep. On a copy of the deck, the fallback run with a 10 ns step for 30 us (`optran 1 0 1 10n 30u 0`, a power-up at full supply from a cold start, about twenty times the 1.4 us that the reference loop takes to start in bias_start at slow_cold) converged every time and gave 14.20 pA/rtHz at code 127; with 50 ns for 100 us it failed. trim_search.inc now sets that fallback. signoff notes each run in which an operating point came from the fallback.
+
 Every run in this note simulated the core extracted from the drawn GDS, with the other blocks as schematics; the copies were run with ngspice directly from the decks that `signoff sim` wrote.
