@@ -20,41 +20,45 @@ The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 
 
 ## Results
 
-The table is the specification table of `signoff run signoff/startcal.toml`, from the schematic (every block as hand-written transistor netlists, the logic verilated inside ngspice). It is filled in from the last whole run, which is named with it.
+The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), or the drawn geometry itself (the ground drop). signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
 
-Run: `signoff run signoff/startcal.toml` inside `.ci/run` on a clean clone of commit b74fc55, 2026-12-25, with an empty HOME. Last line SIGNOFF OPEN: 20 of the 26 locked rows are met and the six not measured (model, logic and flow) are on the pending list as not built. Every figure is from the schematic; no layout is drawn yet. The whole of `.ci/run` took 777 s on 8 cores (pytest, the build and the signoff run of 741 s).
+Run: `.ci/run` on a clean clone of commit 33ed077, 2026-12-25, with an empty HOME. The whole of `.ci/run` took 875 s on 8 cores: pytest, the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 817 s). The drawn core ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_compliance and the ground row met, an area of 7,008.7 um2, and the planted layout fault (tests/faults/layout_column_sign.patch) caught by LVS. The whole IP ends in SIGNOFF OPEN: 22 of the 28 rows that gate are met, and the six not measured (the model, the logic bench and the flow) are not built and are on the pending list; the planted circuit fault (tests/faults/ota_miller_node.patch) is caught by the loop row. Of the stretch rows, the calibrated error of 1.5% is met and the noise of 8 pA/rtHz is missed (11.09 pA/rtHz at slow_cold). signoff noted that in the noise and cal_ramp benches one operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Calibrated output error, typical corner | at most 3 | 0.08337 | % | tt | 0.08337 | 0.08337 | met on the schematic |
-| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.55207 | % | fast_hot | 0.08337 | 0.55207 | met on the schematic |
-| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.97721 | % | tt sample 1 | 0.1727 | 0.97721 | met on the schematic |
-| Calibrated output error, stretch | at most 1.5 | 0.55207 | % | fast_hot | 0.08337 | 0.55207 | met on the schematic (stretch) |
-| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00039914 | % | slow_cold | 0 | 0.00039914 | met on the schematic |
-| Supply current after calibration, outputs excluded | at most 350 | 270.11 | uA | tt | 270.11 | 270.11 | met on the schematic |
-| Output current noise at 100 kHz, code frozen | at most 15 | 11.162 | pA/rtHz | slow_cold | 10.052 | 11.162 | met on the schematic |
-| Output current noise at 100 kHz, stretch | at most 8 | 11.162 | pA/rtHz | slow_cold | 10.052 | 11.162 | missed on the schematic (stretch) |
-| Output change over 0.4 to 0.9 V | at most 2 | 0.53086 | % | slow_cold | 0.53086 | 0.53086 | met on the schematic |
-| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.11385 | % | slow_cold | 0.047583 | 0.11385 | met on the schematic |
-| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 69.989 | deg | fast_hot rspread=1.25 | 69.989 | 88.589 | met on the schematic |
-| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 0.39699 | us | slow_cold tramp=0 | 0 | 0.39699 | met on the schematic |
-| Largest output step between adjacent codes | at most 0.6 | 0.54204 | % | slow_cold | 0.53456 | 0.54204 | met on the schematic |
-| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.2019 | LSB | tt rspread=0.8 | 3.2019 | 18.246 | met on the schematic |
-| StrongARM input offset, standard deviation | at most 2 | 0.81984 | mV | tt, sigma of 30 samples | 0.81984 | 0.81984 | met on the schematic |
-| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.0020319 | % | fast_hot temp=85 | 0.00021397 | 0.0020319 | met on the schematic |
-| Model against transistors on calibrated current | at most 1 |  | % |  |  |  | not measured |
-| Calibration yield over resistor spread and mismatch, from the model | at least 99.7 |  | % |  |  |  | not measured (stretch) |
-| SAR codes found exactly by the self-checking bench, of 128 | at least 128 |  | codes |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not measured |
-| Worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not measured |
-| Routing and antenna violations | at most 0 |  | violations |  |  |  | not measured |
-| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.55207 | % | fast_hot tramp=1e-06 | 0.08339 | 0.55207 | met on the schematic |
-| Supply current after calibration at rspread 0.8 | at most 350 | 308.81 | uA | tt rspread=0.8 | 308.81 | 308.81 | met on the schematic |
-| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 14.193 | pA/rtHz | slow_cold rspread=1.25 | 12.977 | 14.193 | met on the schematic |
-| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.31847 | % | fast_hot | 0.31847 | 0.32083 | met on the schematic |
-| Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | -0.0125 | mV | tt | -0.0125 | 0.0125 | met on the schematic |
-| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.2031 | us | slow_cold | 1.1299 | 2.2031 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.515695 | % | slow_cold | 0.515695 | 0.515695 | met | extracted core |
+| Ground drop seen by an output after DONE against the replica during the search, from the drawn source network | at most 0.2 | 0.006517 | mV | tt | 0.006517 | 0.006517 | met | drawn geometry |
+| Calibrated output error, typical corner | at most 3 | 0.07958 | % | tt | 0.07958 | 0.07958 | met | extracted core |
+| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.17389 | % | slow_cold | 0.07958 | 0.17389 | met | extracted core |
+| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.6501 | % | tt sample 8 | 0.1446 | 0.6501 | met | extracted core |
+| Calibrated output error, stretch | at most 1.5 | 0.17389 | % | slow_cold | 0.07958 | 0.17389 | met (stretch) | extracted core |
+| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00630502 | % | tt | 0 | 0.006305 | met | extracted core |
+| Supply current after calibration, outputs excluded | at most 350 | 270.094 | uA | tt | 270.094 | 270.094 | met | extracted core |
+| Output current noise at 100 kHz, code frozen | at most 15 | 11.0938 | pA/rtHz | slow_cold | 10.114 | 11.094 | met | extracted core |
+| Output current noise at 100 kHz, stretch | at most 8 | 11.0938 | pA/rtHz | slow_cold | 10.114 | 11.094 | missed (stretch) | extracted core |
+| Output change over 0.4 to 0.9 V | at most 2 | 0.531577 | % | slow_cold | 0.531577 | 0.531577 | met | extracted core |
+| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.114187 | % | slow_cold | 0.048812 | 0.11419 | met | extracted core |
+| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 70.06665 | deg | fast_hot rspread=1.25 | 70.067 | 88.721 | met | extracted core |
+| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 1.414754 | us | slow_cold tramp=0 | 0 | 1.4148 | met | extracted core |
+| Largest output step between adjacent codes | at most 0.6 | 0.542068 | % | slow_cold | 0.53466 | 0.54207 | met | extracted core |
+| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.2017 | LSB | tt rspread=0.8 | 3.2017 | 18.253 | met | extracted core |
+| StrongARM input offset, standard deviation | at most 2 | 0.8198424 | mV | tt, sigma of 30 samples | 0.8198424 | 0.8198424 | met | schematic |
+| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.00207068 | % | fast_hot temp=85 | 0.00022499 | 0.0020707 | met | extracted core |
+| Model against transistors on calibrated current | at most 1 |  | % |  |  |  | not built | - |
+| Calibration yield over resistor spread and mismatch, from the model | at least 99.7 |  | % |  |  |  | not built (stretch) | - |
+| SAR codes found exactly by the self-checking bench, of 128 | at least 128 |  | codes |  |  |  | not built | - |
+| Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not built | - |
+| Worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not built | - |
+| Worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not built | - |
+| Routing and antenna violations | at most 0 |  | violations |  |  |  | not built | - |
+| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.17375 | % | slow_cold tramp=1e-06 | 0.07973 | 0.17375 | met | extracted core |
+| Supply current after calibration at rspread 0.8 | at most 350 | 308.793 | uA | tt rspread=0.8 | 308.793 | 308.793 | met | extracted core |
+| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 14.1958 | pA/rtHz | slow_cold rspread=1.25 | 13.065 | 14.196 | met | extracted core |
+| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.318517 | % | fast_hot | 0.31852 | 0.32091 | met | extracted core |
+| Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | -0.0125 | mV | tt | -0.0125 | 0.0125 | met | schematic |
+| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.315917 | us | slow_cold | 1.5278 | 2.3159 | met | extracted core |
+| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00317874 | % | fast_hot | 0.00076329 | 0.0031787 | met | extracted core |
+| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 67.59159 | deg | fast_hot | 67.592 | 72.323 | met | extracted core |
 
 ## Use
 
@@ -69,7 +73,7 @@ make test
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys, Python 3 with pytest, gdstk and numpy, KLayout (for the layout picture only), and `signoff`, the project's sign-off command, which draws on the kit's own DRC, LVS and extraction decks. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the packages that it can and checks for the rest.
 
-Two longer runs stay outside CI: `make crossings` (the block benches and the whole calibration with its noise, compliance and supply benches at the four crossing corners, about 25 minutes on 8 cores, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner; its last run took about 45 minutes a corner on one thread, doc/design_review.rst row S2).
+Two longer runs stay outside CI: `make crossings` (the block benches and the whole calibration with its noise, compliance and supply benches at the four crossing corners, about 10 minutes on 8 cores, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner; its last run took about 45 minutes a corner on one thread, doc/design_review.rst row S2).
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet.
 

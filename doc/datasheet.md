@@ -6,7 +6,7 @@ sabbias-startcal sinks four 100 uA bias currents for the LNA and LO buffers of a
 
 The op-amp forces VREF across an rppd set resistor, which sets I_R = VREF / R_set, about 78 uA. A cascoded PMOS mirror copies I_R into the top of the NMOS master and 2/13 of I_R into the DAC reference. The 7-bit DAC adds code x I_R / 182 at the source of the master cascode, so the master carries I_R (1 + code / 182). The four outputs copy the master through a gate filter of rppd and cap_cmim, and a fifth unit output, the replica, copies it without the filter.
 
-During calibration the replica current is folded by a cascoded PMOS mirror into REXT, less half an LSB from two DAC units in series. A StrongARM latch compares REXT with VREF on every falling clock edge, and the SAR keeps the bit under test while REXT is below VREF. After the seventh decision the code is held, DONE rises, and the replica, fold, comparator clock and unselected DAC units are switched off on the same edge. Because VREF sets both I_R and the target, its error cancels, and the calibrated output is VREF / R_ext.
+During calibration the replica current is folded by a cascoded PMOS mirror into REXT, less half an LSB from two DAC units in series. The fold's input, which is the replica's drain, is held at VREF by a small switched amplifier that drives the mirror gate, so the replica works at the outputs' 0.6 V. The amplifier's tail comes from four DAC units and adds about 5 uA to the supply current during calibration; VREF meets only a MOS gate. A StrongARM latch compares REXT with VREF on every falling clock edge, and the SAR keeps the bit under test while REXT is below VREF. After the seventh decision the code is held, DONE rises, and the replica, fold, amplifier, comparator clock and unselected DAC units are switched off on the same edge. Because VREF sets both I_R and the target, its error cancels, and the calibrated output is VREF / R_ext.
 
 ## Ports
 
@@ -34,36 +34,59 @@ The logic is held in reset while EN or the internal PGOOD is low. PGOOD rises on
 | seven decisions | 20 to 26 | 26 |
 | DONE, replica and fold off | 26 | 26 |
 
+In the cal bench at tt, EN rises at 2 us and DONE at 27.5 us.
+
+## Core layout
+
+![Drawn core](core.png)
+
+The core holds the master, the replica, the four outputs, their cascodes and their dummies. `layout/core.py` draws it with gdstk, and it measures 84.8 by 82.65 um (7,009 um2). The 60 main fingers (W = L = 6 um) form a 5 by 6 array of two-finger units whose lower half is the point reflection of the upper half, so each device's ten fingers lie symmetrically about the array centre. A ring of 36 dummy fingers surrounds the array, and the cascodes (W = 7.5 um, L = 0.5 um) sit in their own rows above and below it with four dummies. Every source reaches a Metal4 mesh over the substrate-tie rails through the same contacts and via stack, and the replica's return path is that of an output. From the drawn widths and lengths and the kit's resistance per contact and via cut, the worst difference in source voltage between an output after DONE and the replica during the search is 0.0065 mV. The filter capacitor and the other blocks are not drawn.
+
+The drawn core is clean in the kit's DRC, matches `cells/core.spice` in LVS, and meets the kit's LU.b and wide-line spacing rules as measured by `tools/kit_rules.py` (no violations; every N+ area lies within 7.9 um of a substrate tie).
+
 ## Electrical characteristics
 
-From `signoff run signoff/startcal.toml` inside `.ci/run` on a clean clone of commit b74fc55, 2026-12-25: schematic simulations of the whole IP (hand-written transistor netlists, the logic verilated inside ngspice) at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C), with 30 fixed-seed mismatch samples where a row asks for them. Rows marked stretch gate nothing. The rows of the model, the logic bench and the flow were not measured (not built yet).
+From `.ci/run` on a clean clone of commit 33ed077, 2026-12-25: `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); or the drawn geometry (the ground drop). Rows marked stretch gate nothing. The rows of the model, the logic bench and the flow are not built yet.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Calibrated output error, typical corner | at most 3 | 0.08337 | % | tt | 0.08337 | 0.08337 | met on the schematic |
-| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.55207 | % | fast_hot | 0.08337 | 0.55207 | met on the schematic |
-| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.97721 | % | tt sample 1 | 0.1727 | 0.97721 | met on the schematic |
-| Calibrated output error, stretch | at most 1.5 | 0.55207 | % | fast_hot | 0.08337 | 0.55207 | met on the schematic (stretch) |
-| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00039914 | % | slow_cold | 0 | 0.00039914 | met on the schematic |
-| Supply current after calibration, outputs excluded | at most 350 | 270.11 | uA | tt | 270.11 | 270.11 | met on the schematic |
-| Output current noise at 100 kHz, code frozen | at most 15 | 11.162 | pA/rtHz | slow_cold | 10.052 | 11.162 | met on the schematic |
-| Output current noise at 100 kHz, stretch | at most 8 | 11.162 | pA/rtHz | slow_cold | 10.052 | 11.162 | missed on the schematic (stretch) |
-| Output change over 0.4 to 0.9 V | at most 2 | 0.53086 | % | slow_cold | 0.53086 | 0.53086 | met on the schematic |
-| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.11385 | % | slow_cold | 0.047583 | 0.11385 | met on the schematic |
-| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 69.989 | deg | fast_hot rspread=1.25 | 69.989 | 88.589 | met on the schematic |
-| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 0.39699 | us | slow_cold tramp=0 | 0 | 0.39699 | met on the schematic |
-| Largest output step between adjacent codes | at most 0.6 | 0.54204 | % | slow_cold | 0.53456 | 0.54204 | met on the schematic |
-| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.2019 | LSB | tt rspread=0.8 | 3.2019 | 18.246 | met on the schematic |
-| StrongARM input offset, standard deviation | at most 2 | 0.81984 | mV | tt, sigma of 30 samples | 0.81984 | 0.81984 | met on the schematic |
-| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.0020319 | % | fast_hot temp=85 | 0.00021397 | 0.0020319 | met on the schematic |
-| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.55207 | % | fast_hot tramp=1e-06 | 0.08339 | 0.55207 | met on the schematic |
-| Supply current after calibration at rspread 0.8 | at most 350 | 308.81 | uA | tt rspread=0.8 | 308.81 | 308.81 | met on the schematic |
-| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 14.193 | pA/rtHz | slow_cold rspread=1.25 | 12.977 | 14.193 | met on the schematic |
-| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.31847 | % | fast_hot | 0.31847 | 0.32083 | met on the schematic |
-| Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | -0.0125 | mV | tt | -0.0125 | 0.0125 | met on the schematic |
-| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.2031 | us | slow_cold | 1.1299 | 2.2031 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
+|---|---|---|---|---|---|---|---|---|
+| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.515695 | % | slow_cold | 0.515695 | 0.515695 | met | extracted core |
+| Ground drop seen by an output after DONE against the replica during the search, from the drawn source network | at most 0.2 | 0.006517 | mV | tt | 0.006517 | 0.006517 | met | drawn geometry |
+| Calibrated output error, typical corner | at most 3 | 0.07958 | % | tt | 0.07958 | 0.07958 | met | extracted core |
+| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.17389 | % | slow_cold | 0.07958 | 0.17389 | met | extracted core |
+| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.6501 | % | tt sample 8 | 0.1446 | 0.6501 | met | extracted core |
+| Calibrated output error, stretch | at most 1.5 | 0.17389 | % | slow_cold | 0.07958 | 0.17389 | met (stretch) | extracted core |
+| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00630502 | % | tt | 0 | 0.006305 | met | extracted core |
+| Supply current after calibration, outputs excluded | at most 350 | 270.094 | uA | tt | 270.094 | 270.094 | met | extracted core |
+| Output current noise at 100 kHz, code frozen | at most 15 | 11.0938 | pA/rtHz | slow_cold | 10.114 | 11.094 | met | extracted core |
+| Output current noise at 100 kHz, stretch | at most 8 | 11.0938 | pA/rtHz | slow_cold | 10.114 | 11.094 | missed (stretch) | extracted core |
+| Output change over 0.4 to 0.9 V | at most 2 | 0.531577 | % | slow_cold | 0.531577 | 0.531577 | met | extracted core |
+| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.114187 | % | slow_cold | 0.048812 | 0.11419 | met | extracted core |
+| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 70.06665 | deg | fast_hot rspread=1.25 | 70.067 | 88.721 | met | extracted core |
+| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 1.414754 | us | slow_cold tramp=0 | 0 | 1.4148 | met | extracted core |
+| Largest output step between adjacent codes | at most 0.6 | 0.542068 | % | slow_cold | 0.53466 | 0.54207 | met | extracted core |
+| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.2017 | LSB | tt rspread=0.8 | 3.2017 | 18.253 | met | extracted core |
+| StrongARM input offset, standard deviation | at most 2 | 0.8198424 | mV | tt, sigma of 30 samples | 0.8198424 | 0.8198424 | met | schematic |
+| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.00207068 | % | fast_hot temp=85 | 0.00022499 | 0.0020707 | met | extracted core |
+| Model against transistors on calibrated current | at most 1 |  | % |  |  |  | not built | - |
+| Calibration yield over resistor spread and mismatch, from the model | at least 99.7 |  | % |  |  |  | not built (stretch) | - |
+| SAR codes found exactly by the self-checking bench, of 128 | at least 128 |  | codes |  |  |  | not built | - |
+| Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not built | - |
+| Worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not built | - |
+| Worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not built | - |
+| Routing and antenna violations | at most 0 |  | violations |  |  |  | not built | - |
+| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.17375 | % | slow_cold tramp=1e-06 | 0.07973 | 0.17375 | met | extracted core |
+| Supply current after calibration at rspread 0.8 | at most 350 | 308.793 | uA | tt rspread=0.8 | 308.793 | 308.793 | met | extracted core |
+| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 14.1958 | pA/rtHz | slow_cold rspread=1.25 | 13.065 | 14.196 | met | extracted core |
+| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.318517 | % | fast_hot | 0.31852 | 0.32091 | met | extracted core |
+| Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | -0.0125 | mV | tt | -0.0125 | 0.0125 | met | schematic |
+| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.315917 | us | slow_cold | 1.5278 | 2.3159 | met | extracted core |
+| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00317874 | % | fast_hot | 0.00076329 | 0.0031787 | met | extracted core |
+| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 67.59159 | deg | fast_hot | 67.592 | 72.323 | met | extracted core |
 
-At the four crossing corners (doc/crossings.md, schematic) the loop, start-up, trim, comparator and leakage rows are met too. Through a 1 ms supply ramp with EN tied high, the calibrated error is 0.084% at tt, 0.216% at slow_cold and 0.088% at fast_hot (`make ramp`, schematic, 2026-12-25).
+The core's area from the layout is 7,008.7 um2 (`signoff run signoff/core.toml`, same run).
+
+At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core) every row is met: the calibrated error is at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.039% at the three corners of the run above (0.014% tt, 0.006% slow_cold, 0.039% fast_hot) and 0.057% at the crossings (`cal`, done_shift_pct, extracted core), and the replica drain sits within 0.8 mV of 0.6 V at the last decision. Through a 1 ms supply ramp with EN tied high, the calibrated error is 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot (`make ramp` of 2026-12-25 on the cal_ramp deck of commit ac32b73, extracted core, outside CI).
 
 ## Curves
 
@@ -71,8 +94,8 @@ At the four crossing corners (doc/crossings.md, schematic) the loop, start-up, t
 
 ![Output current against trim code at tt](trim.png)
 
-The plots are generated by `tools/plots.py` from the cal and trim decks at tt of a full `signoff run signoff/startcal.toml` of commit d137cda (2026-12-25; its cal and trim decks are those of the run above), run again with their waveforms written out. They are schematic simulations.
+The plots are drawn by `tools/plots.py` from the cal and trim decks at tt of the run above, run again with their waveforms written out; they simulate the extracted core.
 
 ## Not yet characterised
 
-The drawn core, its area and the extracted figures, the Python model with its calibration yield and its error before and after trim, the logic bench and the flow are not built yet. `signoff/pending` lists them.
+The Python model of errors and noise, with the error before and after trim and the calibration yield, the logic's own bench and reset test, and the flow of the logic are not built yet. `signoff/pending` lists them.
