@@ -63,8 +63,8 @@ vout4 out4 0 0.6
 .control
 set num_threads=1
 * the operating point is the last point of a dc sweep of the supply from zero, each point
-* starting from the one before it: a plain op reached it only by the transient fallback at
-* two crossing corners (doc/notes/trim-search-operating-point.md)
+* starting from the one before it; a plain op needed the transient fallback at two crossing
+* corners, the sweep at one, for its first point (doc/notes/trim-search-operating-point.md)
 let supply_top = @vsupply[dc]
 dc vsupply 0 $&supply_top 0.01
 let last = length(v(vdd)) - 1

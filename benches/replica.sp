@@ -26,7 +26,7 @@ set num_threads=1
 save vrepl#branch vout1#branch vout2#branch vout3#branch vout4#branch v(vdd) v(repl) v(rext) v(pgood_a)
 save v(xfold.in_src) v(xfold.gate) v(xfold.tail)
 * a 20 ns step limit: with 100 ns the transient stalled at ss, 1.08 V, -40 C with bcs passives
-* as the supply fell through 1.04 V towards the pgood trip (doc/crossings.md)
+* as the supply fell through 1.04 V towards the pgood trip (doc/notes/crossing-calibration-step.md)
 tran 10n 160u 0 20n
 
 let stop_time = time[length(time) - 1]

@@ -10,7 +10,7 @@ Each trial is a fresh operating point at a new code. The benches skip plain Newt
 
 ## Fix
 
-Each trial is now the last point of a DC sweep of the supply from 0 V to the corner's VDD in 10 mV steps, each point starting from the one before it: a slow power-up, the way the circuit starts in use. On copies of the noise deck it converged at ss_cold_high, tt, slow_cold and fast_hot and found codes 71, 50, 71 and 28, the codes of the calibration transient at the same corners; a run takes 36 to 70 s, against 26 to 60 s before. The leakage bench takes its operating point the same way.
+Each trial is now the last point of a DC sweep of the supply from 0 V to the corner's VDD in 10 mV steps, each point starting from the one before it: a slow power-up, the way the circuit starts in use. On copies of the noise deck it converged at ss_cold_high, tt, slow_cold and fast_hot and found codes 71, 50, 71 and 28, the codes of the calibration transient at the same corners; a run takes 36 to 70 s, against 26 to 60 s before. The leakage bench takes its operating point the same way; at the crossings its first point (0 V supply) still needed the transient fallback at ss_passives_bcs, where the plain op had needed it at ss_cold_high and ss_passives_bcs.
 
 ## Again at the high end of the resistor spread
 
