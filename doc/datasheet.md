@@ -24,7 +24,7 @@ During calibration the replica current is folded by a cascoded PMOS mirror into 
 
 ## Sequence
 
-The logic is held in reset while EN or the internal PGOOD is low. PGOOD rises once VDD is above about 1.04 V (1.03 to 1.05 V over corners, with about 12 mV of hysteresis) and I_R flows.
+The logic is held in reset while EN or the internal PGOOD is low. PGOOD rises once VDD is above about 1.04 V and I_R flows. It falls at 1.027 V (fast_hot) to 1.039 V (slow_cold) in the replica bench of the run in the table below (extracted core), and it rises slightly higher, by the hysteresis of the pgood block.
 
 | Event | Clock after EN and PGOOD | Time (us) |
 |---|---|---|
@@ -34,7 +34,7 @@ The logic is held in reset while EN or the internal PGOOD is low. PGOOD rises on
 | seven decisions | 20 to 26 | 26 |
 | DONE, replica and fold off | 26 | 26 |
 
-In the cal bench at tt, EN rises at 2 us and DONE at 27.5 us.
+In the cal bench of that run, EN rises at 2 us and DONE at 27.5 us at every corner.
 
 ## Core layout
 
