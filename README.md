@@ -22,7 +22,7 @@ The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 
 
 The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), or the drawn geometry itself (the ground drop). signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
 
-Run: `.ci/run` on a clean clone of commit 33ed077, 2026-12-25, with an empty HOME. The whole of `.ci/run` took 875 s on 8 cores: pytest, the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 817 s). The drawn core ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_compliance and the ground row met, an area of 7,008.7 um2, and the planted layout fault (tests/faults/layout_column_sign.patch) caught by LVS. The whole IP ends in SIGNOFF OPEN: 22 of the 28 rows that gate are met, and the six not measured (the model, the logic bench and the flow) are not built and are on the pending list; the planted circuit fault (tests/faults/ota_miller_node.patch) is caught by the loop row. Of the stretch rows, the calibrated error of 1.5% is met and the noise of 8 pA/rtHz is missed (11.09 pA/rtHz at slow_cold). signoff noted that in the noise and cal_ramp benches one operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md).
+Run: `.ci/run` on a clean clone of commit 642d385, 2026-12-25, with an empty HOME. The whole of `.ci/run` took 899 s on 8 cores: pytest, the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 840 s). The run of commit 33ed077 before it (875 s), from which the datasheet and its plots are taken, gave the same table. The drawn core ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_compliance and the ground row met, an area of 7,008.7 um2, and the planted layout fault (tests/faults/layout_column_sign.patch) caught by LVS. The whole IP ends in SIGNOFF OPEN: 22 of the 28 rows that gate are met, and the six not measured (the model, the logic bench and the flow) are not built and are on the pending list; the planted circuit fault (tests/faults/ota_miller_node.patch) is caught by the loop row. Of the stretch rows, the calibrated error of 1.5% is met and the noise of 8 pA/rtHz is missed (11.09 pA/rtHz at slow_cold). signoff noted that in the noise and cal_ramp benches one operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
