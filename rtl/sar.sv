@@ -25,7 +25,9 @@ module sar (
     logic [3:0] count;
     logic [6:0] trial;
 
-    assign rst_n = en & pgood;
+    // a continuous assignment can settle before the flip-flops wait on it at time zero,
+    // and then the first reset is missed in event-driven simulators
+    always_comb rst_n = en & pgood;
     assign start = sync[1];
 
     // reset release synchroniser

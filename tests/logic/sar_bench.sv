@@ -1,0 +1,191 @@
+module sar_bench;
+
+    localparam int PERIOD = 1000;
+    localparam int HOLD_CLOCKS = 3;
+
+    // rising edges counted from the first one after EN and PGOOD are both high
+    localparam int REPLICA_ON_CLOCK = 3;
+    localparam int FIRST_TRIAL_CLOCK = 19;
+    localparam int DONE_CLOCK = 26;
+    localparam int LAST_CLOCK = 32;
+
+    logic       clk;
+    logic       en;
+    logic       pgood;
+    logic       cmp;
+    logic [6:0] code;
+    logic       repl_en;
+    logic       comp_en;
+    logic       done;
+
+    int target;
+    int clocks;
+    int errors;
+    int failed_checks;
+    int calibrations;
+    int codes_found;
+
+    sar dut (
+        .clk     (clk),
+        .en      (en),
+        .pgood   (pgood),
+        .cmp     (cmp),
+        .code    (code),
+        .repl_en (repl_en),
+        .comp_en (comp_en),
+        .done    (done)
+    );
+
+    initial begin
+        clk = 1'b0;
+        cmp = 1'b0;
+        forever #(PERIOD / 2) clk = ~clk;
+    end
+
+    // comparator model
+    // The latch is clocked by CLK gated with COMP_EN and holds between evaluations. With the
+    // half-LSB source, REXT reads below VREF for every trial code up to the target.
+    always @(negedge clk)
+        if (comp_en) cmp <= (int'(code) <= target);
+
+    // code after rising edge number clocks, 0 in reset
+    function automatic logic [6:0] expected_code();
+        int under_test;
+        if (clocks < FIRST_TRIAL_CLOCK) return '0;
+        if (clocks >= DONE_CLOCK) return 7'(target);
+        under_test = 6 - (clocks - FIRST_TRIAL_CLOCK);
+        return 7'(((target >> (under_test + 1)) << (under_test + 1)) | (1 << under_test));
+    endfunction
+
+    function automatic void compare(string phase, string name, int got, int want);
+        if (got != want) begin
+            $display("target %0d, %s, clock %0d: %s is %0d, expected %0d",
+                     target, phase, clocks, name, got, want);
+            errors++;
+            failed_checks++;
+        end
+    endfunction
+
+    function automatic void check(string phase);
+        logic running;
+        running = clocks >= REPLICA_ON_CLOCK && clocks < DONE_CLOCK;
+        compare(phase, "CODE", int'(code), int'(expected_code()));
+        compare(phase, "REPL_EN", int'(repl_en), int'(running));
+        compare(phase, "COMP_EN", int'(comp_en), int'(running));
+        compare(phase, "DONE", int'(done), int'(clocks >= DONE_CLOCK));
+    endfunction
+
+    // one clock, checked after its rising edge
+    task automatic cycle(string phase);
+        @(posedge clk);
+        if (en && pgood) clocks++;
+        @(negedge clk);
+        check(phase);
+    endtask
+
+    // called at a falling edge, so inputs change in the low half of the clock
+    task automatic wait_phase();
+        #(50 + (target * 37) % 400);
+    endtask
+
+    task automatic hold_reset(string phase);
+        #1;
+        check(phase);
+        repeat (HOLD_CLOCKS) cycle(phase);
+    endtask
+
+    task automatic raise(bit en_last);
+        wait_phase();
+        if (en_last) pgood = 1'b1;
+        else         en = 1'b1;
+        hold_reset(en_last ? "EN still low" : "PGOOD still low");
+        wait_phase();
+        if (en_last) en = 1'b1;
+        else         pgood = 1'b1;
+        clocks = 0;
+    endtask
+
+    task automatic run_to(string phase, int last);
+        while (clocks < last) cycle(phase);
+    endtask
+
+    task automatic calibrate(string phase);
+        run_to(phase, LAST_CLOCK);
+        calibrations++;
+    endtask
+
+    task automatic drop(bit drop_en, string phase);
+        wait_phase();
+        if (drop_en) en = 1'b0;
+        else         pgood = 1'b0;
+        clocks = 0;
+        hold_reset(phase);
+    endtask
+
+    // limit by simulated time, so that a hang fails
+    initial begin
+        #(64'd100_000_000);
+        $fatal(1, "simulation limit reached at target %0d", target);
+    end
+
+    initial begin
+        en = 1'b0;
+        pgood = 1'b0;
+
+        for (target = 0; target < 128; target++) begin
+            int kind;
+            bit en_last;
+            int abort_clock;
+
+            errors = 0;
+            kind = target % 4;
+            en_last = 1'((target / 4) % 2);
+            abort_clock = FIRST_TRIAL_CLOCK + (target / 4) % 7;
+
+            hold_reset("reset");
+            raise(en_last);
+
+            case (kind)
+                0: begin
+                    run_to("search cut by EN", abort_clock);
+                    drop(1'b1, "EN low mid-search");
+                    raise(1'b1);
+                    calibrate("calibration after EN fell mid-search");
+                end
+                1: begin
+                    run_to("search cut by PGOOD", abort_clock);
+                    drop(1'b0, "PGOOD low mid-search");
+                    raise(1'b0);
+                    calibrate("calibration after PGOOD fell mid-search");
+                end
+                2: begin
+                    calibrate("calibration");
+                    drop(1'b1, "EN low after DONE");
+                    raise(1'b1);
+                    calibrate("calibration after EN fell after DONE");
+                end
+                default: begin
+                    calibrate("calibration");
+                    drop(1'b0, "PGOOD low after DONE");
+                    raise(1'b0);
+                    calibrate("calibration after PGOOD fell after DONE");
+                end
+            endcase
+
+            if (errors == 0) codes_found++;
+            else $display("target %0d failed: final code %0d, %0d failed checks",
+                          target, code, errors);
+
+            wait_phase();
+            en = 1'b0;
+            pgood = 1'b0;
+            clocks = 0;
+        end
+
+        $display("codes_found = %0d", codes_found);
+        $display("failed_checks = %0d", failed_checks);
+        $display("calibrations = %0d", calibrations);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,62 @@
+# Logic testbenches
+
+The sequencer and SAR in `rtl/sar.sv` are checked by two testbenches. `sar_bench.sv` runs in Verilator around a behavioural model of the analog and checks the search and the sequence. `sar_reset.sv` runs in Icarus Verilog and checks that no output is unknown after a reset. Both are built and run by `run.sh`, which is the signoff command bench `logic`.
+
+## Comparator model
+
+The StrongARM latch is modelled as a flip-flop on the falling edge of CLK, enabled by COMP_EN, that holds its output while COMP_EN is low. It answers high (REXT below VREF) when the code present at that edge is at most the target code. This is the behaviour of the fold with its half-LSB source, so the search rounds and must end exactly on the target. The SAR reads the answer on the next rising edge.
+
+## Sequence checked
+
+Clock numbers count rising edges from the first one after EN and PGOOD are both high. Every output is checked after every rising edge against the table below, and 1 ns after EN or PGOOD falls, before any further clock edge.
+
+| Clock | CODE | REPL_EN and COMP_EN | DONE |
+|---|---|---|---|
+| 1 to 2 | 0 | low | low |
+| 3 to 18 | 0 | high | low |
+| 19 | 64 | high | low |
+| 20 to 25 | the decided bits of the target, with the next bit under test set | high | low |
+| 26 and after | the target | low | high |
+
+The reset release is synchronised by clock 2, and the sequencer switches the replica and the comparator on at clock 3. The 16 settling clocks end when bit 6 is set at clock 19. The comparator decides on the falling edges that follow clocks 19 to 25, and the SAR takes the seven decisions on clocks 20 to 26. DONE rises on clock 26, on the same edge as REPL_EN and COMP_EN fall. While EN or PGOOD is low every output must be at its reset value (all zero).
+
+## Cases
+
+Every target code from 0 to 127 is run once. The target number modulo 4 selects the case:
+
+| Target modulo 4 | Case |
+|---|---|
+| 0 | EN falls during the search, then a complete calibration follows |
+| 1 | PGOOD falls during the search, then a complete calibration follows |
+| 2 | a complete calibration, EN falls after DONE, then a second calibration |
+| 3 | a complete calibration, PGOOD falls after DONE, then a second calibration |
+
+A search is cut after one of clocks 19 to 25, which steps with the target, so every decision is interrupted by each input. The input that rises last changes between EN and PGOOD every four targets. Inputs change in the low half of the clock, at a phase that also steps with the target. Nothing is random.
+
+A target is counted as found only when every check of its case passes, so a correct final code with a wrong sequence is a miss. Each failed check is printed with the target, the case, the clock, the output, its value and the expected value.
+
+## Reset test
+
+The reset test holds EN high and PGOOD low from time zero and searches for code 85. Both inputs take their values at declaration, with no assignment at time zero, as pins tied at power-up would. PGOOD rises after three clocks, falls after clock 21 and rises again, and EN falls after clock 23. EN rises again, and the next two calibrations run to clock 30, after DONE, before PGOOD and then EN fall. A last calibration runs to clock 30. The ten output bits are checked 1 ns after each reset is asserted and after every rising edge of the test. The comparator output is unknown until its first evaluation.
+
+## Figures
+
+| Figure | Meaning | Pass |
+|---|---|---|
+| codes_found | targets whose every check passed, of 128 | 128 |
+| failed_checks | failed output checks over all targets | 0 |
+| calibrations | complete calibrations run (192) | |
+| unknown_outputs | output bits that were X or Z, summed over every check of the reset test | 0 |
+| reset_checks | checks made by the reset test (154) | |
+
+## Running
+
+`run.sh` must be given a work folder in `SIGNOFF_DIR`, for example:
+
+```
+SIGNOFF_DIR=$PWD/build/logic sh tests/logic/run.sh
+```
+
+It builds both testbenches there and exits non-zero when a build or a simulation fails, or when either simulation reaches its limit of simulated time. Failed checks do not change the exit status, because they are reported in the figures.
+
+The planted fault `tests/faults/sar_compare_sense.patch` inverts the comparator sense of the SAR, and the bench then finds no code.
