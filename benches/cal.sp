@@ -43,6 +43,11 @@ meas tran supply avg i(vsupply) from=75u to=80u
 let idd = abs(supply) * 1e6
 echo "idd_ua = $&idd"
 
+* supply current with EN low, before the enable edge at 2 us
+meas tran supply_off avg i(vsupply) from=1u to=1.9u
+let idd_off = abs(supply_off) * 1e6
+echo "idd_off_ua = $&idd_off"
+
 * code, and the replica drain at the last decision
 meas tran supply_level find v(vsup) at=79u
 let half = supply_level / 2

@@ -10,4 +10,4 @@ The reset was `assign rst_n = en & pgood;`. Its change from X to 0 was scheduled
 
 ## Fix
 
-The reset is now `always_comb rst_n = en & pgood;`. The language runs an always_comb block once at time zero after the other processes have started, so the first reset is seen. The reset test then gives 0 unknown outputs and the Verilator testbench still finds all 128 codes. The gates synthesised from the RTL are the same, and the cosimulation library for ngspice was rebuilt from it.
+The reset is now `always_comb rst_n = en & pgood;`. The language runs an always_comb block once at time zero after the other processes have started, so the first reset is seen. The reset test then gives 0 unknown outputs and the Verilator testbench still finds all 128 codes. Synthesis in Yosys gives the same count of flip-flops as before, and the cosimulation library for ngspice is built from the new RTL.
