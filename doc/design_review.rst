@@ -31,12 +31,12 @@ The plan was reviewed before any circuit was drawn by working concrete cases thr
      - A plain SAR stops at the last code below the target, so the error spans a whole LSB.
      - medium
      - A half-LSB source of two DAC units in series feeds the fold input during the search, so the SAR rounds.
-     - ``cal`` at every corner; the logic bench and the model agreement row (pending)
+     - ``cal`` at every corner; the ``logic`` bench finds every one of the 128 target codes exactly with a comparator model that rounds as the half-LSB source does (row ``logic_codes``); the model's code against the DC trim search (project row ``model_code``)
    * - R5
      - With EN tied high through a 1 ms supply ramp the search runs near 0.7 V and ends at code 127, and the flip-flops' power-up state was assumed.
      - high
      - ``pgood`` holds the logic in reset until VDD is above its trip point and I_R flows. The logic has an asynchronous reset.
-     - ``cal_ramp`` bench at tramp 1 us and 1 ms (project rows ``ramp_calibration``); Icarus reset test (pending)
+     - ``cal_ramp`` bench at tramp 1 us and 1 ms (project rows ``ramp_calibration``); the Icarus reset test in the ``logic`` bench holds EN high from time zero and toggles PGOOD and EN mid-search (row ``logic_reset``, no unknown output)
    * - R6
      - From the EN-low state the PMOS cascode line sits near VDD, so pulling PG low alone passes no current and the start-up never releases. The first decision also came before the loop had settled.
      - medium-high

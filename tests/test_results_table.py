@@ -115,3 +115,20 @@ def test_missing_report_fails(tmp_path, monkeypatch):
     (root / "build" / "signoff" / "demo" / "report.json").unlink()
     with pytest.raises(FileNotFoundError):
         table(root, monkeypatch)
+
+
+def test_command_benches_name_their_source():
+    benches = {
+        "model": {"name": "model", "command": "python3 model/bench.py"},
+        "logic": {"name": "logic", "command": "sh tests/logic/run.sh"},
+        "flow": {"name": "flow", "command": "sh flow/run.sh"},
+    }
+    assert results_table.source({"figure": "model.agreement_pct"}, benches, True) == "model"
+    assert results_table.source({"figure": "logic.codes_found"}, benches, True) == "RTL"
+    assert results_table.source({"figure": "flow.violations"}, benches, True) == "routed logic"
+
+
+def test_unknown_command_bench_fails():
+    benches = {"probe": {"name": "probe", "command": "sh probe.sh"}}
+    with pytest.raises(SystemExit):
+        results_table.source({"figure": "probe.value"}, benches, True)

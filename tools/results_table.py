@@ -19,6 +19,12 @@ ROW = re.compile(
 )
 STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?P<verdict>[a-z ]+?)(?: on the \w+)?: (?P<rest>.*)$")
 INSTANCE = re.compile(r"^x\S*\s.*\score\s*$", re.IGNORECASE)
+COMMANDS = {
+    "core_ground": "drawn geometry",
+    "model": "model",
+    "logic": "RTL",
+    "flow": "routed logic",
+}
 
 
 def load_config(path):
@@ -55,7 +61,9 @@ def source(spec, benches, drawn):
     if bench is None:
         return "not built"
     if "command" in bench:
-        return "drawn geometry" if bench["name"] == "core_ground" else "command"
+        if bench["name"] not in COMMANDS:
+            raise SystemExit(f"no source is known for the command bench {bench['name']}")
+        return COMMANDS[bench["name"]]
     return "extracted core" if drawn and holds_core(bench["deck"]) else "schematic"
 
 
