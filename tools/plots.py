@@ -4,8 +4,9 @@
 Usage: plots.py RUNS OUTDIR
 
 RUNS is the spec folder of a signoff run (build/signoff/startcal/spec or the folder that
-`signoff sim` names). The cal and trim decks of the typical corner are run again with their
-waveforms written out, and doc/*.png are drawn from them.
+`signoff sim` names). The cal, trim and noise decks of the typical corner and the compliance
+deck of slow_cold are run again with their waveforms written out, four at a time, and
+doc/*.png are drawn from them.
 """
 
 import os
@@ -13,11 +14,13 @@ import shutil
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
+import matplotlib.ticker  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -81,12 +84,59 @@ def trim_plot(runs, outdir):
     figure.savefig(Path(outdir) / "trim.png")
 
 
+def noise_plot(runs, outdir):
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        # the spectrum is the plot before the integrated one that noise leaves current
+        sweep = "noise v(n1) vrefsrc dec 10 1k 10meg\nsetplot previous\nwrdata spectrum.txt onoise_spectrum\ndestroy all\nreset"
+        rerun(Path(runs) / "noise" / "tt", "set worst = 0", sweep, folder)
+        data = np.loadtxt(folder / "spectrum.txt")
+    frequency = data[:, 0]
+    density = data[:, 1] * 1e12
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.loglog(frequency, density)
+    axis.axvline(100e3, color="gray", linewidth=0.8)
+    axis.axhline(15, color="gray", linewidth=0.8, linestyle="--", label="15 pA/rtHz at 100 kHz")
+    axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axis.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axis.legend(loc="upper right", fontsize=8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("IOUT1 noise (pA/rtHz)")
+    axis.set_title("Output current noise, code frozen, tt, extracted core")
+    axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(outdir) / "noise.png")
+
+
+def compliance_plot(runs, outdir):
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        rerun(Path(runs) / "compliance" / "slow_cold", "tran 10n 830u 0 20n", "wrdata iv.txt v(iout1) vout1#branch", folder)
+        data = np.loadtxt(folder / "iv.txt")
+    time = data[:, 0]
+    # the slow ramps of output 1 alone: down to 50 mV, then up to 50 mV below the supply
+    sweep = (time > 600e-6) & (time < 770e-6)
+    volts = data[sweep, 1]
+    current = -data[sweep, 3] * 1e6
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(volts, current, ".", markersize=1)
+    axis.axvspan(0.4, 0.9, color="gray", alpha=0.15)
+    axis.set_xlabel("output voltage (V), shaded 0.4 to 0.9 V")
+    axis.set_ylabel("IOUT1 (uA)")
+    axis.set_title("Output current against output voltage, slow_cold, extracted core", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(Path(outdir) / "compliance.png")
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    calibration_plot(argv[1], argv[2])
-    trim_plot(argv[1], argv[2])
+    plots = [calibration_plot, trim_plot, noise_plot, compliance_plot]
+    with ProcessPoolExecutor(max_workers=4) as pool:
+        for job in [pool.submit(plot, argv[1], argv[2]) for plot in plots]:
+            job.result()
     return 0
 
 
