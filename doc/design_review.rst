@@ -26,7 +26,7 @@ The plan was reviewed before any circuit was drawn by working concrete cases thr
      - StrongARM kickback of 30 to 65 fC lands on unequal source capacitances (5 pF at REXT, 10 pF at VREF), a systematic offset of 3 to 6 mV that a sigma row does not see.
      - medium
      - Identical on-chip rppd and cap_cmim networks sit in front of both comparator inputs, so the kickback is common mode.
-     - ``comparator`` bench, nominal run with the real source networks (project row ``comparator_mean_offset``)
+     - ``comparator`` bench, nominal run with the real source networks (project row ``comparator_mean_offset``); the ``model`` bench runs the same search at every corner and carries the mean offset into the calibration
    * - R4
      - A plain SAR stops at the last code below the target, so the error spans a whole LSB.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was drawn by working concrete cases thr
      - A model that reruns the calibration and a comparator search at every corner, with a fault that reruns it, takes the signoff run to 26 to 40 minutes.
      - medium
      - The cal deck is held to 4 minutes and the model to 6 minutes a corner.
-     - run time of the whole signoff run, recorded in the README
+     - run time of the whole CI run, recorded in the README; the ``model`` bench takes about 2 minutes at tt and fast_hot and up to 5 at slow_cold on one thread (doc/notes/model-bench-runtime.md)
    * - R13
      - A steering DAC draws its full 54 uA at every code, and PG-fed currents scale with 1/rspread, so the supply reached 331 uA at rspread 0.8.
      - low
@@ -128,7 +128,7 @@ The landed first cut and the plan for the drawn core were reviewed once more in 
      - Eight fixed-seed samples at tt show no 3-sigma tail.
      - medium
      - The model carries the tail from block spreads to a 3-sigma error and a yield.
-     - the model is not built yet and is listed in ``signoff/pending``
+     - ``model`` bench at every corner: project row ``model_error_3sigma`` (at most 3%, the 99.73rd percentile of the error of every output over 20,000 draws of resistor spread and block mismatch) and the stretch row ``calibration_yield``
    * - T5
      - The loop, bias_start and dead_start benches loaded the reference loop with a stand-in (a superseded turnaround, one master, 10 of 60 cascodes on ncas).
      - low
@@ -142,18 +142,18 @@ The landed first cut and the plan for the drawn core were reviewed once more in 
    * - B2
      - A model that runs the cal and trim transients and 30 comparator transients would take about 24 minutes a corner, and a fault on it doubles that.
      - high
-     - The model's transistor calibration is the DC trim search, and the faults aim at short benches (``loop`` and LVS here).
-     - the whole CI time in the README; the model itself is not built yet
+     - The model's transistor calibration is the DC trim search, its DAC figures come from one swept operating point, and the faults aim at short benches.
+     - the whole CI time in the README; the planted faults rerun ``loop``, ``trim_step``, ``logic_codes`` and the core's LVS, never ``cal`` or a model row
    * - B3
      - ``$SIGNOFF_HEADER`` loads the mismatch sections only for a row with samples, so a model's own mismatch benches would draw no mismatch.
      - medium-high
      - The model's command writes its own statistical header and fails on a zero spread.
-     - not built yet (``signoff/pending``)
+     - ``model/bench.py`` writes the header with the kit's mismatch sections and a fixed seed, and prints the spreads it finds; pytest ``tests/test_model.py`` fails on a zero spread and on a missing or garbled block figure
    * - B4
      - Calibration is closed-loop, so a model that returns VREF/R_ext agrees with the transistors within 0.56%, and a missing DAC unit moves model and transistors together.
      - medium
      - Project rows on the model's code and untrimmed current; the model's circuit fault is caught by ``trim_step``.
-     - not built yet (``signoff/pending``)
+     - project rows ``model_code`` (at most one code) and ``model_untrimmed`` (codes 0, 64 and 127 within 1%); planted fault ``dac_bit4_unit`` (bit 4 drawn with 15 units) caught by ``trim_step``
    * - B5
      - Extraction is capacitance only, so no simulated row sees a drawn ground drop; a replica return through two via cuts against an output's eight would cost 0.27% on every output.
      - medium

@@ -1,0 +1,264 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from startcal import ModelError
+
+VALUE_LINE = re.compile(r"^([A-Za-z_][\w.]*) = (\S+)\s*$")
+FAILURES = re.compile(
+    r"^\s*error|aborted|timestep too small|transient op failed|no such vector|singular matrix|"
+    r"could not find|not found|unknown subckt|fatal",
+    re.IGNORECASE,
+)
+
+# kit sections with mismatch, by library file
+MISMATCH_LIBRARIES = ("cornerMOSlv.lib", "cornerRES.lib", "cornerCAP.lib")
+
+
+def parse_values(text):
+    """every 'name = number' line; a name printed with anything but a number fails"""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise ModelError(f"garbled value for {name}: {raw!r}") from None
+        if not math.isfinite(value):
+            raise ModelError(f"value of {name} is not finite: {raw!r}")
+        values[name] = value
+    return values
+
+
+def require(values, name):
+    if name not in values:
+        raise ModelError(f"simulation printed no {name}")
+    return values[name]
+
+
+def failures(log_text):
+    return [line.strip() for line in log_text.splitlines() if FAILURES.search(line)]
+
+
+def _library_sections(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"kit library unreadable: {error}") from None
+    return {match.lower() for match in re.findall(r"^\s*\.lib\s+(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)}
+
+
+def statistical_header(header_text, seed):
+    """the corner's header with the kit's mismatch sections and a fixed seed"""
+    lines = []
+    changed = set()
+    for line in header_text.splitlines():
+        match = re.match(r"^\s*\.lib\s+(\S+)\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and Path(match.group(1)).name in MISMATCH_LIBRARIES:
+            path, section = match.groups()
+            library = Path(path).name
+            if not section.lower().endswith("_mismatch"):
+                mismatch = section + "_mismatch"
+                if mismatch.lower() not in _library_sections(path):
+                    raise ModelError(f"{library} has no section {mismatch}")
+                section = mismatch
+            line = f".lib {path} {section}"
+            changed.add(library)
+        elif re.match(r"^\s*\.option\s+seed\s*=", line, re.IGNORECASE):
+            continue
+        lines.append(line)
+    if "cornerMOSlv.lib" not in changed:
+        raise ModelError("header loads no cornerMOSlv.lib section")
+    lines.append(f".option seed={int(seed)}")
+    return "\n".join(lines) + "\n"
+
+
+def kit_sheet(header_text, section=None):
+    """rppd sheet resistance of the header's cornerRES section, or of another section of the same file"""
+    for line in header_text.splitlines():
+        match = re.match(r"^\s*\.lib\s+(\S*cornerRES\.lib)\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match:
+            path, corner_section = match.groups()
+            break
+    else:
+        raise ModelError("header loads no cornerRES.lib section")
+    wanted = (section or corner_section).lower()
+    inside = False
+    try:
+        library = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"kit library unreadable: {error}") from None
+    for line in library.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".lib":
+            inside = fields[1].lower() == wanted
+        elif fields and fields[0].lower() == ".endl":
+            inside = False
+        elif inside:
+            match = re.match(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", line, re.IGNORECASE)
+            if match:
+                return float(match.group(1))
+    raise ModelError(f"{path} gives no rsh_rppd in section {wanted}")
+
+
+def spread_pct(samples):
+    """100 sigma / |mean|"""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 2:
+        raise ModelError("a spread needs at least two samples")
+    mean = samples.mean()
+    if mean == 0:
+        raise ModelError("a spread about a zero mean")
+    return float(100 * samples.std(ddof=1) / abs(mean))
+
+
+def sigma(samples):
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 2:
+        raise ModelError("a spread needs at least two samples")
+    return float(samples.std(ddof=1))
+
+
+def pair_offset(difference_at_zero, difference_at_step, step):
+    """V_os = -dI(0) step / (dI(step) - dI(0)), the input difference that balances the pair"""
+    slope = np.asarray(difference_at_step, dtype=float) - np.asarray(difference_at_zero, dtype=float)
+    if np.any(slope == 0):
+        raise ModelError("a comparator pair has no gain")
+    return -np.asarray(difference_at_zero, dtype=float) * step / slope
+
+
+def fold_line(sink_high, sink_low, out_high, out_low):
+    """I_rext = a (I_in - h): slope a and offset h from two sink currents"""
+    ratio = (np.asarray(out_high, dtype=float) - np.asarray(out_low, dtype=float)) / (sink_high - sink_low)
+    if np.any(ratio <= 0):
+        raise ModelError("a fold copy passes no current")
+    half = sink_high - np.asarray(out_high, dtype=float) / ratio
+    return ratio, half
+
+
+def sheet_and_end(length_short_um, current_short, volts_short, length_long_um, current_long, volts_long, width_um):
+    """R(L) = R_sheet L / W + R_end, from two lengths"""
+    short = volts_short / current_short
+    long = volts_long / current_long
+    sheet = (long - short) * width_um / (length_long_um - length_short_um)
+    if sheet <= 0:
+        raise ModelError("rppd sheet resistance is not positive")
+    return sheet, short - sheet * length_short_um / width_um
+
+
+def subckt_body(netlist_text, name):
+    lines = []
+    inside = False
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == name:
+            inside = True
+            continue
+        if inside and fields[0].lower() == ".ends":
+            return _join_continuations(lines)
+        if inside:
+            lines.append(line)
+    raise ModelError(f"netlist holds no subckt {name}")
+
+
+def _join_continuations(lines):
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return joined
+
+
+def instance_device(netlist_text, subckt, instance):
+    """model and parameters of one kit device inside a cell, as the cell draws it"""
+    for line in subckt_body(netlist_text, subckt):
+        fields = line.split("$")[0].split()
+        if fields and fields[0].lower() == instance:
+            params = [field for field in fields[5:] if "=" in field]
+            return fields[5], " ".join(params)
+    raise ModelError(f"{subckt} holds no {instance}")
+
+
+def core_roles(netlist_text):
+    """instance name to role in the core, from its connections (drain and source may be swapped)"""
+    roles = {}
+    for line in subckt_body(netlist_text, "core"):
+        fields = line.split("$")[0].split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        drain, gate, source = fields[1].lower(), fields[2].lower(), fields[3].lower()
+        ends = {drain, source}
+        role = "core_other"
+        if gate == "ngf" and ends == {"src1", "vss"}:
+            role = "output_main"
+        elif gate == "ncas" and ends == {"out1", "src1"}:
+            role = "output_cascode"
+        elif gate == "ng" and ends == {"m", "vss"}:
+            role = "master_main"
+        elif gate == "ncas" and ends == {"ng", "m"}:
+            role = "master_cascode"
+        roles[fields[0].lower()] = role
+    if "output_main" not in roles.values() or "master_main" not in roles.values():
+        raise ModelError("core netlist: no output 1 or master device found")
+    return roles
+
+
+MIRROR_GROUPS = (("xrpass", "pass"), ("xpass", "pass"), ("xrmas", "master_copy"), ("xmas", "master_copy"),
+                 ("xrdac", "dac_copy"), ("xdac", "dac_copy"))
+REFLOOP_GROUPS = {"xota": "ota", "xrset": "set_resistor", "xcbias": "bias", "xstart": "bias", "xgood": "bias"}
+TOP_GROUPS = {"xdac": "dac", "xfilter": "filter", "xfold": "fold", "xcmp": "comparator", "xif": "interface"}
+
+
+def noise_group(name, core):
+    """block of one .noise contribution, from its instance path"""
+    path = name.split(".")
+    if len(path) < 4 or path[1] != "xdut":
+        return "bench"
+    block = path[2]
+    if block == "xcore":
+        return core.get(path[3], "core_other")
+    if block == "xref":
+        if path[3] == "xmirror" and len(path) > 4:
+            for prefix, group in MIRROR_GROUPS:
+                if path[4].startswith(prefix):
+                    return group
+            return "mirror_other"
+        return REFLOOP_GROUPS.get(path[3], "refloop_other")
+    return TOP_GROUPS.get(block, "other")
+
+
+def noise_blocks(noise_text, core):
+    """per-block noise in pA/rtHz from ngspice's per-device output noise at one frequency"""
+    values = {}
+    for line in noise_text.splitlines():
+        match = re.match(r"^\s*(onoise_\S.*?) = (\S+)\s*$", line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise ModelError(f"garbled noise line: {line.strip()!r}") from None
+    if "onoise_spectrum" not in values:
+        raise ModelError("noise output holds no onoise_spectrum")
+    total = values.pop("onoise_spectrum")
+    names = set(values)
+
+    # a device's total has no parent entry; its parts are NAME_suffix
+    squares = {}
+    for name, density in values.items():
+        if name.rsplit("_", 1)[0] in names:
+            continue
+        group = noise_group(name[len("onoise_"):], core)
+        squares[group] = squares.get(group, 0.0) + density**2
+    if not squares:
+        raise ModelError("noise output lists no device")
+    blocks = {group: 1e12 * math.sqrt(square) for group, square in squares.items()}
+    return blocks, 1e12 * total

@@ -1,0 +1,378 @@
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import measure
+import startcal
+from startcal import ModelError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def ideal():
+    return json.loads((CASES / "model_figures.json").read_text())
+
+
+@pytest.fixture
+def checked(ideal):
+    return startcal.check_figures(ideal)
+
+
+# equations
+
+def test_set_resistance():
+    assert startcal.set_resistance(260, 35, 1.0) == pytest.approx(260 * 59 / 2 + 35)
+    assert startcal.set_resistance(260, 35, 1.25) == pytest.approx(260 * 59 * 1.25 / 2 + 35)
+    assert startcal.set_resistance(100, 0, 1.0, length_um=10, width_um=2) == pytest.approx(500)
+
+
+def test_reference_current():
+    assert startcal.reference_current(0.6, 6000) == pytest.approx(100e-6)
+    assert startcal.reference_current(0.6, 6000, 1.0) == pytest.approx(0.601 / 6000)
+    assert startcal.reference_current(0.6, 6000, -1.0) == pytest.approx(0.599 / 6000)
+
+
+def test_dac_and_master_current():
+    assert startcal.dac_current(182e-6, 28) == pytest.approx(28 * 28e-6)
+    assert startcal.dac_current(182e-6, 28, 0.5) == pytest.approx(14 * 28e-6)
+    assert startcal.master_current(78e-6, 22e-6) == pytest.approx(100e-6)
+    assert startcal.master_current(78e-6, 22e-6, 1.01) == pytest.approx(78.78e-6 + 22e-6)
+
+
+def test_lsb_and_bit_weights(checked):
+    assert startcal.lsb_pct(checked["dac_gain"]) == pytest.approx(100 / 182)
+    assert startcal.bit_weights(checked["dac_gain"]) == pytest.approx([2**bit / 28 for bit in range(7)])
+    assert startcal.code_bits([5])[0].tolist() == [1, 0, 1, 0, 0, 0, 0]
+
+
+def test_fold_rext_and_threshold():
+    assert startcal.fold_current(100e-6, 80e-6, 1.0, 0.001) == pytest.approx(100e-6 - 0.08e-6)
+    assert startcal.fold_current(100e-6, 80e-6, 1.02, 0.0) == pytest.approx(102e-6)
+    assert startcal.rext_voltage(100e-6, 6000) == pytest.approx(0.6)
+    assert startcal.comparator_threshold(0.6, 0.5) == pytest.approx(0.6005)
+    assert startcal.comparator_threshold(0.6, -0.5) == pytest.approx(0.5995)
+
+
+def test_error_and_noise():
+    assert startcal.error_pct(103e-6, 100e-6) == pytest.approx(3.0)
+    assert startcal.error_pct(97e-6, 100e-6) == pytest.approx(-3.0)
+    assert startcal.noise_rss({"a": 3.0, "b": 4.0}) == pytest.approx(5.0)
+    assert startcal.noise_rss({"a": 4.0, "b": 3.0, "c": 0.0}) == pytest.approx(5.0)
+
+
+# search
+
+def test_sar_finds_last_code_below_threshold():
+    ramp = 1e-3 * np.arange(128)
+    assert startcal.sar_search(ramp, 50.5e-3)[0] == 50
+    assert startcal.sar_search(ramp, 50.0e-3)[0] == 49
+    assert startcal.sar_search(ramp, -1.0)[0] == 0
+    assert startcal.sar_search(ramp, 1.0)[0] == 127
+
+
+def test_sar_rows_are_independent():
+    ramp = 1e-3 * np.arange(128)
+    rows = np.vstack([ramp, ramp])
+    assert startcal.sar_search(rows, np.array([20.5e-3, 90.5e-3])).tolist() == [20, 90]
+    assert startcal.sar_search(rows, np.array([90.5e-3, 20.5e-3])).tolist() == [90, 20]
+
+
+def test_sar_follows_a_missing_step():
+    # bit 6 adds nothing: the search keeps it and settles below 64 plus the rest
+    levels = 1e-3 * (np.arange(128) - 64 * (np.arange(128) >= 64))
+    assert startcal.sar_search(levels, 70.5e-3)[0] == 127
+
+
+# calibration, known answer for the ideal figures
+
+def ideal_code(figures, offset_mv=0.0, half=1 / 364):
+    i_r = 0.6 / (260 * 59 / 2)
+    # 6000 I_R (1 + (c - 182 h) / 182) < 0.6 + offset
+    limit = ((0.6 + 1e-3 * offset_mv) / (6000 * i_r) - 1) * 182 + 182 * half
+    return math.ceil(limit) - 1, i_r
+
+
+def test_calibration_rounds(checked):
+    code, i_r = ideal_code(checked)
+    result = startcal.calibrate(checked)
+    assert result["code"] == code == 51
+    assert result["i_out"] == pytest.approx(i_r * (1 + 51 / 182))
+    assert abs(startcal.error_pct(result["i_out"], 100e-6)) < 100 / 182 / 2
+
+
+def test_calibration_truncates_without_half_lsb(checked):
+    checked["half_fraction"] = 1e-9
+    assert startcal.calibrate(checked)["code"] == ideal_code(checked, half=1e-9)[0] == 50
+
+
+def test_comparator_offset_sign(checked):
+    checked["offset_mean_mv"] = 3.0
+    assert startcal.calibrate(checked)["code"] == ideal_code(checked, 3.0)[0] == 52
+    checked["offset_mean_mv"] = -3.0
+    assert startcal.calibrate(checked)["code"] == ideal_code(checked, -3.0)[0] == 49
+
+
+def test_copy_ratios_move_the_code(checked):
+    checked["master_copy_ratio"] = 1.01
+    assert startcal.calibrate(checked)["code"] < 51
+    checked["master_copy_ratio"] = 1.0
+    checked["output_ratio"] = checked["output_ratio"] * 1.01
+    result = startcal.calibrate(checked)
+    assert result["code"] == 51
+    assert startcal.error_pct(result["i_out"], 100e-6) > 0.9
+
+
+def test_untrimmed_output(checked):
+    i_r = 0.6 / (260 * 59 / 2)
+    checked["output_ratio"][127] = 0.99
+    assert startcal.untrimmed_output(checked, 127) == pytest.approx(0.99 * i_r * (1 + 127 / 182))
+    checked["output_ratio"][127] = 1.0
+    assert startcal.untrimmed_output(checked, 0) == pytest.approx(i_r)
+    assert startcal.untrimmed_output(checked, 127) == pytest.approx(i_r * (1 + 127 / 182))
+    assert startcal.untrimmed_output(checked, 64, rspread=1.25) == pytest.approx(i_r / 1.25 * (1 + 64 / 182))
+
+
+def test_error_before_trim(checked):
+    worst, code = startcal.error_before_trim(checked)
+    assert code == 51
+    i_r = 0.6 / (260 * 59 / 2)
+    high = 100 * (i_r / 0.8 * (1 + 51 / 182) / 100e-6 - 1)
+    low = 100 * (i_r / 1.25 * (1 + 51 / 182) / 100e-6 - 1)
+    assert high > -low
+    assert worst == pytest.approx(high)
+
+
+def test_error_after_trim(checked):
+    assert startcal.error_after_trim(checked) < 0.3
+    # a typical sheet far below the range leaves code 0 and the excess current
+    checked["sheet_typical_ohm"] = 150.0
+    assert startcal.error_after_trim(checked) > 10
+
+
+# mismatch
+
+def test_yield_needs_every_output():
+    assert startcal.yield_pct([[0, 0, 0, 2.9], [2.9, 0, 0, 0]]) == 100
+    assert startcal.yield_pct([[0, 0, 0, 3.1], [0, 0, 0, 0]]) == 50
+    assert startcal.yield_pct([[0, 0, 0, 0], [3.1, 0, 0, 0]]) == 50
+    assert startcal.yield_pct([[-3.1, 0, 0, 0], [0, 0, 0, 0]]) == 50
+
+
+def test_error_3sigma_of_a_gaussian():
+    errors = np.random.default_rng(1).standard_normal((250000, 4))
+    assert startcal.error_3sigma_pct(errors) == pytest.approx(3.0, abs=0.05)
+    assert startcal.error_3sigma_pct(-2 * errors) == pytest.approx(6.0, abs=0.1)
+
+
+def test_monte_carlo_repeats_and_grows_with_spread(checked):
+    first, codes = startcal.monte_carlo(checked, 4000, 7)
+    again, _ = startcal.monte_carlo(checked, 4000, 7)
+    assert np.array_equal(first, again)
+    assert first.shape == (4000, 4)
+    assert codes.min() >= 0 and codes.max() <= 127
+    wide = dict(checked, replica_sigma_pct=2.0)
+    assert startcal.error_3sigma_pct(startcal.monte_carlo(wide, 4000, 7)[0]) > startcal.error_3sigma_pct(first)
+    assert startcal.yield_pct(startcal.monte_carlo(wide, 4000, 7)[0]) < startcal.yield_pct(first)
+
+
+def test_monte_carlo_uses_every_spread(checked):
+    base = startcal.error_3sigma_pct(startcal.monte_carlo(checked, 4000, 3)[0])
+    for name, value in (("offset_sigma_mv", 10.0), ("fold_sigma_pct", 2.0), ("dac_unit_sigma_pct", 40.0)):
+        wide = dict(checked, **{name: value})
+        assert startcal.error_3sigma_pct(startcal.monte_carlo(wide, 4000, 3)[0]) > base, name
+
+
+def test_summary(ideal):
+    result = startcal.summary(ideal, 2000, 5)
+    assert result["code_model"] == 51
+    assert result["noise_pa"] == pytest.approx(5.0)
+    assert result["yield_pct"] > 99
+    assert result["error_3sigma_pct"] < 3
+
+
+# figures that must fail
+
+@pytest.mark.parametrize("name", startcal.SPREADS)
+def test_zero_spread_fails(ideal, name):
+    ideal[name] = 0.0
+    with pytest.raises(ModelError, match="spread"):
+        startcal.check_figures(ideal)
+
+
+@pytest.mark.parametrize("name", startcal.SCALARS + startcal.TABLES + ("noise_pa",))
+def test_missing_figure_fails(ideal, name):
+    del ideal[name]
+    with pytest.raises(ModelError):
+        startcal.check_figures(ideal)
+
+
+@pytest.mark.parametrize("value", ["0.25", None, float("nan"), float("inf"), True, [0.25]])
+def test_garbled_figure_fails(ideal, value):
+    ideal["replica_sigma_pct"] = value
+    with pytest.raises(ModelError):
+        startcal.check_figures(ideal)
+
+
+def test_garbled_tables_fail(ideal):
+    short = copy.deepcopy(ideal)
+    short["dac_gain"] = short["dac_gain"][:127]
+    flat = copy.deepcopy(ideal)
+    flat["dac_gain"] = [0.0] * 128
+    text = copy.deepcopy(ideal)
+    text["dac_gain"][5] = "x"
+    noise = copy.deepcopy(ideal)
+    noise["noise_pa"] = {"dac": "4 pA"}
+    ratio = copy.deepcopy(ideal)
+    ratio["output_ratio"][64] = -1.0
+    for figures in (short, flat, text, noise, ratio):
+        with pytest.raises(ModelError):
+            startcal.check_figures(figures)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "figures.json"
+    path.write_text('{"vref": 0.6,')
+    with pytest.raises(ModelError):
+        startcal.load_figures(path)
+
+
+def test_figures_file_loads():
+    assert startcal.load_figures(CASES / "model_figures.json")["rext"] == 6000
+
+
+# measurements of the model's own benches
+
+def test_parse_values():
+    text = "Doing analysis at TEMP = 27.0 and TNOM = 27.0\ncode = 50\nfrozen_out1 = -9.99e-05\n"
+    assert measure.parse_values(text) == {"code": 50.0, "frozen_out1": -9.99e-05}
+    with pytest.raises(ModelError):
+        measure.parse_values("offset_mv = nan\n")
+    with pytest.raises(ModelError):
+        measure.parse_values("offset_mv = 1.2.3\n")
+    with pytest.raises(ModelError):
+        measure.require({}, "code")
+
+
+def test_failures_in_log():
+    good = "Warning: source stepping failed\nNote: Transient op finished successfully\ncode = 5\n"
+    assert measure.failures(good) == []
+    assert measure.failures("Error: no such vector i(vout1)\n")
+    assert measure.failures("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_pair_offset_both_signs():
+    # dI = g (vd + vos) at vd = 0 and at the step
+    for vos in (0.7e-3, -0.7e-3):
+        zero, step = 2e-4 * vos, 2e-4 * (1e-3 + vos)
+        assert measure.pair_offset([zero], [step], 1e-3)[0] == pytest.approx(-vos)
+    with pytest.raises(ModelError):
+        measure.pair_offset([1e-6], [1e-6], 1e-3)
+
+
+def test_fold_line():
+    ratio, half = measure.fold_line(100e-6, 90e-6, 1.01 * (100e-6 - 0.2e-6), 1.01 * (90e-6 - 0.2e-6))
+    assert ratio == pytest.approx(1.01)
+    assert half == pytest.approx(0.2e-6)
+    with pytest.raises(ModelError):
+        measure.fold_line(100e-6, 90e-6, 90e-6, 99e-6)
+
+
+def test_sheet_and_end():
+    sheet, end = measure.sheet_and_end(29.5, 0.3 / (260 * 29.5 / 2 + 35), 0.3, 59, 0.6 / (260 * 59 / 2 + 35), 0.6, 2)
+    assert sheet == pytest.approx(260)
+    assert end == pytest.approx(35)
+
+
+def test_spreads():
+    assert measure.spread_pct([99.0, 101.0]) == pytest.approx(100 * math.sqrt(2) / 100)
+    assert measure.spread_pct([-99.0, -101.0]) == pytest.approx(100 * math.sqrt(2) / 100)
+    assert measure.sigma([1.0, 3.0]) == pytest.approx(math.sqrt(2))
+    with pytest.raises(ModelError):
+        measure.spread_pct([1.0])
+
+
+def fake_kit(tmp_path):
+    mos = tmp_path / "cornerMOSlv.lib"
+    mos.write_text(".LIB mos_tt\n.ENDL mos_tt\n.LIB mos_tt_mismatch\n.ENDL mos_tt_mismatch\n")
+    res = tmp_path / "cornerRES.lib"
+    res.write_text(".LIB res_typ\n.param rsh_rppd  = 260.0\n.ENDL res_typ\n"
+                   ".LIB res_wcs\n.param rsh_rppd  = 286.0\n.ENDL res_wcs\n.LIB res_wcs_mismatch\n.ENDL\n")
+    return mos, res
+
+
+def test_statistical_header(tmp_path):
+    mos, res = fake_kit(tmp_path)
+    header = f"* tt\n.lib {mos} mos_tt\n.lib {res} res_wcs\n.option seed=1 \n.temp 27\n"
+    text = measure.statistical_header(header, 99)
+    assert f".lib {mos} mos_tt_mismatch" in text
+    assert f".lib {res} res_wcs_mismatch" in text
+    assert ".option seed=99" in text
+    assert "seed=1 " not in text
+
+
+def test_statistical_header_needs_the_kit_sections(tmp_path):
+    mos, res = fake_kit(tmp_path)
+    with pytest.raises(ModelError):
+        measure.statistical_header(f".lib {mos} mos_ss\n", 1)
+    with pytest.raises(ModelError):
+        measure.statistical_header(".lib /nokit/cornerRES.lib res_typ\n", 1)
+
+
+def test_kit_sheet(tmp_path):
+    _, res = fake_kit(tmp_path)
+    header = f".lib {res} res_wcs\n"
+    assert measure.kit_sheet(header) == 286.0
+    assert measure.kit_sheet(header, "res_typ") == 260.0
+    with pytest.raises(ModelError):
+        measure.kit_sheet(header, "res_bcs")
+
+
+CORE = """.subckt core vss ng ngf m ncas rgate out1 out2 out3 out4 repl
+X0 src1 ngf vss vss sg13_lv_nmos w=6u l=6u
+X1 vss ngf src1 vss sg13_lv_nmos w=6u l=6u
+X2 out1 ncas src1 vss sg13_lv_nmos w=7.5u l=0.5u
+X3 m ng vss vss sg13_lv_nmos w=6u l=6u
+X4 ng ncas m vss sg13_lv_nmos w=7.5u l=0.5u
+X5 src2 ngf vss vss sg13_lv_nmos w=6u l=6u
+.ends
+"""
+
+
+def test_core_roles_either_way_round():
+    roles = measure.core_roles(CORE)
+    assert roles == {"x0": "output_main", "x1": "output_main", "x2": "output_cascode", "x3": "master_main",
+                     "x4": "master_cascode", "x5": "core_other"}
+
+
+def test_noise_blocks():
+    text = "\n".join([
+        "frequency = 1.0e+05",
+        "onoise_n.xdut.xcore.x0.nsg13_lv_nmos = 3.0e-12",
+        "onoise_n.xdut.xcore.x0.nsg13_lv_nmos_flicker = 2.0e-12",
+        "onoise_n.xdut.xcore.x3.nsg13_lv_nmos = 4.0e-12",
+        "onoise_n.xdut.xref.xrset.nr1 = 2.0e-12",
+        "onoise_n.xdut.xref.xrset.nr1_body thermal noise = 1.9e-12",
+        "onoise_n.xdut.xref.xmirror.xpassa.nsg13_lv_pmos = 1.0e-12",
+        "onoise_n.xdut.xref.xmirror.xrpassa.nr1 = 1.0e-12",
+        "onoise_rl1 = 1.0e-13",
+        "onoise_spectrum = 5.76e-12",
+    ])
+    blocks, total = measure.noise_blocks(text, measure.core_roles(CORE))
+    assert blocks["output_main"] == pytest.approx(3.0)
+    assert blocks["master_main"] == pytest.approx(4.0)
+    assert blocks["set_resistor"] == pytest.approx(2.0)
+    assert blocks["pass"] == pytest.approx(math.sqrt(2))
+    assert blocks["bench"] == pytest.approx(0.1)
+    assert total == pytest.approx(5.76)
+    with pytest.raises(ModelError):
+        measure.noise_blocks("onoise_n.xdut.xcore.x0.nsg13_lv_nmos = 3.0e-12\n", {})
+    with pytest.raises(ModelError):
+        measure.noise_blocks("onoise_spectrum = 1e-12\nonoise_n.xdut.xdac.x1.n = abc\n", {})
