@@ -6,7 +6,8 @@ Usage: plots.py RUNS OUTDIR
 RUNS is the spec folder of a signoff run (build/signoff/startcal/spec or the folder that
 `signoff sim` names). The cal, trim and noise decks of the typical corner and the compliance
 deck of slow_cold are run again with their waveforms written out, four at a time, and
-doc/*.png are drawn from them.
+doc/*.png are drawn from them. The curve against resistor spread is the model's, from the
+block figures that the model bench of the same run wrote at each corner.
 """
 
 import os
@@ -129,11 +130,40 @@ def compliance_plot(runs, outdir):
     figure.savefig(Path(outdir) / "compliance.png")
 
 
+def spread_plot(runs, outdir):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+    import startcal
+
+    spread = startcal.spread_grid(1351)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.6), dpi=100)
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        figures = startcal.load_figures(Path(runs) / "model" / corner / "figures.json")
+        sheet = figures["sheet_typical_ohm"]
+        trimmed = np.array([startcal.calibrate(figures, value, sheet)["i_out"] for value in spread])
+        bottom.plot(spread, startcal.error_pct(trimmed, startcal.target_current(figures)), linewidth=0.6, label=corner)
+        if corner == "tt":
+            held = startcal.calibrate(figures, 1.0, sheet)["code"]
+            untrimmed = [startcal.untrimmed_output(figures, held, value, sheet) for value in spread]
+            top.plot(spread, 1e6 * np.array(untrimmed), "--", color="gray", label=f"code held at {held}")
+            top.plot(spread, 1e6 * trimmed, label="after trim")
+    top.axhspan(97, 103, color="gray", alpha=0.12)
+    top.set_ylabel("IOUT at tt (uA)")
+    top.legend(fontsize=8)
+    top.grid(True, alpha=0.3)
+    bottom.set_xlabel("set resistor against typical")
+    bottom.set_ylabel("error after trim (%)")
+    bottom.legend(fontsize=8, ncol=3)
+    bottom.grid(True, alpha=0.3)
+    figure.suptitle("Output current against resistor spread, model", fontsize=11)
+    figure.tight_layout()
+    figure.savefig(Path(outdir) / "spread.png")
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
         return 2
-    plots = [calibration_plot, trim_plot, noise_plot, compliance_plot]
+    plots = [calibration_plot, trim_plot, noise_plot, compliance_plot, spread_plot]
     with ProcessPoolExecutor(max_workers=4) as pool:
         for job in [pool.submit(plot, argv[1], argv[2]) for plot in plots]:
             job.result()
