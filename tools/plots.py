@@ -134,13 +134,13 @@ def spread_plot(runs, outdir):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
     import startcal
 
-    spread = startcal.spread_grid(1351)
+    spread = startcal.spread_grid(451)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.6), dpi=100)
     for corner in ("tt", "slow_cold", "fast_hot"):
         figures = startcal.load_figures(Path(runs) / "model" / corner / "figures.json")
         sheet = figures["sheet_typical_ohm"]
         trimmed = np.array([startcal.calibrate(figures, value, sheet)["i_out"] for value in spread])
-        bottom.plot(spread, startcal.error_pct(trimmed, startcal.target_current(figures)), linewidth=0.6, label=corner)
+        bottom.plot(spread, startcal.error_pct(trimmed, startcal.target_current(figures)), ".", markersize=1.5, label=corner)
         if corner == "tt":
             held = startcal.calibrate(figures, 1.0, sheet)["code"]
             untrimmed = [startcal.untrimmed_output(figures, held, value, sheet) for value in spread]

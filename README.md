@@ -20,9 +20,9 @@ The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 
 
 ## Results
 
-The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), or the drawn geometry itself (the ground drop). signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
+The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), the drawn geometry itself (the ground drop), the Python model (whose inputs are simulated on the extracted core at the same corner), the RTL in its own testbench, or the logic routed by the stock OpenROAD flow. signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
 
-Run: `.ci/run` on a clean clone of commit 642d385, 2026-12-25, with an empty HOME. The whole of `.ci/run` took 899 s on 8 cores: pytest, the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 840 s). The run of commit 33ed077 before it (875 s), from which the datasheet and its plots are taken, gave the same table. The drawn core ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_compliance and the ground row met, an area of 7,008.7 um2, and the planted layout fault (tests/faults/layout_column_sign.patch) caught by LVS. The whole IP ends in SIGNOFF OPEN: 22 of the 28 rows that gate are met, and the six not measured (the model, the logic bench and the flow) are not built and are on the pending list; the planted circuit fault (tests/faults/ota_miller_node.patch) is caught by the loop row. Of the stretch rows, the calibrated error of 1.5% is met and the noise of 8 pA/rtHz is missed (11.09 pA/rtHz at slow_cold). signoff noted that in the noise and cal_ramp benches one operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md).
+Run: `.ci/run` on a clean clone of commit 49db9fd, 2026-12-26, with an empty HOME. The whole of `.ci/run` took 1,321 s (22 minutes) on 8 cores: pytest, the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 980 s, its planted faults 290 s). Both configurations end in SIGNOFF PASS. The drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault (tests/faults/layout_column_sign.patch) is caught by LVS. The whole IP meets all 31 rows that gate, and its three planted faults are caught: a Miller network on the wrong node of the op-amp (tests/faults/ota_miller_node.patch) by the loop row, a DAC bit drawn with one unit missing (tests/faults/dac_bit4_unit.patch) by trim_step, and a SAR that keeps the bit under test on the wrong comparator level (tests/faults/sar_compare_sense.patch) by logic_codes. Of the stretch rows, the calibrated error of 1.5% and the calibration yield of 99.7% are met, and the noise of 8 pA/rtHz is missed (11.09 pA/rtHz at slow_cold). signoff noted that in the noise and cal_ramp benches one operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -44,13 +44,13 @@ Run: `.ci/run` on a clean clone of commit 642d385, 2026-12-25, with an empty HOM
 | Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.2017 | LSB | tt rspread=0.8 | 3.2017 | 18.253 | met | extracted core |
 | StrongARM input offset, standard deviation | at most 2 | 0.8198424 | mV | tt, sigma of 30 samples | 0.8198424 | 0.8198424 | met | schematic |
 | Output shift from gate leakage through the filter, hot | at most 0.2 | 0.00207068 | % | fast_hot temp=85 | 0.00022499 | 0.0020707 | met | extracted core |
-| Model against transistors on calibrated current | at most 1 |  | % |  |  |  | not built | - |
-| Calibration yield over resistor spread and mismatch, from the model | at least 99.7 |  | % |  |  |  | not built (stretch) | - |
-| SAR codes found exactly by the self-checking bench, of 128 | at least 128 |  | codes |  |  |  | not built | - |
-| Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not built | - |
-| Worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not built | - |
-| Worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not built | - |
-| Routing and antenna violations | at most 0 |  | violations |  |  |  | not built | - |
+| Model against transistors on calibrated current | at most 1 | 0.0159929 | % | fast_hot | 0.0019423 | 0.015993 | met | model |
+| Calibration yield over resistor spread and mismatch, from the model | at least 99.7 | 100 | % | tt | 100 | 100 | met (stretch) | model |
+| SAR codes found exactly by the self-checking bench, of 128 | at least 128 | 128 | codes | tt | 128 | 128 | met | RTL |
+| Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
+| Worst setup slack, slow and fast | at least 0 | 98.9261 | ns | tt | 98.9261 | 98.9261 | met | routed logic |
+| Worst hold slack, slow and fast | at least 0 | 0.1257 | ns | tt | 0.1257 | 0.1257 | met | routed logic |
+| Routing and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic |
 | Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.17375 | % | slow_cold tramp=1e-06 | 0.07973 | 0.17375 | met | extracted core |
 | Supply current after calibration at rspread 0.8 | at most 350 | 308.793 | uA | tt rspread=0.8 | 308.793 | 308.793 | met | extracted core |
 | Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 14.1958 | pA/rtHz | slow_cold rspread=1.25 | 13.065 | 14.196 | met | extracted core |
@@ -59,10 +59,13 @@ Run: `.ci/run` on a clean clone of commit 642d385, 2026-12-25, with an empty HOM
 | Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.315917 | us | slow_cold | 1.5278 | 2.3159 | met | extracted core |
 | Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00317874 | % | fast_hot | 0.00076329 | 0.0031787 | met | extracted core |
 | Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 67.59159 | deg | fast_hot | 67.592 | 72.323 | met | extracted core |
+| Model's trim code against the transistors' DC trim search | at most 1 | 0 | codes | tt | 0 | 0 | met | model |
+| Model against transistors on the output before trim, worst of codes 0, 64 and 127 | at most 1 | 0.0203673 | % | fast_hot | 0.0034592 | 0.020367 | met | model |
+| Calibrated output error at 3 sigma over resistor spread and mismatch, from the model | at most 3 | 1.16098 | % | slow_cold | 0.92553 | 1.161 | met | model |
 
 ## Use
 
-Two commands do all the set-up. The first runs one calibration of the whole IP at the typical corner and prints the code and the four output currents (i1 to i4, in uA). The second runs the tests: pytest, the kit-rule script on the drawn core, then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core alone, `signoff/startcal.toml` for the whole IP), then it prints `signoff/pending`.
+Two commands do all the set-up. The first runs one calibration of the whole IP at the typical corner and prints the code and the four output currents (i1 to i4, in uA). The second runs the tests: pytest, the kit-rule script on the drawn core, then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core alone, `signoff/startcal.toml` for the whole IP with the model, the logic testbench and the flow), then it prints `signoff/pending`.
 
 ```
 make cal
@@ -71,11 +74,11 @@ make test
 
 `make layout` draws the core (`layout/core.py`, written to `build/gds/core.gds`, never committed) and prints each device's source-to-ground resistance times its current; `make kit-rules` measures the kit's LU.b and wide-line spacing rules on it (`tools/kit_rules.py`); `make layout-plot` redraws `doc/core.png`.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys, Python 3 with pytest, gdstk and numpy, KLayout (for the layout picture only), and `signoff`, the project's sign-off command, which draws on the kit's own DRC, LVS and extraction decks. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the packages that it can and checks for the rest.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with pytest, gdstk and numpy, matplotlib and KLayout (for the plots and the layout picture only), and `signoff`, the project's sign-off command, which draws on the kit's own DRC, LVS and extraction decks. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the packages that it can and checks for the rest.
 
 Two longer runs stay outside CI: `make crossings` (the block benches and the whole calibration with its noise, compliance and supply benches at the four crossing corners, about 10 minutes on 8 cores, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner; its last run took about 45 minutes a corner on one thread, doc/design_review.rst row S2).
 
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet. It holds three items: the 1 ms supply ramp, which runs outside CI by `make ramp`; the second output range and the 25 uA tap, which the specification defers; and the noise stretch row, which is missed and gates nothing.
 
 ## Layout of the project
 
@@ -84,9 +87,11 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `cells/` | one hand-written SPICE subcircuit a block; `refloop`, `startcal_analog` and `startcal` are the levels above them; `core.spice` and `dac7.spice` are typed out by generators in `tools/` and say so |
 | `layout/` | the gdstk script of the drawn core, its placement list (shared with `tools/gen_core.py`) and the KLayout script of its picture |
 | `rtl/` | the sequencer and SAR in SystemVerilog, the d_cosim wrapper and its build script |
+| `model/` | the Python model of errors and noise (`startcal.py`) and its command bench, which simulates the model's inputs at each corner (`bench.py`, `measure.py`) |
+| `flow/` | the script that takes the logic through the stock OpenROAD flow and times it at the slow and fast corners, with its configuration and SDC |
 | `benches/` | plain ngspice decks, one a bench |
 | `tools/` | device and cell tables from ngspice sweeps, generators of the regular netlists, the kit-rule script, the plot script |
-| `tests/` | pytest tests of the Python tools, with their drawn cases in `tests/cases/`; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
+| `tests/` | pytest tests of the Python tools and the model, with their cases in `tests/cases/`; `tests/logic/` holds the logic's Verilator testbench and Icarus reset test; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the four crossing corners, run by `make crossings` outside CI (doc/crossings.md) |
 | `doc/` | datasheet, design review, crossing results, design notes and the plots |

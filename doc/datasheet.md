@@ -34,19 +34,11 @@ The logic is held in reset while EN or the internal PGOOD is low. PGOOD rises on
 | seven decisions | 20 to 26 | 26 |
 | DONE, replica and fold off | 26 | 26 |
 
-In the cal bench of that run, EN rises at 2 us and DONE at 27.5 us at every corner.
-
-## Core layout
-
-![Drawn core](core.png)
-
-The core holds the master, the replica, the four outputs, their cascodes and their dummies. `layout/core.py` draws it with gdstk, and it measures 84.8 by 82.65 um (7,009 um2). The 60 main fingers (W = L = 6 um) form a 5 by 6 array of two-finger units whose lower half is the point reflection of the upper half, so each device's ten fingers lie symmetrically about the array centre. A ring of 36 dummy fingers surrounds the array, and the cascodes (W = 7.5 um, L = 0.5 um) sit in their own rows above and below it with four dummies. Every source reaches a Metal4 mesh over the substrate-tie rails through the same contacts and via stack, and the replica's return path is that of an output. From the drawn widths and lengths and the kit's resistance per contact and via cut, the worst difference in source voltage between an output after DONE and the replica during the search is 0.0065 mV. The filter capacitor and the other blocks are not drawn.
-
-The drawn core is clean in the kit's DRC, matches `cells/core.spice` in LVS, and meets the kit's LU.b and wide-line spacing rules as measured by `tools/kit_rules.py` (no violations; every N+ area lies within 7.9 um of a substrate tie).
+In the cal bench of that run, EN rises at 2 us and DONE at 27.5 us at every corner. The logic's own testbench (`tests/logic/`) checks these clock numbers exactly for all 128 target codes, with EN and PGOOD falling during the search and after DONE, and a new calibration following each time.
 
 ## Electrical characteristics
 
-From `.ci/run` on a clean clone of commit 33ed077, 2026-12-25: `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); or the drawn geometry (the ground drop). Rows marked stretch gate nothing. The rows of the model, the logic bench and the flow are not built yet.
+From `.ci/run` on a clean clone of commit 49db9fd, 2026-12-26, with an empty HOME (1,321 s on 8 cores): `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. Both ended in SIGNOFF PASS. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); the drawn geometry (the ground drop); the Python model, whose inputs are simulated at the same corner on the extracted core (model); the SAR's RTL in its own testbench (RTL); or the logic placed and routed by the stock OpenROAD flow (routed logic). Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -68,13 +60,13 @@ From `.ci/run` on a clean clone of commit 33ed077, 2026-12-25: `signoff run sign
 | Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.2017 | LSB | tt rspread=0.8 | 3.2017 | 18.253 | met | extracted core |
 | StrongARM input offset, standard deviation | at most 2 | 0.8198424 | mV | tt, sigma of 30 samples | 0.8198424 | 0.8198424 | met | schematic |
 | Output shift from gate leakage through the filter, hot | at most 0.2 | 0.00207068 | % | fast_hot temp=85 | 0.00022499 | 0.0020707 | met | extracted core |
-| Model against transistors on calibrated current | at most 1 |  | % |  |  |  | not built | - |
-| Calibration yield over resistor spread and mismatch, from the model | at least 99.7 |  | % |  |  |  | not built (stretch) | - |
-| SAR codes found exactly by the self-checking bench, of 128 | at least 128 |  | codes |  |  |  | not built | - |
-| Outputs unknown after reset | at most 0 |  | outputs |  |  |  | not built | - |
-| Worst setup slack, slow and fast | at least 0 |  | ns |  |  |  | not built | - |
-| Worst hold slack, slow and fast | at least 0 |  | ns |  |  |  | not built | - |
-| Routing and antenna violations | at most 0 |  | violations |  |  |  | not built | - |
+| Model against transistors on calibrated current | at most 1 | 0.0159929 | % | fast_hot | 0.0019423 | 0.015993 | met | model |
+| Calibration yield over resistor spread and mismatch, from the model | at least 99.7 | 100 | % | tt | 100 | 100 | met (stretch) | model |
+| SAR codes found exactly by the self-checking bench, of 128 | at least 128 | 128 | codes | tt | 128 | 128 | met | RTL |
+| Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
+| Worst setup slack, slow and fast | at least 0 | 98.9261 | ns | tt | 98.9261 | 98.9261 | met | routed logic |
+| Worst hold slack, slow and fast | at least 0 | 0.1257 | ns | tt | 0.1257 | 0.1257 | met | routed logic |
+| Routing and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic |
 | Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.17375 | % | slow_cold tramp=1e-06 | 0.07973 | 0.17375 | met | extracted core |
 | Supply current after calibration at rspread 0.8 | at most 350 | 308.793 | uA | tt rspread=0.8 | 308.793 | 308.793 | met | extracted core |
 | Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 14.1958 | pA/rtHz | slow_cold rspread=1.25 | 13.065 | 14.196 | met | extracted core |
@@ -83,10 +75,67 @@ From `.ci/run` on a clean clone of commit 33ed077, 2026-12-25: `signoff run sign
 | Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.315917 | us | slow_cold | 1.5278 | 2.3159 | met | extracted core |
 | Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00317874 | % | fast_hot | 0.00076329 | 0.0031787 | met | extracted core |
 | Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 67.59159 | deg | fast_hot | 67.592 | 72.323 | met | extracted core |
+| Model's trim code against the transistors' DC trim search | at most 1 | 0 | codes | tt | 0 | 0 | met | model |
+| Model against transistors on the output before trim, worst of codes 0, 64 and 127 | at most 1 | 0.0203673 | % | fast_hot | 0.0034592 | 0.020367 | met | model |
+| Calibrated output error at 3 sigma over resistor spread and mismatch, from the model | at most 3 | 1.16098 | % | slow_cold | 0.92553 | 1.161 | met | model |
 
 The core's area from the layout is 7,008.7 um2 (`signoff run signoff/core.toml`, same run).
 
-At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core) every row is met: the calibrated error is at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.039% at the three corners of the run above (0.014% tt, 0.006% slow_cold, 0.039% fast_hot) and 0.057% at the crossings (`cal`, done_shift_pct, extracted core), and the replica drain sits within 0.8 mV of 0.6 V at the last decision. Through a 1 ms supply ramp with EN tied high, the calibrated error is 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot (`make ramp` of 2026-12-25 on the cal_ramp deck of commit ac32b73, extracted core, outside CI).
+At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core) every row is met: the calibrated error is at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.039% at the three corners of the run above and 0.057% at the crossings (`cal`, done_shift_pct, extracted core). Through a 1 ms supply ramp with EN tied high, the calibrated error is 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot (`make ramp` of 2026-12-25 on the cal_ramp deck of commit ac32b73, extracted core, outside CI). That deck limited the step to 50 ns, and the deck of the run above limits it to 20 ns. The 1 ms ramp has not been run again with it.
+
+## Calibration accuracy
+
+The error before trim is that of an IP whose code is held at the value that the typical set resistor needs, over the set resistor's spread of -20 to +25% about its typical value. The error after trim is that of the nominal devices over the same spread. The error at 3 sigma and the calibration yield add the mismatch of the replica against the outputs, the fold mirror, the DAC units and the comparator input pair, drawn from the spreads that the model bench measured at the corner (20,000 draws with a fixed seed, resistor spread uniform). A calibration counts towards the yield only if all four outputs are within 3%. All figures are from the model bench of the run above.
+
+| Corner | Error before trim (%) | Error after trim (%) | Error at 3 sigma (%) | Yield (%) | LSB (% of I_R) | Code, model and transistors |
+|---|---|---|---|---|---|---|
+| tt | 24.76 | 0.259 | 1.01 | 100 | 0.550 | 50, 50 |
+| slow_cold | 24.72 | 0.258 | 1.16 | 100 | 0.548 | 71, 71 |
+| fast_hot | 24.85 | 0.258 | 0.93 | 100 | 0.550 | 28, 28 |
+
+The model reads its block figures from simulations at the corner: the DAC's output at every code from one swept operating point, the copy ratios of the reference loop, the fold's transfer with its half-LSB offset (0.50 LSB), the comparator's systematic offset from one search with the real source networks (-0.0125 mV at tt), the output noise from .noise, and the spreads from DC mismatch decks under its own statistical header. The spreads at tt are 0.22% for the replica against an output, 0.19% for the fold, 0.70% for one DAC unit and 0.84 mV for the comparator pair. It then finds the code as the SAR does, rounding by the half-LSB source, and gives the calibrated current. Against the DC trim search of the transistors it finds the same code at every corner, agrees on the calibrated current within 0.016%, and on the untrimmed output at codes 0, 64 and 127 within 0.021%.
+
+![Output current against resistor spread](spread.png)
+
+## Supply current
+
+| Condition | tt | slow_cold | fast_hot | From |
+|---|---|---|---|---|
+| after calibration, outputs excluded (uA) | 270.1 | 251.1 | 291.4 | extracted core, `cal` |
+| after calibration, rspread 0.8 (uA) | 308.8 | | | extracted core, `cal` |
+| EN low, before the enable edge (uA) | 0.10 | 0.02 | 1.52 | extracted core, `cal` |
+
+The EN-low figure is the mean supply current from 1 to 1.9 us of the cal bench, before EN rises at 2 us, with the supply at its full value and CLK running.
+
+## Output compliance
+
+An output holds its current within 0.53% over 0.4 to 0.9 V at slow_cold, the worst corner. Below 0.4 V the output cascode and then the main device leave saturation. The load that sets an output's voltage must keep it above the knee at the lowest supply and the highest current.
+
+| Output voltage (V) | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.90 | 0.95 | 1.00 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| change from 0.6 V (%) | -24.9 | -9.08 | -3.39 | -1.67 | -0.74 | -0.36 | -0.25 | +0.28 | +0.32 | +0.36 |
+
+The output falls 2% below its value at 0.6 V at 0.237 V. The figures are from the compliance bench of the run above at slow_cold (extracted core), which after the row's sweeps takes output 1 down to 50 mV and up to 50 mV below the supply.
+
+![Output current against output voltage](compliance.png)
+
+## Noise
+
+Each output's current noise at 100 kHz, with the code frozen, is 10.65 pA/rtHz at tt, 11.09 at slow_cold and 10.11 at fast_hot (`noise`, extracted core). At rspread 1.25, where the code and the DAC's share of the noise are largest, it reaches 14.20 pA/rtHz at slow_cold. The stretch goal of 8 pA/rtHz is not met. ngspice's .noise runs with the code frozen and the clock stopped, so the figures hold after DONE, and no figure is given for the calibration itself.
+
+![Output current noise](noise.png)
+
+## Logic
+
+The sequencer and SAR (`rtl/sar.sv`) take 147 standard cells and 2,382 um2 after the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`). With a 1 MHz clock and a 5% derate, the worst setup slack is 98.93 ns (slow corner, 1.08 V, 125 C) and the worst hold slack 0.126 ns (fast corner, 1.32 V, -40 C), from OpenSTA on the routed database with its extracted parasitics, one corner loaded at a time. The router and check_antennas report no violations. The Icarus reset test holds EN high and PGOOD low from time zero and finds no output unknown after any reset.
+
+## Core layout
+
+![Drawn core](core.png)
+
+The core holds the master, the replica, the four outputs, their cascodes and their dummies. `layout/core.py` draws it with gdstk, and it measures 84.8 by 82.65 um (7,009 um2). The 60 main fingers (W = L = 6 um) form a 5 by 6 array of two-finger units whose lower half is the point reflection of the upper half, so each device's ten fingers lie symmetrically about the array centre. A ring of 36 dummy fingers surrounds the array, and the cascodes (W = 7.5 um, L = 0.5 um) sit in their own rows above and below it with four dummies. Every source reaches a Metal4 mesh over the substrate-tie rails through the same contacts and via stack, and the replica's return path is that of an output. From the drawn widths and lengths and the kit's resistance per contact and via cut, the worst difference in source voltage between an output after DONE and the replica during the search is 0.0065 mV. The filter capacitor and the other blocks are not drawn.
+
+The drawn core is clean in the kit's DRC, matches `cells/core.spice` in LVS, and meets the kit's LU.b and wide-line spacing rules as measured by `tools/kit_rules.py` (no violations; every N+ area lies within 7.9 um of a substrate tie).
 
 ## Curves
 
@@ -94,8 +143,8 @@ At the four crossing corners (doc/crossings.md, `make crossings` on commit 603ee
 
 ![Output current against trim code at tt](trim.png)
 
-The plots are drawn by `tools/plots.py` from the cal and trim decks at tt of the run above, run again with their waveforms written out; they simulate the extracted core.
+The plots are drawn by `tools/plots.py` from the run above. The calibration, trim and noise decks at tt and the compliance deck at slow_cold are run again with their waveforms written out, and simulate the extracted core. The curve against resistor spread is the model's, from the block figures that the model bench wrote at each corner.
 
-## Not yet characterised
+## Not characterised
 
-The Python model of errors and noise, with the error before and after trim and the calibration yield, the logic's own bench and reset test, and the flow of the logic are not built yet. `signoff/pending` lists them.
+The second output range and the ratioed 25 uA tap are not built. The noise stretch goal is missed, as given above.
