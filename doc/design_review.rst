@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was drawn by working concrete cases thr
    * - S2
      - On a slow supply ramp PGOOD rises near 1.0 V and the whole search ends below 1.08 V, where the replica stack may lose its headroom. The code is then frozen.
      - medium
-     - PGOOD trips between 1.03 and 1.05 V, and the reference loop is sized to hold I_R down to the trip point. The calibrated error after a 1 ms ramp is held to 3% at every corner. In ``make ramp`` (schematic, 2026-12-25) the 1 ms ramp ends with err_pct 0.084% at tt, 0.216% at slow_cold and 0.088% at fast_hot, with DONE at VDD 1.078, 1.080 and 1.071 V, so the whole search ran below 1.08 V at fast_hot and still chose the right code.
-     - project row ``ramp_calibration``: the 1 us ramp in every signoff run; the 1 ms ramp by ``make ramp`` outside CI (about 40 minutes a corner), listed in ``signoff/pending`` for that reason
+     - PGOOD trips between 1.03 and 1.05 V, and the reference loop is sized to hold I_R down to the trip point. The calibrated error after a 1 ms ramp is held to 3% at every corner. In the signoff sim runs of ``make ramp`` on commit 67328f4 (extracted core, 2026-12-26) the 1 ms ramp ends with err_pct 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot, with DONE at VDD 1.078, 1.080 and 1.071 V, so the whole search ran below 1.08 V at tt and fast_hot and still chose the codes of the calibration at full supply (50, 71 and 28).
+     - project row ``ramp_calibration``: the 1 us ramp in every signoff run; the 1 ms ramp by ``make ramp`` outside CI (26 to 31 minutes a corner on one thread), recorded in this row
    * - S3
      - Calibrated current and noise can pass on the schematic core while a drawn core with a 4 mV drop along its source line shifts one output by 3 to 4%.
      - medium

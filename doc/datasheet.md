@@ -81,7 +81,7 @@ From `.ci/run` on a clean clone of commit 49db9fd, 2026-12-26, with an empty HOM
 
 The core's area from the layout is 7,008.7 um2 (`signoff run signoff/core.toml`, same run).
 
-At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core) every row is met: the calibrated error is at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.039% at the three corners of the run above and 0.057% at the crossings (`cal`, done_shift_pct, extracted core). Through a 1 ms supply ramp with EN tied high, the calibrated error is 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot (`make ramp` of 2026-12-25 on the cal_ramp deck of commit ac32b73, extracted core, outside CI). That deck limited the step to 50 ns, and the deck of the run above limits it to 20 ns. The 1 ms ramp has not been run again with it.
+At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core) every row is met: the calibrated error is at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.039% at the three corners of the run above and 0.057% at the crossings (`cal`, done_shift_pct, extracted core). Through a 1 ms supply ramp with EN tied high, the calibrated error is 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot, and DONE rises with VDD at 1.078, 1.080 and 1.071 V (`make ramp` on commit 67328f4, 2026-12-26, extracted core, outside CI). The codes are those of the calibration at full supply.
 
 ## Calibration accuracy
 
