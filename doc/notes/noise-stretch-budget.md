@@ -6,7 +6,7 @@ Each output's noise at 100 kHz is 10.65 pA/rtHz at tt, 11.09 at slow_cold and 10
 
 ## Cause
 
-The model bench of the same run splits the .noise result of output 1 by block (code frozen, extracted core). At tt, in pA/rtHz:
+The model bench of the same run splits the .noise result of output 1 by block (code frozen, extracted core), in pA/rtHz:
 
 | Block | tt | slow_cold |
 |---|---|---|
@@ -21,7 +21,7 @@ The model bench of the same run splits the .noise result of output 1 by block (c
 | set resistor | 1.90 | 1.76 |
 | all others | under 0.7 each | under 0.6 each |
 
-No single block dominates. The two core devices alone give 5.4 pA/rtHz, so 8 pA/rtHz needs the power of all the other blocks together cut to about 40% of its value at tt, which means more than twice the gate area in the pass device, the PMOS copies, the DAC and the op-amp's input pair, and a larger core.
+No single block dominates. The two core devices alone give 5.4 pA/rtHz, so 8 pA/rtHz needs the power of all the other blocks together cut to about 40% of its value at tt, which means more than twice the gate area in the pass device, the PMOS copies, the DAC and the op-amp's input pair. The core itself would not need to change.
 
 ## Fix
 
