@@ -22,7 +22,7 @@ The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 
 
 The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), the drawn geometry itself (the ground drop), the Python model (whose inputs are simulated on the extracted core at the same corner), the RTL in its own testbench, or the logic routed by the stock OpenROAD flow. signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
 
-Run: `.ci/run` on a clean clone of commit 49db9fd, 2026-12-26, with an empty HOME. The whole of `.ci/run` took 1,321 s (22 minutes) on 8 cores: pytest, the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 980 s, its planted faults 290 s). Both configurations end in SIGNOFF PASS. The drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault (tests/faults/layout_column_sign.patch) is caught by LVS. The whole IP meets all 31 rows that gate, and its three planted faults are caught: a Miller network on the wrong node of the op-amp (tests/faults/ota_miller_node.patch) by the loop row, a DAC bit drawn with one unit missing (tests/faults/dac_bit4_unit.patch) by trim_step, and a SAR that keeps the bit under test on the wrong comparator level (tests/faults/sar_compare_sense.patch) by logic_codes. Of the stretch rows, the calibrated error of 1.5% and the calibration yield of 99.7% are met, and the noise of 8 pA/rtHz is missed (11.09 pA/rtHz at slow_cold). signoff noted that in the noise and cal_ramp benches one operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md).
+Run: `.ci/run` on a clean clone of commit 49db9fd, 2026-12-26, with an empty HOME. The whole of `.ci/run` took 1,321 s (22 minutes) on 8 cores: pytest, the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 980 s, its planted faults 290 s). The last clean-clone run, of commit 39861ff (1,377 s, after the 1 ms ramp record and a design note), gave the same table. Both configurations end in SIGNOFF PASS. The drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault (tests/faults/layout_column_sign.patch) is caught by LVS. The whole IP meets all 31 rows that gate, and its three planted faults are caught: a Miller network on the wrong node of the op-amp (tests/faults/ota_miller_node.patch) by the loop row, a DAC bit drawn with one unit missing (tests/faults/dac_bit4_unit.patch) by trim_step, and a SAR that keeps the bit under test on the wrong comparator level (tests/faults/sar_compare_sense.patch) by logic_codes. Of the stretch rows, the calibrated error of 1.5% and the calibration yield of 99.7% are met, and the noise of 8 pA/rtHz is missed (11.09 pA/rtHz at slow_cold). signoff noted that in the noise and cal_ramp benches one operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
