@@ -1,11 +1,21 @@
+# python packages live in a virtual environment, which the command benches find first
+VENV := build/venv
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables logic layout kit-rules layout-plot test cal signoff clean crossings ramp
+venv: $(VENV)/bin/python3
 
-all: tables logic layout
+$(VENV)/bin/python3: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+.PHONY: venv all tables logic layout kit-rules layout-plot test cal signoff clean crossings ramp
+
+all: venv tables logic layout
 
 tables: build/tables/nmos_tt.csv
 
