@@ -11,6 +11,9 @@ hn4 n4 0 vout4 1
 
 .include $ROOT/benches/trim_search.inc
 
+* the first noise analysis takes the operating point from scratch; the later ones start from it,
+* so the circuit is not reloaded between them (a reload costs a 30 us power-up transient where
+* source stepping fails, as at the top of the trim range)
 .control
 set worst = 0
 set measured = 0
@@ -24,7 +27,6 @@ foreach out 1 2 3 4
   let measured = $measured + 1
   set measured = "$&measured"
   destroy
-  reset
 end
 if $measured eq 4
   echo "in_pa = $worst"

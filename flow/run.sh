@@ -14,7 +14,7 @@ fail() {
 }
 
 orfs() {
-    timeout 600 make -f "$flow_home/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+    make -f "$flow_home/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
         WORK_HOME="$work" NUM_CORES=2 "$@"
 }
 
@@ -58,14 +58,14 @@ for corner in slow fast; do
     upper=$(echo "$corner" | tr a-z A-Z)
     lib=$(setting "${upper}_LIB_FILES")
     if ! TIMING_CORNER=$corner TIMING_LIB=$lib RESULTS_DIR=$results SDC_FILE=$sdc \
-        timeout 300 "$openroad" -exit -no_init -no_splash -threads 2 \
+        "$openroad" -exit -no_init -no_splash -threads 2 \
         "$root/flow/timing.tcl" > "timing_$corner.log" 2>&1; then
         tail -n 30 "timing_$corner.log" >&2
         fail "timing at the $corner corner failed"
     fi
 done
 
-if ! RESULTS_DIR=$results timeout 300 "$openroad" -exit -no_init -no_splash -threads 2 \
+if ! RESULTS_DIR=$results "$openroad" -exit -no_init -no_splash -threads 2 \
     "$root/flow/layout.tcl" > layout.log 2>&1; then
     tail -n 30 layout.log >&2
     fail "the check of the final database failed"

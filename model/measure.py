@@ -35,6 +35,26 @@ def parse_values(text):
     return values
 
 
+def read_columns(path):
+    """a table of ngspice's wrdata with one scale column and the vector names on its first line"""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise ModelError(f"table unreadable: {error}") from None
+    if len(lines) < 2:
+        raise ModelError(f"{path} holds no rows")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise ModelError(f"{path} repeats a column name")
+    try:
+        rows = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise ModelError(f"{path} holds a garbled row") from None
+    if rows.shape[1] != len(names) or not np.all(np.isfinite(rows)):
+        raise ModelError(f"{path} has rows that do not fit its {len(names)} columns")
+    return {name: rows[:, index] for index, name in enumerate(names)}
+
+
 def require(values, name):
     if name not in values:
         raise ModelError(f"simulation printed no {name}")
@@ -78,8 +98,8 @@ def statistical_header(header_text, seed):
     return "\n".join(lines) + "\n"
 
 
-def kit_sheet(header_text, section=None):
-    """rppd sheet resistance of the header's cornerRES section, or of another section of the same file"""
+def kit_sheet(header_text, section=None, resistor="rppd"):
+    """sheet resistance of a kit resistor in the header's cornerRES section, or in another section of the file"""
     for line in header_text.splitlines():
         match = re.match(r"^\s*\.lib\s+(\S*cornerRES\.lib)\s+(\S+)\s*$", line, re.IGNORECASE)
         if match:
@@ -100,10 +120,20 @@ def kit_sheet(header_text, section=None):
         elif fields and fields[0].lower() == ".endl":
             inside = False
         elif inside:
-            match = re.match(r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", line, re.IGNORECASE)
+            match = re.match(rf"^\s*\.param\s+rsh_{resistor}\s*=\s*(\S+)", line, re.IGNORECASE)
             if match:
                 return float(match.group(1))
-    raise ModelError(f"{path} gives no rsh_rppd in section {wanted}")
+    raise ModelError(f"{path} gives no rsh_{resistor} in section {wanted}")
+
+
+def sheet_sigma_pct(header_text, resistor):
+    """the kit's bcs and wcs sheets taken as three sigma about the typical one"""
+    typical = kit_sheet(header_text, "res_typ", resistor)
+    low = kit_sheet(header_text, "res_bcs", resistor)
+    high = kit_sheet(header_text, "res_wcs", resistor)
+    if not low < typical < high:
+        raise ModelError(f"kit sheets of {resistor} are not ordered: {low}, {typical}, {high}")
+    return 100 * (high - low) / (6 * typical)
 
 
 def spread_pct(samples):
@@ -188,6 +218,50 @@ def instance_device(netlist_text, subckt, instance):
     raise ModelError(f"{subckt} holds no {instance}")
 
 
+def device_lines(netlist_text, subckt):
+    """kit devices of a cell: name, nodes and model of each instance"""
+    devices = []
+    for line in subckt_body(netlist_text, subckt):
+        fields = line.split("$")[0].split()
+        if len(fields) >= 6 and fields[0].lower().startswith("x") and fields[5].startswith("sg13_lv_"):
+            devices.append((fields[0].lower(), [node.lower() for node in fields[1:5]], fields[5]))
+    return devices
+
+
+def count_units(netlist_text, subckt, gate, drain):
+    """unit fingers of one copy: devices on that gate line with that drain node"""
+    count = sum(1 for _, nodes, _ in device_lines(netlist_text, subckt) if nodes[1] == gate and nodes[0] == drain)
+    if count == 0:
+        raise ModelError(f"{subckt} has no device with gate {gate} and drain {drain}")
+    return count
+
+
+def design_constants(netlist_text):
+    """the copy ratios that the cells draw: the dac reference copy of I_R and the units behind one lsb"""
+    passes = count_units(netlist_text, "pmirror", "pg", "pa")
+    dac_copies = count_units(netlist_text, "pmirror", "pg", "da")
+    reference_units = count_units(netlist_text, "dac7", "dg", "ref_mid")
+    return {"dac_copy": dac_copies / passes, "lsb_divider": passes * reference_units / dac_copies}
+
+
+def set_resistor(refloop_text, top="x", bottom="vss"):
+    """the set resistor's kit segments in refloop, as written, with their own nodes"""
+    segments = []
+    for line in subckt_body(refloop_text, "refloop"):
+        fields = line.split("$")[0].split()
+        if fields and fields[0].lower().startswith("xrset"):
+            if len(fields) < 5 or fields[4].lower() not in ("rppd", "rhigh"):
+                raise ModelError(f"set resistor segment not understood: {line.strip()}")
+            segments.append({"name": fields[0].lower(), "nodes": [node.lower() for node in fields[1:4]],
+                             "kind": fields[4].lower(), "params": " ".join(fields[5:])})
+    if not segments:
+        raise ModelError("refloop holds no set resistor")
+    ends = [node for segment in segments for node in segment["nodes"][:2]]
+    if top not in ends or bottom not in ends:
+        raise ModelError(f"set resistor does not run from {top} to {bottom}")
+    return segments
+
+
 def core_roles(netlist_text):
     """instance name to role in the core, from its connections (drain and source may be swapped)"""
     roles = {}
@@ -220,20 +294,25 @@ TOP_GROUPS = {"xdac": "dac", "xfilter": "filter", "xfold": "fold", "xcmp": "comp
 
 def noise_group(name, core):
     """block of one .noise contribution, from its instance path"""
-    path = name.split(".")
-    if len(path) < 4 or path[1] != "xdut":
+    path = name.split(".")[1:]
+    if path and path[0] == "xdut":
+        path = path[1:]
+    if len(path) < 2 or not (path[0] in TOP_GROUPS or path[0] in ("xcore", "xref")):
         return "bench"
-    block = path[2]
+    block = path[0]
     if block == "xcore":
-        return core.get(path[3], "core_other")
+        return core.get(path[1], "core_other")
     if block == "xref":
-        if path[3] == "xmirror" and len(path) > 4:
+        if path[1] == "xmirror" and len(path) > 2:
             for prefix, group in MIRROR_GROUPS:
-                if path[4].startswith(prefix):
+                if path[2].startswith(prefix):
                     return group
             return "mirror_other"
-        return REFLOOP_GROUPS.get(path[3], "refloop_other")
-    return TOP_GROUPS.get(block, "other")
+        for prefix, group in REFLOOP_GROUPS.items():
+            if path[1].startswith(prefix):
+                return group
+        return "refloop_other"
+    return TOP_GROUPS[block]
 
 
 def noise_blocks(noise_text, core):

@@ -7,38 +7,51 @@ CODES = 128
 BITS = 7
 OUTPUTS = 4
 
-# design constants of cells/refloop.spice, cells/pmirror.spice and cells/dac7.spice
-SET_LENGTH_UM = 59.0
-SET_WIDTH_UM = 2.0
-DAC_COPY = 2.0 / 13.0
-
 ERROR_LIMIT_PCT = 3.0
 SPREAD_LOW = 0.8
 SPREAD_HIGH = 1.25
 THREE_SIGMA_SHARE = 99.73
 
+# the temperature range; the code is frozen where the part was calibrated and read at both ends
+TEMP_COLD = -40.0
+TEMP_HOT = 85.0
+
 SCALARS = (
     "vref",
     "rext",
     "rspread",
-    "sheet_ohm",
-    "sheet_typical_ohm",
-    "end_ohm",
+    "r_set_ohm",
+    "r_set_typical_ohm",
     "ota_offset_mv",
     "master_copy_ratio",
+    "dac_copy",
     "dac_copy_ratio",
+    "replica_ratio",
+    "output_ratio",
     "fold_ratio",
     "half_fraction",
     "offset_mean_mv",
     "offset_sigma_mv",
+    "decision_noise_mv",
     "replica_sigma_pct",
     "fold_sigma_pct",
     "dac_unit_sigma_pct",
+    "temp_cal",
+    "r_ppd_cal_ohm",
+    "r_ppd_cold_ohm",
+    "r_ppd_hot_ohm",
+    "r_high_cal_ohm",
+    "r_high_cold_ohm",
+    "r_high_hot_ohm",
+    "rppd_sheet_sigma_pct",
+    "rhigh_sheet_sigma_pct",
 )
 SPREADS = ("offset_sigma_mv", "replica_sigma_pct", "fold_sigma_pct", "dac_unit_sigma_pct")
-POSITIVE = ("vref", "rext", "rspread", "sheet_ohm", "sheet_typical_ohm", "master_copy_ratio", "dac_copy_ratio",
-            "fold_ratio", "half_fraction")
-TABLES = ("dac_gain", "replica_ratio", "output_ratio")
+POSITIVE = ("vref", "rext", "rspread", "r_set_ohm", "r_set_typical_ohm", "master_copy_ratio", "dac_copy",
+            "dac_copy_ratio", "replica_ratio", "output_ratio", "fold_ratio", "half_fraction", "r_ppd_cal_ohm",
+            "r_ppd_cold_ohm", "r_ppd_hot_ohm", "rppd_sheet_sigma_pct")
+NOT_NEGATIVE = ("decision_noise_mv", "r_high_cal_ohm", "r_high_cold_ohm", "r_high_hot_ohm", "rhigh_sheet_sigma_pct")
+TABLES = ("dac_gain",)
 
 
 class ModelError(ValueError):
@@ -65,18 +78,20 @@ def check_figures(figures):
     for name in POSITIVE:
         if checked[name] <= 0:
             raise ModelError(f"block figure {name} must be positive, got {checked[name]}")
+    for name in NOT_NEGATIVE:
+        if checked[name] < 0:
+            raise ModelError(f"block figure {name} must not be negative, got {checked[name]}")
     for name in SPREADS:
         if checked[name] <= 0:
             raise ModelError(f"spread {name} is {checked[name]}: a mismatch bench that draws nothing")
+    if not TEMP_COLD <= checked["temp_cal"] <= TEMP_HOT:
+        raise ModelError(f"calibration temperature {checked['temp_cal']} lies outside the range")
 
     for name in TABLES:
         table = figures.get(name)
         if not isinstance(table, (list, tuple, np.ndarray)) or len(table) != CODES:
             raise ModelError(f"block figure {name} must hold {CODES} codes")
         checked[name] = np.array([_number(f"{name}[{code}]", value) for code, value in enumerate(table)])
-    for name in ("replica_ratio", "output_ratio"):
-        if checked[name].min() <= 0:
-            raise ModelError(f"block figure {name} must be positive at every code")
     if bit_weights(checked["dac_gain"]).min() <= 0:
         raise ModelError("block figure dac_gain has a bit that adds no current")
 
@@ -100,9 +115,9 @@ def load_figures(path):
 
 # reference and dac
 
-def set_resistance(sheet_ohm, end_ohm, rspread, length_um=SET_LENGTH_UM, width_um=SET_WIDTH_UM):
-    """R_set = R_sheet * L * rspread / W + R_end"""
-    return sheet_ohm * length_um * rspread / width_um + end_ohm
+def set_resistance(r_typical_ohm, rspread):
+    """R_set = rspread R_set,typ"""
+    return r_typical_ohm * rspread
 
 
 def reference_current(vref, r_set, ota_offset_mv=0.0):
@@ -110,9 +125,9 @@ def reference_current(vref, r_set, ota_offset_mv=0.0):
     return (vref + 1e-3 * ota_offset_mv) / r_set
 
 
-def dac_current(i_r, gain, dac_copy_ratio=1.0):
-    """I_dac = k_d (2/13) I_R g(code)"""
-    return dac_copy_ratio * DAC_COPY * i_r * gain
+def dac_current(i_r, gain, dac_copy, dac_copy_ratio=1.0):
+    """I_dac = k_d c I_R g(code), c the designed copy (2/13)"""
+    return dac_copy_ratio * dac_copy * i_r * gain
 
 
 def master_current(i_r, i_dac, master_copy_ratio=1.0):
@@ -120,9 +135,9 @@ def master_current(i_r, i_dac, master_copy_ratio=1.0):
     return master_copy_ratio * i_r + i_dac
 
 
-def lsb_pct(gain):
-    """LSB / I_R = (2/13) (g(127) - g(0)) / 127"""
-    return 100 * DAC_COPY * (gain[-1] - gain[0]) / (CODES - 1)
+def lsb_pct(gain, dac_copy):
+    """LSB / I_R = c (g(127) - g(0)) / 127"""
+    return 100 * dac_copy * (gain[-1] - gain[0]) / (CODES - 1)
 
 
 def bit_weights(gain):
@@ -138,12 +153,12 @@ def code_bits(codes):
 # replica, fold and comparator
 
 def replica_current(i_master, replica_ratio):
-    """I_repl = k_rm(code) I_master"""
+    """I_repl = k_rm I_master"""
     return replica_ratio * i_master
 
 
 def output_current(i_master, output_ratio):
-    """I_out = k_om(code) I_master"""
+    """I_out = k_om I_master, the master read during the search and the output after DONE"""
     return output_ratio * i_master
 
 
@@ -159,18 +174,20 @@ def rext_voltage(i_fold, rext):
 
 def comparator_threshold(vref, offset_mv):
     """V_trip = VREF + V_os"""
-    return vref + 1e-3 * offset_mv
+    return vref + 1e-3 * np.asarray(offset_mv)
 
 
 def sar_search(v_rext, threshold):
-    """keep bit while V_rext(trial) < V_trip, MSB first"""
+    """keep bit while V_rext(trial) < V_trip, MSB first; a threshold a row, or one a row and decision"""
     v_rext = np.atleast_2d(v_rext)
     rows = np.arange(v_rext.shape[0])
-    threshold = np.broadcast_to(threshold, rows.shape)
+    threshold = np.asarray(threshold, dtype=float)
+    if threshold.ndim < 2:
+        threshold = np.repeat(np.broadcast_to(threshold, rows.shape)[:, None], BITS, axis=1)
     code = np.zeros(rows.shape, dtype=int)
-    for bit in reversed(range(BITS)):
+    for decision, bit in enumerate(reversed(range(BITS))):
         trial = code | (1 << bit)
-        keep = v_rext[rows, trial] < threshold
+        keep = v_rext[rows, trial] < threshold[:, decision]
         code = np.where(keep, trial, code)
     return code
 
@@ -185,73 +202,91 @@ def noise_rss(block_noise):
     return math.sqrt(sum(value**2 for value in block_noise.values()))
 
 
+# temperature drift of the set resistor with the code frozen
+
+def set_resistance_at(figures, end, relative_high=1.0):
+    """R_set(T) = R_ppd(T) + x_h R_high(T), x_h the rhigh sheet against the rppd sheet"""
+    return figures[f"r_ppd_{end}_ohm"] + relative_high * figures[f"r_high_{end}_ohm"]
+
+
+def drift_factor(figures, end, relative_high=1.0):
+    """I(T_read) / I(T_cal) = R_set(T_cal) / R_set(T_read)"""
+    return set_resistance_at(figures, "cal", relative_high) / set_resistance_at(figures, end, relative_high)
+
+
+def relative_sheet_sigma(figures):
+    """the kit draws the two sheets independently, so their ratio spreads by both"""
+    return math.hypot(figures["rppd_sheet_sigma_pct"], figures["rhigh_sheet_sigma_pct"]) / 100
+
+
 # nominal calibration
 
 def target_current(figures):
     return figures["vref"] / figures["rext"]
 
 
-def reference_at(figures, rspread, sheet_ohm=None):
-    sheet_ohm = figures["sheet_ohm"] if sheet_ohm is None else sheet_ohm
-    r_set = set_resistance(sheet_ohm, figures["end_ohm"], rspread)
+def reference_at(figures, rspread=None, typical=False):
+    if rspread is None and not typical:
+        r_set = figures["r_set_ohm"]
+    else:
+        r_set = set_resistance(figures["r_set_typical_ohm"], figures["rspread"] if rspread is None else rspread)
     return reference_current(figures["vref"], r_set, figures["ota_offset_mv"])
 
 
 def master_by_code(figures, i_r, gain=None):
     gain = figures["dac_gain"] if gain is None else gain
-    i_dac = dac_current(i_r, gain, figures["dac_copy_ratio"])
+    i_dac = dac_current(i_r, gain, figures["dac_copy"], figures["dac_copy_ratio"])
     return master_current(i_r, i_dac, figures["master_copy_ratio"])
 
 
-def calibrate(figures, rspread=None, sheet_ohm=None):
-    rspread = figures["rspread"] if rspread is None else rspread
-    i_r = reference_at(figures, rspread, sheet_ohm)
+def calibrate(figures, rspread=None, typical=False):
+    i_r = reference_at(figures, rspread, typical)
     master = master_by_code(figures, i_r)
     replica = replica_current(master, figures["replica_ratio"])
     v_rext = rext_voltage(fold_current(replica, i_r, figures["fold_ratio"], figures["half_fraction"]), figures["rext"])
     code = int(sar_search(v_rext, comparator_threshold(figures["vref"], figures["offset_mean_mv"]))[0])
-    return {"code": code, "i_r": i_r, "i_out": output_current(master[code], figures["output_ratio"][code])}
+    return {"code": code, "i_r": i_r, "i_out": output_current(master[code], figures["output_ratio"])}
 
 
-def untrimmed_output(figures, code, rspread=None, sheet_ohm=None):
-    rspread = figures["rspread"] if rspread is None else rspread
-    master = master_by_code(figures, reference_at(figures, rspread, sheet_ohm))
-    return output_current(master[code], figures["output_ratio"][code])
+def untrimmed_output(figures, code, rspread=None, typical=False):
+    master = master_by_code(figures, reference_at(figures, rspread, typical))
+    return output_current(master[code], figures["output_ratio"])
 
 
 def spread_grid(points=451):
     return np.linspace(SPREAD_LOW, SPREAD_HIGH, points)
 
 
-# the resistor spread is taken about the kit's typical sheet resistance at the corner's temperature
+# the resistor spread is taken about the kit's typical sheets at the corner's temperature
 
 def error_before_trim(figures):
     """worst |e| over the spread at the code that the typical resistor needs"""
-    sheet = figures["sheet_typical_ohm"]
-    code = calibrate(figures, 1.0, sheet)["code"]
+    code = calibrate(figures, 1.0, typical=True)["code"]
     target = target_current(figures)
-    worst = max(abs(error_pct(untrimmed_output(figures, code, spread, sheet), target)) for spread in spread_grid())
+    worst = max(abs(error_pct(untrimmed_output(figures, code, spread, typical=True), target))
+                for spread in spread_grid())
     return float(worst), code
 
 
 def error_after_trim(figures):
     """worst |e| of the nominal calibration over the spread"""
-    sheet = figures["sheet_typical_ohm"]
     target = target_current(figures)
-    return float(max(abs(error_pct(calibrate(figures, spread, sheet)["i_out"], target)) for spread in spread_grid()))
+    return float(max(abs(error_pct(calibrate(figures, spread, typical=True)["i_out"], target))
+                     for spread in spread_grid()))
 
 
-# mismatch
+# mismatch, decision noise and temperature
 
 def monte_carlo(figures, draws=20000, seed=7):
-    """calibrated error of every output, resistor spread uniform and mismatch gaussian"""
+    """calibrated error of every output, read where it was calibrated and at both ends of the range:
+    resistor spread uniform, mismatch, decision noise and the relative sheet of rhigh gaussian"""
     if draws < 1:
         raise ModelError("monte carlo needs at least one draw")
     rng = np.random.default_rng(seed)
     gain = figures["dac_gain"]
 
     spread = rng.uniform(SPREAD_LOW, SPREAD_HIGH, draws)
-    i_r = reference_at(figures, spread, figures["sheet_typical_ohm"])
+    i_r = reference_at(figures, spread, typical=True)
 
     # bit k holds 2^k units, so its relative spread is sigma_unit / sqrt(2^k)
     unit_sigma = figures["dac_unit_sigma_pct"] / 100
@@ -266,19 +301,23 @@ def monte_carlo(figures, draws=20000, seed=7):
 
     fold = figures["fold_ratio"] * (1 + rng.standard_normal(draws) * figures["fold_sigma_pct"] / 100)
     offset = figures["offset_mean_mv"] + rng.standard_normal(draws) * figures["offset_sigma_mv"]
+    noise = rng.standard_normal((draws, BITS)) * figures["decision_noise_mv"]
+    relative_high = 1 + rng.standard_normal(draws) * relative_sheet_sigma(figures)
 
     replica = replica_current(master, figures["replica_ratio"]) * (1 + replica_error[:, None])
     v_rext = rext_voltage(fold_current(replica, i_r[:, None], fold[:, None], figures["half_fraction"]), figures["rext"])
-    code = sar_search(v_rext, comparator_threshold(figures["vref"], offset))
+    code = sar_search(v_rext, comparator_threshold(figures["vref"], offset[:, None] + noise))
 
     master_found = master[np.arange(draws), code]
-    outputs = output_current(master_found, figures["output_ratio"][code])[:, None] * (1 + output_error)
-    return error_pct(outputs, target_current(figures)), code
+    outputs = output_current(master_found, figures["output_ratio"])[:, None] * (1 + output_error)
+    reads = [outputs] + [outputs * drift_factor(figures, end, relative_high)[:, None] for end in ("cold", "hot")]
+    return error_pct(np.stack(reads, axis=2), target_current(figures)), code
 
 
 def yield_pct(errors, limit=ERROR_LIMIT_PCT):
-    """share of calibrations with every output within the limit"""
-    errors = np.atleast_2d(errors)
+    """share of parts with every output within the limit at every temperature read"""
+    errors = np.asarray(errors)
+    errors = errors.reshape(errors.shape[0], -1) if errors.ndim > 1 else np.atleast_2d(errors)
     return float(100 * np.mean(np.all(np.abs(errors) <= limit, axis=1)))
 
 
@@ -292,13 +331,17 @@ def summary(figures, draws=20000, seed=7):
     nominal = calibrate(figures)
     errors, _ = monte_carlo(figures, draws, seed)
     before, untrimmed_code = error_before_trim(figures)
+    drift = [100 * (drift_factor(figures, end) - 1) for end in ("cold", "hot")]
     return {
         "code_model": nominal["code"],
         "i_out_model_ua": 1e6 * nominal["i_out"],
         "i_r_model_ua": 1e6 * nominal["i_r"],
-        "lsb_pct": lsb_pct(figures["dac_gain"]),
+        "lsb_pct": lsb_pct(figures["dac_gain"], figures["dac_copy"]),
         "yield_pct": yield_pct(errors),
         "error_3sigma_pct": error_3sigma_pct(errors),
+        "error_3sigma_calibration_pct": error_3sigma_pct(errors[:, :, 0]),
+        "drift_cold_pct": drift[0],
+        "drift_hot_pct": drift[1],
         "error_before_pct": before,
         "untrimmed_code": untrimmed_code,
         "error_after_pct": error_after_trim(figures),

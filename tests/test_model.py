@@ -1,6 +1,7 @@
 import copy
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -29,9 +30,9 @@ def checked(ideal):
 # equations
 
 def test_set_resistance():
-    assert startcal.set_resistance(260, 35, 1.0) == pytest.approx(260 * 59 / 2 + 35)
-    assert startcal.set_resistance(260, 35, 1.25) == pytest.approx(260 * 59 * 1.25 / 2 + 35)
-    assert startcal.set_resistance(100, 0, 1.0, length_um=10, width_um=2) == pytest.approx(500)
+    assert startcal.set_resistance(7670, 1.0) == pytest.approx(7670)
+    assert startcal.set_resistance(7670, 1.25) == pytest.approx(9587.5)
+    assert startcal.set_resistance(7670, 0.8) == pytest.approx(6136)
 
 
 def test_reference_current():
@@ -41,14 +42,16 @@ def test_reference_current():
 
 
 def test_dac_and_master_current():
-    assert startcal.dac_current(182e-6, 28) == pytest.approx(28 * 28e-6)
-    assert startcal.dac_current(182e-6, 28, 0.5) == pytest.approx(14 * 28e-6)
+    assert startcal.dac_current(182e-6, 28, 2 / 13) == pytest.approx(28 * 28e-6)
+    assert startcal.dac_current(182e-6, 28, 2 / 13, 0.5) == pytest.approx(14 * 28e-6)
+    assert startcal.dac_current(182e-6, 28, 4 / 13) == pytest.approx(56 * 28e-6)
     assert startcal.master_current(78e-6, 22e-6) == pytest.approx(100e-6)
     assert startcal.master_current(78e-6, 22e-6, 1.01) == pytest.approx(78.78e-6 + 22e-6)
 
 
 def test_lsb_and_bit_weights(checked):
-    assert startcal.lsb_pct(checked["dac_gain"]) == pytest.approx(100 / 182)
+    assert startcal.lsb_pct(checked["dac_gain"], checked["dac_copy"]) == pytest.approx(100 / 182)
+    assert startcal.lsb_pct(checked["dac_gain"], 1 / 13) == pytest.approx(50 / 182)
     assert startcal.bit_weights(checked["dac_gain"]) == pytest.approx([2**bit / 28 for bit in range(7)])
     assert startcal.code_bits([5])[0].tolist() == [1, 0, 1, 0, 0, 0, 0]
 
@@ -83,6 +86,15 @@ def test_sar_rows_are_independent():
     rows = np.vstack([ramp, ramp])
     assert startcal.sar_search(rows, np.array([20.5e-3, 90.5e-3])).tolist() == [20, 90]
     assert startcal.sar_search(rows, np.array([90.5e-3, 20.5e-3])).tolist() == [90, 20]
+
+
+def test_sar_takes_one_threshold_a_decision():
+    ramp = 1e-3 * np.arange(128)
+    # the first decision sees a threshold above code 64 and keeps bit 6; the rest sit at 50.5
+    thresholds = np.array([[70e-3] + [50.5e-3] * 6])
+    assert startcal.sar_search(ramp, thresholds)[0] == 64
+    thresholds = np.array([[50.5e-3] * 6 + [1.0]])
+    assert startcal.sar_search(ramp, thresholds)[0] == 51
 
 
 def test_sar_follows_a_missing_step():
@@ -124,7 +136,7 @@ def test_copy_ratios_move_the_code(checked):
     checked["master_copy_ratio"] = 1.01
     assert startcal.calibrate(checked)["code"] < 51
     checked["master_copy_ratio"] = 1.0
-    checked["output_ratio"] = checked["output_ratio"] * 1.01
+    checked["output_ratio"] = 1.01
     result = startcal.calibrate(checked)
     assert result["code"] == 51
     assert startcal.error_pct(result["i_out"], 100e-6) > 0.9
@@ -132,12 +144,16 @@ def test_copy_ratios_move_the_code(checked):
 
 def test_untrimmed_output(checked):
     i_r = 0.6 / (260 * 59 / 2)
-    checked["output_ratio"][127] = 0.99
+    checked["output_ratio"] = 0.99
     assert startcal.untrimmed_output(checked, 127) == pytest.approx(0.99 * i_r * (1 + 127 / 182))
-    checked["output_ratio"][127] = 1.0
+    checked["output_ratio"] = 1.0
     assert startcal.untrimmed_output(checked, 0) == pytest.approx(i_r)
     assert startcal.untrimmed_output(checked, 127) == pytest.approx(i_r * (1 + 127 / 182))
     assert startcal.untrimmed_output(checked, 64, rspread=1.25) == pytest.approx(i_r / 1.25 * (1 + 64 / 182))
+    # the corner's own resistor against the typical one
+    checked["r_set_ohm"] = 7670 * 1.1
+    assert startcal.untrimmed_output(checked, 0) == pytest.approx(i_r / 1.1)
+    assert startcal.untrimmed_output(checked, 0, typical=True) == pytest.approx(i_r)
 
 
 def test_error_before_trim(checked):
@@ -152,15 +168,51 @@ def test_error_before_trim(checked):
 
 def test_error_after_trim(checked):
     assert startcal.error_after_trim(checked) < 0.3
-    # a typical sheet far below the range leaves code 0 and the excess current
-    checked["sheet_typical_ohm"] = 150.0
+    # a typical resistor far below the range leaves code 0 and the excess current
+    checked["r_set_typical_ohm"] = 150.0 * 59 / 2
     assert startcal.error_after_trim(checked) > 10
 
 
 # mismatch
 
+def test_drift_factor():
+    drifting = {"r_ppd_cal_ohm": 7000.0, "r_ppd_cold_ohm": 6930.0, "r_ppd_hot_ohm": 7080.0,
+                "r_high_cal_ohm": 500.0, "r_high_cold_ohm": 570.0, "r_high_hot_ohm": 420.0}
+    assert startcal.drift_factor(drifting, "cold") == pytest.approx(7500 / 7500)
+    assert startcal.drift_factor(drifting, "hot") == pytest.approx(7500 / 7500)
+    assert startcal.drift_factor(drifting, "cold", 0.0) == pytest.approx(7000 / 6930)
+    assert startcal.drift_factor(drifting, "hot", 0.0) == pytest.approx(7000 / 7080)
+    assert startcal.drift_factor(drifting, "hot", 2.0) == pytest.approx(8000 / 7920)
+    assert startcal.drift_factor(drifting, "cold", 2.0) == pytest.approx(8000 / 8070)
+
+
+def test_relative_sheet_sigma(checked):
+    assert startcal.relative_sheet_sigma(checked) == pytest.approx(math.hypot(0.0333, 0.0833))
+
+
+def test_drift_widens_the_error_over_temperature(checked):
+    flat, _ = startcal.monte_carlo(checked, 4000, 7)
+    assert np.array_equal(flat[:, :, 1], flat[:, :, 0])
+    assert np.array_equal(flat[:, :, 2], flat[:, :, 0])
+    # rppd alone at its own temperature coefficient
+    warm = dict(checked, r_ppd_cold_ohm=7670 * (1 - 67 * 170e-6), r_ppd_hot_ohm=7670 * (1 + 58 * 170e-6))
+    errors, _ = startcal.monte_carlo(warm, 4000, 7)
+    assert errors[:, :, 1].mean() == pytest.approx(flat[:, :, 0].mean() + 100 * 67 * 170e-6, abs=0.02)
+    assert errors[:, :, 2].mean() == pytest.approx(flat[:, :, 0].mean() - 100 * 58 * 170e-6, abs=0.02)
+    assert startcal.error_3sigma_pct(errors) > startcal.error_3sigma_pct(flat) + 0.5
+    # a cancelled first-order coefficient spreads with the rhigh sheet
+    cancel = dict(checked, r_ppd_cal_ohm=7100.0, r_ppd_cold_ohm=7100 * (1 - 67 * 170e-6),
+                  r_ppd_hot_ohm=7100 * (1 + 58 * 170e-6), r_high_cal_ohm=570.0,
+                  r_high_cold_ohm=570 + 7100 * 67 * 170e-6, r_high_hot_ohm=570 - 7100 * 58 * 170e-6)
+    narrow, _ = startcal.monte_carlo(cancel, 4000, 7)
+    wide, _ = startcal.monte_carlo(dict(cancel, rhigh_sheet_sigma_pct=30.0), 4000, 7)
+    assert np.abs(narrow[:, :, 1] - narrow[:, :, 0]).max() > 0.05
+    assert np.abs(wide[:, :, 1] - wide[:, :, 0]).max() > np.abs(narrow[:, :, 1] - narrow[:, :, 0]).max()
+
+
 def test_yield_needs_every_output():
     assert startcal.yield_pct([[0, 0, 0, 2.9], [2.9, 0, 0, 0]]) == 100
+    assert startcal.yield_pct([[[0, 0], [0, 0]], [[0, 3.1], [0, 0]]]) == 50
     assert startcal.yield_pct([[0, 0, 0, 3.1], [0, 0, 0, 0]]) == 50
     assert startcal.yield_pct([[0, 0, 0, 0], [3.1, 0, 0, 0]]) == 50
     assert startcal.yield_pct([[-3.1, 0, 0, 0], [0, 0, 0, 0]]) == 50
@@ -176,7 +228,7 @@ def test_monte_carlo_repeats_and_grows_with_spread(checked):
     first, codes = startcal.monte_carlo(checked, 4000, 7)
     again, _ = startcal.monte_carlo(checked, 4000, 7)
     assert np.array_equal(first, again)
-    assert first.shape == (4000, 4)
+    assert first.shape == (4000, 4, 3)
     assert codes.min() >= 0 and codes.max() <= 127
     wide = dict(checked, replica_sigma_pct=2.0)
     assert startcal.error_3sigma_pct(startcal.monte_carlo(wide, 4000, 7)[0]) > startcal.error_3sigma_pct(first)
@@ -185,7 +237,8 @@ def test_monte_carlo_repeats_and_grows_with_spread(checked):
 
 def test_monte_carlo_uses_every_spread(checked):
     base = startcal.error_3sigma_pct(startcal.monte_carlo(checked, 4000, 3)[0])
-    for name, value in (("offset_sigma_mv", 10.0), ("fold_sigma_pct", 2.0), ("dac_unit_sigma_pct", 40.0)):
+    for name, value in (("offset_sigma_mv", 10.0), ("fold_sigma_pct", 2.0), ("dac_unit_sigma_pct", 40.0),
+                        ("decision_noise_mv", 10.0)):
         wide = dict(checked, **{name: value})
         assert startcal.error_3sigma_pct(startcal.monte_carlo(wide, 4000, 3)[0]) > base, name
 
@@ -231,7 +284,7 @@ def test_garbled_tables_fail(ideal):
     noise = copy.deepcopy(ideal)
     noise["noise_pa"] = {"dac": "4 pA"}
     ratio = copy.deepcopy(ideal)
-    ratio["output_ratio"][64] = -1.0
+    ratio["output_ratio"] = -1.0
     for figures in (short, flat, text, noise, ratio):
         with pytest.raises(ModelError):
             startcal.check_figures(figures)
@@ -285,10 +338,18 @@ def test_fold_line():
         measure.fold_line(100e-6, 90e-6, 90e-6, 99e-6)
 
 
-def test_sheet_and_end():
-    sheet, end = measure.sheet_and_end(29.5, 0.3 / (260 * 29.5 / 2 + 35), 0.3, 59, 0.6 / (260 * 59 / 2 + 35), 0.6, 2)
-    assert sheet == pytest.approx(260)
-    assert end == pytest.approx(35)
+def test_read_columns(tmp_path):
+    table = tmp_path / "search.txt"
+    table.write_text(" v-sweep  i(vout1)  v(rext) \n 0.0 -1.0e-4 0.55\n 1.0 -1.01e-4 0.56\n")
+    columns = measure.read_columns(table)
+    assert columns["i(vout1)"].tolist() == [-1.0e-4, -1.01e-4]
+    assert columns["v(rext)"].tolist() == [0.55, 0.56]
+    for text in (" a b\n1 2 3\n", " a b\n1 x\n", " a a\n1 2\n", " a b\n", " a b\n1 nan\n"):
+        table.write_text(text)
+        with pytest.raises(ModelError):
+            measure.read_columns(table)
+    with pytest.raises(ModelError):
+        measure.read_columns(tmp_path / "missing.txt")
 
 
 def test_spreads():
@@ -303,8 +364,9 @@ def fake_kit(tmp_path):
     mos = tmp_path / "cornerMOSlv.lib"
     mos.write_text(".LIB mos_tt\n.ENDL mos_tt\n.LIB mos_tt_mismatch\n.ENDL mos_tt_mismatch\n")
     res = tmp_path / "cornerRES.lib"
-    res.write_text(".LIB res_typ\n.param rsh_rppd  = 260.0\n.ENDL res_typ\n"
-                   ".LIB res_wcs\n.param rsh_rppd  = 286.0\n.ENDL res_wcs\n.LIB res_wcs_mismatch\n.ENDL\n")
+    res.write_text(".LIB res_typ\n.param rsh_rhigh = 1360\n.param rsh_rppd  = 260.0\n.ENDL res_typ\n"
+                   ".LIB res_wcs\n.param rsh_rhigh = 1700\n.param rsh_rppd  = 286.0\n.ENDL res_wcs\n"
+                   ".LIB res_wcs_mismatch\n.ENDL\n")
     return mos, res
 
 
@@ -331,8 +393,23 @@ def test_kit_sheet(tmp_path):
     header = f".lib {res} res_wcs\n"
     assert measure.kit_sheet(header) == 286.0
     assert measure.kit_sheet(header, "res_typ") == 260.0
+    assert measure.kit_sheet(header, None, "rhigh") == 1700.0
+    assert measure.kit_sheet(header, "res_typ", "rhigh") == 1360.0
     with pytest.raises(ModelError):
         measure.kit_sheet(header, "res_bcs")
+    with pytest.raises(ModelError):
+        measure.kit_sheet(header, None, "rsil")
+
+
+def test_sheet_sigma(tmp_path):
+    _, res = fake_kit(tmp_path)
+    res.write_text(res.read_text() + ".LIB res_bcs\n.param rsh_rhigh = 1020\n.param rsh_rppd  = 234.0\n.ENDL res_bcs\n")
+    header = f".lib {res} res_wcs\n"
+    assert measure.sheet_sigma_pct(header, "rppd") == pytest.approx(100 * 52 / (6 * 260))
+    assert measure.sheet_sigma_pct(header, "rhigh") == pytest.approx(100 * 680 / (6 * 1360))
+    res.write_text(res.read_text().replace("rsh_rhigh = 1020", "rsh_rhigh = 1800"))
+    with pytest.raises(ModelError):
+        measure.sheet_sigma_pct(header, "rhigh")
 
 
 CORE = """.subckt core vss ng ngf m ncas rgate out1 out2 out3 out4 repl
@@ -376,3 +453,64 @@ def test_noise_blocks():
         measure.noise_blocks("onoise_n.xdut.xcore.x0.nsg13_lv_nmos = 3.0e-12\n", {})
     with pytest.raises(ModelError):
         measure.noise_blocks("onoise_spectrum = 1e-12\nonoise_n.xdut.xdac.x1.n = abc\n", {})
+
+
+PMIRROR = """.subckt pmirror vdd pg pcas x itop idac pota pcb
+xpassa pa pg pass_a vdd sg13_lv_pmos w=12u l=1.5u ng=1
+xpassb pa pg pass_b vdd sg13_lv_pmos w=12u l=1.5u ng=1
+xpassc pa pg pass_c vdd sg13_lv_pmos w=12u l=1.5u ng=1
+xpassca x pcas pa vdd sg13_lv_pmos w=16u l=0.5u ng=1
+xdaca da pg dac_a vdd sg13_lv_pmos w=12u l=1.5u ng=1
+xrdaca vdd dac_a vdd rppd w=0.5u l=32u
+.ends
+.subckt dac7 vdd vss idac dout
+xrefua ref_mid dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xrefub ref_mid dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+xu0a mid0 dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
+.ends
+"""
+
+
+def test_design_constants():
+    constants = measure.design_constants(PMIRROR)
+    assert constants["dac_copy"] == pytest.approx(1 / 3)
+    assert constants["lsb_divider"] == pytest.approx(3 * 2 / 1)
+    with pytest.raises(ModelError):
+        measure.design_constants(PMIRROR.replace("xdaca da", "xdaca db"))
+
+
+def test_design_constants_match_the_cells_and_the_cal_bench():
+    root = Path(__file__).resolve().parents[1]
+    cells = "\n".join((root / "cells" / name).read_text() for name in ("pmirror.spice", "dac7.spice"))
+    constants = measure.design_constants(cells)
+    assert constants["dac_copy"] == pytest.approx(2 / 13)
+    # the cal bench takes one dac unit out of the master at the last decision
+    divider = re.findall(r"\((\d+) \+ code_before\) / \((\d+) \+ code\)", (root / "benches/cal.sp").read_text())
+    assert divider and all(float(first) == float(second) == constants["lsb_divider"] for first, second in divider)
+
+
+REFLOOP = """.subckt refloop vdd vss en vref pgota pg pcas ncas itop idac pgood_a
+xota vdd vss x vref pgota nb ota
+xrset x mid vss rppd w=2u l={54u*rspread}
+xrseth mid vss vss rhigh w=3u l={0.9u*rspread*rhspread}
+.ends refloop
+"""
+
+
+def test_set_resistor_segments():
+    segments = measure.set_resistor(REFLOOP)
+    assert [segment["kind"] for segment in segments] == ["rppd", "rhigh"]
+    assert segments[0]["nodes"] == ["x", "mid", "vss"]
+    assert segments[1]["params"] == "w=3u l={0.9u*rspread*rhspread}"
+    with pytest.raises(ModelError):
+        measure.set_resistor(REFLOOP.replace("xrset x mid", "xrset y mid"))
+    with pytest.raises(ModelError):
+        measure.set_resistor(REFLOOP.replace("rhigh w=3u", "rsil w=3u"))
+    with pytest.raises(ModelError):
+        measure.set_resistor(REFLOOP.replace("xrset", "xres"))
+
+
+def test_set_resistor_matches_refloop():
+    root = Path(__file__).resolve().parents[1]
+    segments = measure.set_resistor((root / "cells/refloop.spice").read_text())
+    assert all("rspread" in segment["params"] for segment in segments)

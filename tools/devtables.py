@@ -144,7 +144,7 @@ def run_ngspice(deck, folder):
     )
     (folder / "sweep.sp").write_text(deck)
     result = subprocess.run(
-        ["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True, timeout=600
+        ["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True
     )
     log = result.stdout + result.stderr
     (folder / "sweep.log").write_text(log)

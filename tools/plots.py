@@ -138,12 +138,11 @@ def spread_plot(runs, outdir):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.6), dpi=100)
     for corner in ("tt", "slow_cold", "fast_hot"):
         figures = startcal.load_figures(Path(runs) / "model" / corner / "figures.json")
-        sheet = figures["sheet_typical_ohm"]
-        trimmed = np.array([startcal.calibrate(figures, value, sheet)["i_out"] for value in spread])
+        trimmed = np.array([startcal.calibrate(figures, value, typical=True)["i_out"] for value in spread])
         bottom.plot(spread, startcal.error_pct(trimmed, startcal.target_current(figures)), ".", markersize=1.5, label=corner)
         if corner == "tt":
-            held = startcal.calibrate(figures, 1.0, sheet)["code"]
-            untrimmed = [startcal.untrimmed_output(figures, held, value, sheet) for value in spread]
+            held = startcal.calibrate(figures, 1.0, typical=True)["code"]
+            untrimmed = [startcal.untrimmed_output(figures, held, value, typical=True) for value in spread]
             top.plot(spread, 1e6 * np.array(untrimmed), "--", color="gray", label=f"code held at {held}")
             top.plot(spread, 1e6 * trimmed, label="after trim")
     top.axhspan(97, 103, color="gray", alpha=0.12)

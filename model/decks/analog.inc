@@ -1,0 +1,59 @@
+* the analog path of startcal_analog with ammeters between its blocks, the pad is the body's
+* the logic lines are held by sources: the code is one swept voltage, decoded into bits
+
+.option gminsteps=0
+
+vsupply vsup 0 {vdd}
+rsupply vsup vdd 1
+ven en 0 {vdd}
+vrefsrc vrs 0 {vref} ac 1
+rref vrs vref 1k
+cref vref 0 10p
+
+* code and control lines
+vcode code 0 {code}
+bvb0 b0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bvb1 b1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bvb2 b2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bvb3 b3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bvb4 b4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bvb5 b5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bvb6 b6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bvbb0 bb0 0 v = {vdd} - v(b0)
+bvbb1 bb1 0 v = {vdd} - v(b1)
+bvbb2 bb2 0 v = {vdd} - v(b2)
+bvbb3 bb3 0 v = {vdd} - v(b3)
+bvbb4 bb4 0 v = {vdd} - v(b4)
+bvbb5 bb5 0 v = {vdd} - v(b5)
+bvbb6 bb6 0 v = {vdd} - v(b6)
+vdone done 0 0
+vdoneb doneb 0 {vdd}
+vreplen repl_en 0 {vdd}
+vreplenb repl_enb 0 0
+
+* blocks
+xref vdd 0 en vref pg pg pcas ncas itop idac pgood_a refloop
+vitop itop ng 0
+vidac idac dac_in 0
+xdac vdd 0 dac_in dout b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
+vdout dout m 0
+xcore 0 ng ngf m ncas rgate out1 out2 out3 out4 repl_core core
+xfilter ng ngf 0 filter
+vrepl repl repl_core 0
+xfold vdd 0 repl rext repl_en repl_enb dg dcas ncas rgate vref repl fold
+
+* outputs held at 0.6 V, output 1 also as a voltage for .noise
+vout1 out1 0 0.6
+vout2 out2 0 0.6
+vout3 out3 0 0.6
+vout4 out4 0 0.6
+hn1 n1 0 vout1 1
+
+* a copy of the set resistor at the reference voltage
+vset set_top 0 {vref}
+vset_sense set_top set_in 0
+xset set_in 0 set_copy
+
+* the clock frequency, for the control block
+vfclk fclk_level 0 {fclk}
+rfclk fclk_level 0 1meg

@@ -1,0 +1,23 @@
+* the pad held at the reference, where the comparator decides, so the fold is read at its trip point
+vpad rext 0 {vref}
+
+.control
+set num_threads=1
+* where source stepping fails, a 30 us power-up transient at a 10 ns step, as in the trim search
+optran 1 0 1 10n 30u 0
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+let supply = @vsupply[dc]
+
+* during the search: replica, fold and half-lsb source on, unselected dac units dumped
+dc vcode 0 127 1
+wrdata search.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) i(vitop) i(vidac) i(vdout) i(vrepl) i(vset_sense) v(xref.x) i(vpad) v(vdd)
+
+* with the replica and fold off, as after DONE; the unselected dac units stay steered to their
+* dump, because with every switch of a unit open its nodes float and no code point converges
+alter vreplen dc = 0
+alter vreplenb dc = $&supply
+dc vcode 0 127 1
+wrdata hold.txt i(vdout) i(vout1) i(vout2) i(vout3) i(vout4) v(vdd)
+.endc

@@ -1,0 +1,114 @@
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import bench
+from startcal import ModelError
+
+CORNER = SimpleNamespace(vdd=1.2, vref=0.6, rext=6000.0, rspread=1.0, temp=27.0, fclk=1e6)
+CONSTANTS = {"dac_copy": 2 / 13, "lsb_divider": 182.0}
+
+
+def tables(fold_ratio=1.01, half=0.003, output_ratio=0.999):
+    codes = np.arange(128)
+    i_r = 0.6 / 7670
+    dac = 2 / 13 * i_r * codes / 28
+    master = i_r + dac
+    search = {f"v(b{bit})": 1.2 * ((codes >> bit) & 1) for bit in range(7)}
+    search.update({
+        "i(vitop)": np.full(128, i_r),
+        "i(vidac)": np.full(128, 2 / 13 * i_r),
+        "i(vdout)": dac,
+        "i(vrepl)": master,
+        "i(vset_sense)": np.full(128, i_r),
+        "v(xref.x)": np.full(128, 0.6),
+        "i(vpad)": fold_ratio * (master - half * i_r),
+        "v(vdd)": np.full(128, 1.2),
+    })
+    hold = {"i(vdout)": dac, "v(vdd)": np.full(128, 1.2)}
+    hold.update({f"i(vout{out})": -output_ratio * master for out in range(1, 5)})
+    return search, hold
+
+
+def test_sweep_figures_known_answer():
+    search, hold = tables()
+    figures = bench.sweep_figures(CORNER, CONSTANTS, search, hold)["figures"]
+    assert figures["fold_ratio"] == pytest.approx(1.01)
+    assert figures["half_fraction"] == pytest.approx(0.003)
+    assert figures["output_ratio"] == pytest.approx(0.999)
+    assert figures["replica_ratio"] == pytest.approx(1.0)
+    assert figures["master_copy_ratio"] == pytest.approx(1.0)
+    assert figures["dac_gain"][64] == pytest.approx(64 / 28)
+    assert figures["ota_offset_mv"] == pytest.approx(0.0, abs=1e-9)
+    # a fold that passes half the current, and a half-lsb source of the other sign
+    figures = bench.sweep_figures(CORNER, CONSTANTS, *tables(0.5, -0.002))["figures"]
+    assert figures["fold_ratio"] == pytest.approx(0.5)
+    assert figures["half_fraction"] == pytest.approx(-0.002)
+
+
+def test_sweep_figures_reject_a_garbled_sweep():
+    search, hold = tables()
+    search["v(b0)"] = search["v(b0)"][::-1].copy()
+    with pytest.raises(ModelError):
+        bench.sweep_figures(CORNER, CONSTANTS, search, hold)
+    search, hold = tables()
+    hold = {name: values[:100] for name, values in hold.items()}
+    with pytest.raises(ModelError):
+        bench.sweep_figures(CORNER, CONSTANTS, search, hold)
+    search, hold = tables()
+    search["v(vdd)"] = np.linspace(0, 1.2, 128)
+    with pytest.raises(ModelError):
+        bench.sweep_figures(CORNER, CONSTANTS, search, hold)
+    # no code brings the replica near the target
+    search, hold = tables()
+    search["i(vrepl)"] = search["i(vrepl)"] * 3
+    with pytest.raises(ModelError):
+        bench.sweep_figures(CORNER, CONSTANTS, search, hold)
+
+
+def test_decision_noise():
+    assert bench.decision_noise_mv(CORNER, 1e-4, 1e6) == pytest.approx(0.1, rel=1e-3)
+    pair = math.sqrt(8 * 1.380649e-23 * 300.15 / 1e-3 * 1e6)
+    assert bench.decision_noise_mv(CORNER, 0.0, 1e-3) == pytest.approx(1e3 * pair)
+    assert bench.decision_noise_mv(CORNER, 1e-4, 1e-3) == pytest.approx(1e3 * math.hypot(1e-4, pair))
+
+
+SEGMENTS = [
+    {"name": "xrset", "nodes": ["x", "mid", "vss"], "kind": "rppd", "params": "w=2u l={54u*rspread}"},
+    {"name": "xrseth", "nodes": ["mid", "vss", "vss"], "kind": "rhigh", "params": "w=3u l={1u*rspread}"},
+]
+
+
+def test_set_resistor_copies():
+    lines = bench.set_resistor_copies(SEGMENTS)
+    whole = lines[lines.index(".subckt set_copy top bottom") + 1:lines.index(".ends set_copy")]
+    alone = lines[lines.index(".subckt set_ppd top bottom") + 1:lines.index(".ends set_ppd")]
+    assert whole == ["xrset top mid bottom rppd w=2u l={54u*rspread}", "xrseth mid bottom bottom rhigh w=3u l={1u*rspread}"]
+    assert alone == ["xrset top mid bottom rppd w=2u l={54u*rspread}", "vrseth mid bottom 0"]
+
+
+def test_resistor_figures(tmp_path):
+    kit = tmp_path / "cornerRES.lib"
+    kit.write_text("".join(f".LIB {section}\n.param rsh_rhigh = {high}\n.param rsh_rppd  = {ppd}\n.ENDL {section}\n"
+                           for section, high, ppd in (("res_typ", 1360, 260.0), ("res_bcs", 1020, 234.0),
+                                                      ("res_wcs", 1700, 286.0))))
+    corner = SimpleNamespace(header_text=f".lib {kit} res_wcs\n", rspread=1.25, temp=-40.0)
+    values = {"full_cal": 8000.0, "ppd_cal": 7500.0, "full_cold": 8000.0, "ppd_cold": 7450.0,
+              "full_hot": 8010.0, "ppd_hot": 7600.0}
+    figures = bench.resistor_figures(corner, values)
+    assert figures["r_high_cal_ohm"] == pytest.approx(500.0)
+    assert figures["r_high_cold_ohm"] == pytest.approx(550.0)
+    assert figures["r_high_hot_ohm"] == pytest.approx(410.0)
+    assert figures["r_set_ohm"] == pytest.approx(8000.0)
+    assert figures["r_set_typical_ohm"] == pytest.approx((7500 * 260 / 286 + 500 * 1360 / 1700) / 1.25)
+    assert figures["temp_cal"] == -40.0
+    with pytest.raises(ModelError):
+        bench.resistor_figures(corner, dict(values, ppd_hot=8100.0))
+    with pytest.raises(ModelError):
+        bench.resistor_figures(corner, {name: value for name, value in values.items() if name != "full_cold"})
