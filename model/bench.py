@@ -28,6 +28,8 @@ UNIT_COPIES = 200
 PAIR_COPIES = 100
 STATISTICAL_SEED = 4021
 PAIR_STEP = 1e-3
+# about seven sigma of the widest spread, the dac unit's 1%
+COPY_LIMIT_PCT = 7.0
 
 # the replica and output ratios are read at mid-scale; codes 0 and 127 then test the composition
 RATIO_CODE = 64
@@ -173,18 +175,42 @@ def resistor_figures(corner, values):
 
 # the analog path swept over every code, during the search and after DONE
 
+def gray_index(code):
+    """the swept value whose gray code is this code"""
+    index = code
+    shift = code >> 1
+    while shift:
+        index ^= shift
+        shift >>= 1
+    return index
+
+
+def whole_codes(table):
+    """the sweep's points at whole codes; the half steps before them only lead in"""
+    if "v-sweep" not in table:
+        raise ModelError("a code sweep table has no sweep column")
+    keep = np.abs(table["v-sweep"] - np.round(table["v-sweep"])) < 1e-6
+    return {name: values[keep] for name, values in table.items()}
+
+
 def sweep_figures(corner, constants, search, hold):
     if len(search["v(b0)"]) != startcal.CODES or len(hold["i(vdout)"]) != startcal.CODES:
         raise ModelError("a code sweep stopped short")
     codes = sum((search[f"v(b{bit})"] > corner.vdd / 2).astype(int) << bit for bit in range(startcal.BITS))
-    if not np.array_equal(codes, np.arange(startcal.CODES)):
-        raise ModelError("the code sweep does not hold every code in order")
+    order = np.argsort(codes)
+    if not np.array_equal(codes[order], np.arange(startcal.CODES)):
+        raise ModelError("the code sweep does not hold every code once")
+    search = {name: values[order] for name, values in search.items()}
+    hold = {name: values[order] for name, values in hold.items()}
     for table, name in ((search, "search"), (hold, "hold")):
         if np.any(np.abs(table["v(vdd)"] - corner.vdd) > 0.02 * corner.vdd):
             raise ModelError(f"the {name} sweep ran off the supply")
 
     r_copy = corner.vref / search["i(vset_sense)"]
     i_r = search["v(xref.x)"] / r_copy
+    # I_R does not depend on the code, so a point that did not converge shows as a jump of it
+    if np.any(np.abs(i_r / np.median(i_r) - 1) > 5e-4):
+        raise ModelError("the reference current moves by more than 0.05% across the code sweep")
     top = search["i(vitop)"]
     dac = search["i(vdout)"]
     master = top + dac
@@ -241,6 +267,15 @@ def copy_instances(corner):
     return lines
 
 
+def spread_checked(name, samples, limit_pct):
+    """a copy far from the others is an operating point gone astray, not mismatch"""
+    samples = np.asarray(samples, dtype=float)
+    worst = 100 * np.max(np.abs(samples / np.median(samples) - 1))
+    if worst > limit_pct:
+        raise ModelError(f"a {name} copy lies {worst:.2f}% from the median")
+    return measure.spread_pct(samples)
+
+
 def mismatch_figures(values):
     ratios = []
     for copy in range(CORE_COPIES):
@@ -253,9 +288,9 @@ def mismatch_figures(values):
     offsets = measure.pair_offset(zero, step, PAIR_STEP)
     gm = float(np.mean(np.abs(np.asarray(step) - np.asarray(zero)))) / PAIR_STEP
     return {
-        "replica_sigma_pct": measure.spread_pct(ratios),
-        "fold_sigma_pct": measure.spread_pct(fold),
-        "dac_unit_sigma_pct": measure.spread_pct(unit),
+        "replica_sigma_pct": spread_checked("core", ratios, COPY_LIMIT_PCT),
+        "fold_sigma_pct": spread_checked("fold", fold, COPY_LIMIT_PCT),
+        "dac_unit_sigma_pct": spread_checked("dac unit", unit, COPY_LIMIT_PCT),
         "offset_sigma_mv": 1e3 * measure.sigma(offsets),
     }, gm
 
@@ -289,8 +324,8 @@ def main():
     # analog path at every code
     run_deck(corner, "sweep", deck(corner, "analog path at every code", "sweep.sp", {"code": 0}, levels=levels,
                                    netlist=copies + [f".include {DECKS / 'analog.inc'}"]))
-    search = measure.read_columns(corner.folder / "search.txt")
-    hold = measure.read_columns(corner.folder / "hold.txt")
+    search = whole_codes(measure.read_columns(corner.folder / "search.txt"))
+    hold = whole_codes(measure.read_columns(corner.folder / "hold.txt"))
     swept = sweep_figures(corner, constants, search, hold)
     figures.update(swept["figures"])
     figures["vref"] = corner.vref
@@ -305,7 +340,7 @@ def main():
     code_model = startcal.calibrate(startcal.check_figures(provisional))["code"]
 
     # noise at that code
-    noise = run_deck(corner, "noise", deck(corner, "noise at the model's code", "noise.sp", {"code": code_model},
+    noise = run_deck(corner, "noise", deck(corner, "noise at the model's code", "noise.sp", {"code": gray_index(code_model)},
                                            levels=levels, netlist=copies + [f".include {DECKS / 'analog.inc'}"]))
     if measure.require(noise, "search_points") != 1:
         raise ModelError("the operating point at the model's code failed")
@@ -317,7 +352,7 @@ def main():
     header = corner.folder / "statistical.spice"
     header.write_text(measure.statistical_header(corner.header_text, STATISTICAL_SEED))
     counts = {"core_copies": CORE_COPIES, "fold_copies": FOLD_COPIES, "unit_copies": UNIT_COPIES,
-              "pair_copies": PAIR_COPIES, "pair_step": PAIR_STEP, "code": code_model}
+              "pair_copies": PAIR_COPIES, "pair_step": PAIR_STEP, "code": gray_index(code_model)}
     spreads, pair_gm = mismatch_figures(run_deck(corner, "mismatch", deck(
         corner, "mismatch of the replica, outputs, fold, dac units and comparator pair", "mismatch.sp", counts,
         header=header, levels=levels, netlist=copies + [f".include {DECKS / 'analog.inc'}"] + copy_instances(corner))))

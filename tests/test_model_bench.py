@@ -52,9 +52,20 @@ def test_sweep_figures_known_answer():
     assert figures["half_fraction"] == pytest.approx(-0.002)
 
 
+def test_sweep_in_gray_order():
+    search, hold = tables()
+    gray = np.arange(128) ^ (np.arange(128) >> 1)
+    swept = bench.sweep_figures(CORNER, CONSTANTS, {name: values[gray] for name, values in search.items()},
+                                {name: values[gray] for name, values in hold.items()})
+    assert swept["figures"]["dac_gain"][37] == pytest.approx(37 / 28)
+    assert swept["outputs"][2, 100] == pytest.approx(0.999 * swept["master"][100])
+    assert [bench.gray_index(code) for code in (0, 1, 2, 3, 64, 127)] == [0, 1, 3, 2, 127, 85]
+    assert all(bench.gray_index(code) ^ (bench.gray_index(code) >> 1) == code for code in range(128))
+
+
 def test_sweep_figures_reject_a_garbled_sweep():
     search, hold = tables()
-    search["v(b0)"] = search["v(b0)"][::-1].copy()
+    search["v(b3)"] = np.zeros(128)
     with pytest.raises(ModelError):
         bench.sweep_figures(CORNER, CONSTANTS, search, hold)
     search, hold = tables()
@@ -70,6 +81,31 @@ def test_sweep_figures_reject_a_garbled_sweep():
     search["i(vrepl)"] = search["i(vrepl)"] * 3
     with pytest.raises(ModelError):
         bench.sweep_figures(CORNER, CONSTANTS, search, hold)
+
+
+def test_sweep_figures_reject_a_reference_gone_astray():
+    search, hold = tables()
+    search["v(xref.x)"] = search["v(xref.x)"].copy()
+    search["v(xref.x)"][90] = 0.6 * 1.002
+    with pytest.raises(ModelError):
+        bench.sweep_figures(CORNER, CONSTANTS, search, hold)
+
+
+def test_spread_checked():
+    assert bench.spread_checked("unit", [99.0, 101.0, 100.0], 7.0) == pytest.approx(1.0)
+    with pytest.raises(ModelError):
+        bench.spread_checked("unit", [99.0, 101.0, 100.0, 80.0], 7.0)
+    with pytest.raises(ModelError):
+        bench.spread_checked("unit", [120.0, 101.0, 100.0, 99.0], 7.0)
+
+
+def test_whole_codes():
+    table = {"v-sweep": np.arange(-0.5, 127.5, 0.5), "i(vdout)": np.arange(256.0)}
+    kept = bench.whole_codes(table)
+    assert kept["v-sweep"].tolist() == list(range(128))
+    assert kept["i(vdout)"][:3].tolist() == [1.0, 3.0, 5.0]
+    with pytest.raises(ModelError):
+        bench.whole_codes({"i(vdout)": np.arange(4.0)})
 
 
 def test_decision_noise():

@@ -11,14 +11,19 @@ rref vrs vref 1k
 cref vref 0 10p
 
 * code and control lines
+* the swept value is taken as a gray code, so each step of a sweep flips one bit: steps that flip
+* several bits at once failed to converge at slow_cold and fell back to source stepping or a
+* power-up transient, about 1.6 s a code
+.func codebit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
+.func graybit(code, weight) {abs(codebit(floor(code + 0.5), weight) - codebit(floor(code + 0.5), 2 * weight))}
 vcode code 0 {code}
-bvb0 b0 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bvb1 b1 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bvb2 b2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bvb3 b3 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bvb4 b4 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bvb5 b5 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-bvb6 b6 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bvb0 b0 0 v = {vdd} * graybit(v(code), 1)
+bvb1 b1 0 v = {vdd} * graybit(v(code), 2)
+bvb2 b2 0 v = {vdd} * graybit(v(code), 4)
+bvb3 b3 0 v = {vdd} * graybit(v(code), 8)
+bvb4 b4 0 v = {vdd} * graybit(v(code), 16)
+bvb5 b5 0 v = {vdd} * graybit(v(code), 32)
+bvb6 b6 0 v = {vdd} * graybit(v(code), 64)
 bvbb0 bb0 0 v = {vdd} - v(b0)
 bvbb1 bb1 0 v = {vdd} - v(b1)
 bvbb2 bb2 0 v = {vdd} - v(b2)

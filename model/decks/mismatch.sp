@@ -49,29 +49,32 @@ vpairs pairs 0 {pair_copies}
 
 .control
 set num_threads=1
-* where source stepping fails, a 30 us power-up transient at a 10 ns step, as in the trim search
-optran 1 0 1 10n 30u 0
+* where source stepping fails, a power-up transient of 10 us at a 50 ns step gives the starting
+* point; the trim search's 30 us at 10 ns took about 25 s a point at slow_cold
+optran 1 0 1 50n 10u 0
 option numdgt=10
-dc vsweep 0 1 1
+dc vsweep -1 1 1
 
+* the first point, a step below balance, only leads in: where it falls back to the power-up
+* transient it is off by up to 0.5%, and the next point converges from it by newton alone
 * every copy's figures under its own name, at full precision
 let k = 0
 while k < @vcores[dc]
   set source = "v.xcore$&k"
   set name = "core_r_$&k"
-  let {$name} = i({$source}.vrepl)[0]
+  let {$name} = i({$source}.vrepl)[1]
   print {$name}
   set name = "core_o1_$&k"
-  let {$name} = -i({$source}.vout1)[0]
+  let {$name} = -i({$source}.vout1)[1]
   print {$name}
   set name = "core_o2_$&k"
-  let {$name} = -i({$source}.vout2)[0]
+  let {$name} = -i({$source}.vout2)[1]
   print {$name}
   set name = "core_o3_$&k"
-  let {$name} = -i({$source}.vout3)[0]
+  let {$name} = -i({$source}.vout3)[1]
   print {$name}
   set name = "core_o4_$&k"
-  let {$name} = -i({$source}.vout4)[0]
+  let {$name} = -i({$source}.vout4)[1]
   print {$name}
   let k = k + 1
 end
@@ -80,7 +83,7 @@ let k = 0
 while k < @vfolds[dc]
   set source = "v.xfold$&k"
   set name = "fold_$&k"
-  let {$name} = -i({$source}.vout)[0]
+  let {$name} = -i({$source}.vout)[1]
   print {$name}
   let k = k + 1
 end
@@ -89,7 +92,7 @@ let k = 0
 while k < @vunits[dc]
   set source = "v.xunit$&k"
   set name = "unit_$&k"
-  let {$name} = i({$source}.vdrain)[0]
+  let {$name} = i({$source}.vdrain)[1]
   print {$name}
   let k = k + 1
 end
@@ -98,10 +101,10 @@ let k = 0
 while k < @vpairs[dc]
   set source = "v.xpair$&k"
   set name = "pair_zero_$&k"
-  let {$name} = (i({$source}.vdv) - i({$source}.vdr))[0]
+  let {$name} = (i({$source}.vdv) - i({$source}.vdr))[1]
   print {$name}
   set name = "pair_step_$&k"
-  let {$name} = (i({$source}.vdv) - i({$source}.vdr))[1]
+  let {$name} = (i({$source}.vdv) - i({$source}.vdr))[2]
   print {$name}
   let k = k + 1
 end

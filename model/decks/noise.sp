@@ -4,8 +4,9 @@ cpad rext 0 {cpin}
 
 .control
 set num_threads=1
-* where source stepping fails, a 30 us power-up transient at a 10 ns step, as in the trim search
-optran 1 0 1 10n 30u 0
+* where source stepping fails, a power-up transient of 10 us at a 50 ns step gives the starting
+* point; the trim search's 30 us at 10 ns took about 25 s a point at slow_cold
+optran 1 0 1 50n 10u 0
 option numdgt=10
 
 * at the trip code during the search: the noise of the comparator's input difference

@@ -3,21 +3,24 @@ vpad rext 0 {vref}
 
 .control
 set num_threads=1
-* where source stepping fails, a 30 us power-up transient at a 10 ns step, as in the trim search
-optran 1 0 1 10n 30u 0
+* where source stepping fails, a power-up transient of 10 us at a 50 ns step gives the starting
+* point; the trim search's 30 us at 10 ns took about 25 s a point at slow_cold
+optran 1 0 1 50n 10u 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 let supply = @vsupply[dc]
 
 * during the search: replica, fold and half-lsb source on, unselected dac units dumped
-dc vcode 0 127 1
+* each code is taken twice, at half a step before its own value and at it: a point that fell back
+* to the power-up transient is off by up to 0.5%, and the repeat converges from it by newton alone
+dc vcode -0.5 127 0.5
 wrdata search.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) i(vitop) i(vidac) i(vdout) i(vrepl) i(vset_sense) v(xref.x) i(vpad) v(vdd)
 
 * with the replica and fold off, as after DONE; the unselected dac units stay steered to their
 * dump, because with every switch of a unit open its nodes float and no code point converges
 alter vreplen dc = 0
 alter vreplenb dc = $&supply
-dc vcode 0 127 1
+dc vcode -0.5 127 0.5
 wrdata hold.txt i(vdout) i(vout1) i(vout2) i(vout3) i(vout4) v(vdd)
 .endc
