@@ -54,6 +54,7 @@ Every figure was simulated with `signoff sim signoff/startcal.toml drift` on the
 | fast_hot | bcs | 1,700 ohm/sq | 1.6667 | 33 | 31 | +1.034% | -1.039% | 1.039 | 0.7, missed |
 
 With the trim bench at tt, the range beyond the target is 3.49 LSB at rspread 0.8 and 18.73 LSB at rspread 1.25 (3.20 and 18.25 with rppd alone).
+The loop bench at tt gives a phase margin of 88.7 deg at rspread 0.8 and 78.0 deg at rspread 1.25. The cal bench at tt finds code 50 with an error of 0.057% and a supply current of 270.2 uA.
 
 ## Opposite sheets at fast_hot
 
