@@ -10,6 +10,7 @@ module sar_bench;
     localparam int LAST_CLOCK = 32;
 
     logic       clk;
+    logic       clock_running;
     logic       en;
     logic       pgood;
     logic       cmp;
@@ -19,6 +20,7 @@ module sar_bench;
     logic       done;
 
     int target;
+    int fallback;
     int clocks;
     int errors;
     int failed_checks;
@@ -36,10 +38,12 @@ module sar_bench;
         .done    (done)
     );
 
+    // a stopped clock rests low
     initial begin
         clk = 1'b0;
         cmp = 1'b0;
-        forever #(PERIOD / 2) clk = ~clk;
+        clock_running = 1'b1;
+        forever #(PERIOD / 2) clk = clock_running ? ~clk : 1'b0;
     end
 
     // comparator model
@@ -48,10 +52,10 @@ module sar_bench;
     always @(negedge clk)
         if (comp_en) cmp <= (int'(code) <= target);
 
-    // code after rising edge number clocks, 0 in reset
+    // code after rising edge number clocks, the fallback code in reset
     function automatic logic [6:0] expected_code();
         int under_test;
-        if (clocks < FIRST_TRIAL_CLOCK) return '0;
+        if (clocks < FIRST_TRIAL_CLOCK) return 7'(fallback);
         if (clocks >= DONE_CLOCK) return 7'(target);
         under_test = 6 - (clocks - FIRST_TRIAL_CLOCK);
         return 7'(((target >> (under_test + 1)) << (under_test + 1)) | (1 << under_test));
@@ -122,13 +126,63 @@ module sar_bench;
         hold_reset(phase);
     endtask
 
+    // after DONE with the clock stopped: PGOOD falls, the clock runs again while it is low,
+    // then PGOOD returns, and the code and DONE hold throughout
+    task automatic dip_after_done(string phase);
+        wait_phase();
+        clock_running = 1'b0;
+        #(PERIOD);
+        pgood = 1'b0;
+        #1;
+        check(phase);
+        #(HOLD_CLOCKS * PERIOD);
+        check(phase);
+        clock_running = 1'b1;
+        repeat (HOLD_CLOCKS) cycle(phase);
+        wait_phase();
+        pgood = 1'b1;
+        #1;
+        check(phase);
+        repeat (HOLD_CLOCKS) cycle(phase);
+    endtask
+
+    // the power-on reset reaches the logic as a short EN low, here with the clock stopped and
+    // PGOOD low as after a deep supply dip; nothing may move until the clock runs again
+    task automatic power_on_reset(string phase);
+        wait_phase();
+        clock_running = 1'b0;
+        pgood = 1'b0;
+        #(PERIOD);
+        en = 1'b0;
+        clocks = 0;
+        #1;
+        check(phase);
+        #(PERIOD);
+        en = 1'b1;
+        #1;
+        check(phase);
+        #(HOLD_CLOCKS * PERIOD);
+        check(phase);
+        clock_running = 1'b1;
+        repeat (HOLD_CLOCKS) cycle(phase);
+        wait_phase();
+        pgood = 1'b1;
+        clocks = 0;
+    endtask
+
     // limit by simulated time, so that a hang fails
     initial begin
         #(64'd100_000_000);
         $fatal(1, "simulation limit reached at target %0d", target);
     end
 
+    // every variable starts at zero in this simulator, so the first clear is made by an EN
+    // fall here; the reset test checks power-up in Icarus
     initial begin
+        en = 1'b1;
+        pgood = 1'b1;
+        fallback = int'(dut.FALLBACK_CODE);
+        #1;
         en = 1'b0;
         pgood = 1'b0;
 
@@ -166,9 +220,9 @@ module sar_bench;
                 end
                 default: begin
                     calibrate("calibration");
-                    drop(1'b0, "PGOOD low after DONE");
-                    raise(1'b0);
-                    calibrate("calibration after PGOOD fell after DONE");
+                    dip_after_done("PGOOD low after DONE");
+                    power_on_reset("power-on reset after DONE");
+                    calibrate("calibration after a power-on reset");
                 end
             endcase
 

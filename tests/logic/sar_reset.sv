@@ -6,9 +6,11 @@ module sar_reset;
 
     // EN and PGOOD take their values at declaration, as pins tied at power-up do. Driving
     // them from an initial block can let an edge-triggered reset pass at time zero by
-    // scheduling order alone.
+    // scheduling order alone. en is the pin after the power-on reset gate in iface, so it is
+    // low at power-up even where the pin is tied high.
     logic       clk = 1'b0;
-    logic       en = 1'b1;
+    logic       clock_running = 1'b1;
+    logic       en = 1'b0;
     logic       pgood = 1'b0;
     logic       cmp;
     logic [6:0] code;
@@ -31,7 +33,8 @@ module sar_reset;
         .done    (done)
     );
 
-    always #(PERIOD / 2) clk = ~clk;
+    // a stopped clock rests low
+    always #(PERIOD / 2) clk = clock_running ? ~clk : 1'b0;
 
     // comparator model, its output unknown until the first evaluation
     always @(negedge clk)
@@ -83,6 +86,24 @@ module sar_reset;
         hold_reset(phase);
     endtask
 
+    // power-on reset after a deep supply dip: clock stopped, PGOOD low, a short EN low
+    task automatic power_on_reset(string phase);
+        #200;
+        clock_running = 1'b0;
+        pgood = 1'b0;
+        #(PERIOD);
+        en = 1'b0;
+        clocks = 0;
+        #1;
+        check(phase);
+        #(PERIOD);
+        en = 1'b1;
+        #1;
+        check(phase);
+        clock_running = 1'b1;
+        repeat (HOLD_CLOCKS) cycle(phase);
+    endtask
+
     // limit by simulated time, so that a hang fails
     initial begin
         #1_000_000;
@@ -92,6 +113,9 @@ module sar_reset;
     // search decisions fall on clocks 20 to 26, DONE on clock 26
     initial begin
         $timeformat(-9, 0, " ns", 0);
+        hold_reset("power-on reset");
+
+        release_reset(1'b1);
         hold_reset("PGOOD low from power-up");
 
         release_reset(1'b0);
@@ -107,10 +131,14 @@ module sar_reset;
         drop(1'b0, "PGOOD low after DONE");
 
         release_reset(1'b0);
-        run_to("calibration after PGOOD fell after DONE", 30);
+        run_to("code held after PGOOD fell after DONE", 30);
         drop(1'b1, "EN low after DONE");
 
         release_reset(1'b1);
+        run_to("calibration after EN fell after DONE", 30);
+        power_on_reset("power-on reset after DONE");
+
+        release_reset(1'b0);
         run_to("last calibration", 30);
 
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -8,17 +8,19 @@ The StrongARM latch is modelled as a flip-flop on the falling edge of CLK, enabl
 
 ## Sequence checked
 
-Clock numbers count rising edges from the first one after EN and PGOOD are both high. Every output is checked after every rising edge against the table below, and 1 ns after EN or PGOOD falls, before any further clock edge.
+Clock numbers count rising edges from the first one after EN and PGOOD are both high. Every output is checked after every rising edge against the table below, and 1 ns after EN or PGOOD falls, before any further clock edge. F is the fallback code, `FALLBACK_CODE` in `rtl/sar.sv`, which the bench reads from the design.
 
 | Clock | CODE | REPL_EN and COMP_EN | DONE |
 |---|---|---|---|
-| 1 to 2 | 0 | low | low |
-| 3 to 18 | 0 | high | low |
+| 1 to 2 | F | low | low |
+| 3 to 18 | F | high | low |
 | 19 | 64 | high | low |
 | 20 to 25 | the decided bits of the target, with the next bit under test set | high | low |
 | 26 and after | the target | low | high |
 
-The reset release is synchronised by clock 2, and the sequencer switches the replica and the comparator on at clock 3. The 16 settling clocks end when bit 6 is set at clock 19. The comparator decides on the falling edges that follow clocks 19 to 25, and the SAR takes the seven decisions on clocks 20 to 26. DONE rises on clock 26, on the same edge as REPL_EN and COMP_EN fall. While EN or PGOOD is low every output must be at its reset value (all zero).
+The reset release is synchronised by clock 2, and the sequencer switches the replica and the comparator on at clock 3. The 16 settling clocks end when bit 6 is set at clock 19. The comparator decides on the falling edges that follow clocks 19 to 25, and the SAR takes the seven decisions on clocks 20 to 26. DONE rises on clock 26, on the same edge as REPL_EN and COMP_EN fall. While EN is low, or PGOOD is low before DONE, every output must be at its reset value (CODE at F, the rest low). Once DONE is high, a PGOOD fall changes nothing: CODE and DONE hold until EN falls.
+
+The power-on reset reaches the logic through the EN receiver in `cells/iface.spice`, which passes EN only while the supply is good, so to the logic a power-on reset is a short EN low. The bench applies it with the clock stopped, as after a deep supply dip, and then the outputs must reach their reset values with no clock edge.
 
 ## Cases
 
@@ -29,7 +31,7 @@ Every target code from 0 to 127 is run once. The target number modulo 4 selects 
 | 0 | EN falls during the search, then a complete calibration follows |
 | 1 | PGOOD falls during the search, then a complete calibration follows |
 | 2 | a complete calibration, EN falls after DONE, then a second calibration |
-| 3 | a complete calibration, PGOOD falls after DONE, then a second calibration |
+| 3 | a complete calibration; the clock stops and PGOOD falls, the clock runs again while PGOOD is low, then PGOOD returns, with CODE and DONE held throughout; then, with the clock stopped and PGOOD low again, a power-on reset, and a second calibration once the clock runs and PGOOD returns |
 
 A search is cut after one of clocks 19 to 25, which steps with the target, so every decision is interrupted by each input. The input that rises last changes between EN and PGOOD every four targets. Inputs change in the low half of the clock, at a phase that also steps with the target. Nothing is random.
 
@@ -37,7 +39,7 @@ A target is counted as found only when every check of its case passes, so a corr
 
 ## Reset test
 
-The reset test holds EN high and PGOOD low from time zero and searches for code 85. Both inputs take their values at declaration, with no assignment at time zero, as pins tied at power-up would. PGOOD rises after three clocks, falls after clock 21 and rises again, and EN falls after clock 23. EN rises again, and the next two calibrations run to clock 30, after DONE, before PGOOD and then EN fall. A last calibration runs to clock 30. The ten output bits are checked 1 ns after each reset is asserted and after every rising edge of the test. The comparator output is unknown until its first evaluation.
+The reset test holds EN and PGOOD low from time zero and searches for code 85. EN here is the pin after the power-on reset gate, which is low at power-up even where the pin is tied high. Both inputs take their values at declaration, with no assignment at time zero, as pins tied at power-up would. EN rises after three clocks and PGOOD three clocks later. PGOOD falls after clock 21 and rises again, and EN falls after clock 23. EN rises again, and the next calibration runs to clock 30, after DONE, before PGOOD falls. The code is held for three clocks, PGOOD rises, and the logic runs to clock 30 before EN falls. After the next calibration has run to clock 30, the clock stops, PGOOD falls and a power-on reset follows, then the clock runs again and a last calibration runs to clock 30. The ten output bits are checked 1 ns after each reset is asserted and after every rising edge of the test. The comparator output is unknown until its first evaluation.
 
 ## Figures
 
@@ -47,7 +49,7 @@ The reset test holds EN high and PGOOD low from time zero and searches for code 
 | failed_checks | failed output checks over all targets | 0 |
 | calibrations | complete calibrations run (192) | |
 | unknown_outputs | output bits that were X or Z, summed over every check of the reset test | 0 |
-| reset_checks | checks made by the reset test (154) | |
+| reset_checks | checks made by the reset test (193) | |
 
 ## Running
 
