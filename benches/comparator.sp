@@ -24,12 +24,12 @@ rclk clock_source clk 50
 * static logic levels
 vtie tie_high 0 {vdd}
 
-xiface vdd vss clk tie_high cmp tie_high clk_d en_d cmp_d pgood_d
+xiface vdd vss clk tie_high cmp tie_high tie_high clk_d en_d cmp_d pgood_d
 + vss vss vss vss vss vss vss vss tie_high vss
 + b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6
-+ repl_en repl_enb done doneb cmpclk
++ repl_en repl_enb done doneb cmpclk cmp_idle
 + iface
-xcomp vdd vss rext vref cmpclk cmp strongarm
+xcomp vdd vss rext vref cmpclk cmp_idle cmp strongarm
 
 .option method=gear reltol=1e-4
 

@@ -1,11 +1,12 @@
-.subckt iface vdd vss clk en cmp_a pgood_a clk_d en_d cmp_d pgood_d
+.subckt iface vdd vss clk en cmp_a pgood_a supply_good clk_d en_d cmp_d pgood_d
 + c0_l c1_l c2_l c3_l c4_l c5_l c6_l repl_en_l comp_en_l done_l
 + b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6
-+ repl_en repl_enb done doneb cmpclk
++ repl_en repl_enb done doneb cmpclk cmp_idle
 
 * receivers
 xclk clk_d clk vdd vss sg13g2_buf_2 $ feeds the gate and the logic
-xen en_d en vdd vss sg13g2_buf_1 $ logic input only
+* the power-on reset reaches the logic as EN low, which alone clears DONE and the code
+xen en_d en supply_good vdd vss sg13g2_and2_1 $ logic input only
 xcmp cmp_d cmp_a vdd vss sg13g2_buf_1
 xpgood pgood_d pgood_a vdd vss sg13g2_buf_1
 
@@ -13,6 +14,7 @@ xpgood pgood_d pgood_a vdd vss sg13g2_buf_1
 * clk_d high forces cmpclk low, so comp_en, which moves on the rising edge, never makes a glitch
 xgate cmpclk_pre clk_d comp_en_l vdd vss sg13g2_nor2b_1
 xcmpclk cmpclk cmpclk_pre vdd vss sg13g2_buf_2 $ comparator tail and four reset gates
+xcmpidle cmp_idle comp_en_l vdd vss sg13g2_inv_1 $ holds the comparator's output latch while it is off
 
 * code bits
 xb0 b0 c0_l vdd vss sg13g2_buf_1 $ one switch gate a line in dac7

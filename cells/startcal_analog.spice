@@ -14,12 +14,15 @@ xfilter ng ngf vss filter
 
 * replica fold and comparator
 xfold vdd vss repl rext repl_en repl_enb dg dcas ncas rgate vref repl fold
-xcmp vdd vss rext vref cmpclk cmp_a strongarm
+xcmp vdd vss rext vref cmpclk cmp_idle cmp_a strongarm
+
+* power-on reset
+xpor vdd vss supply_good por
 
 * logic interface
-xif vdd vss clk en cmp_a pgood_a clk_d en_d cmp_d pgood_d
+xif vdd vss clk en cmp_a pgood_a supply_good clk_d en_d cmp_d pgood_d
 + c0_l c1_l c2_l c3_l c4_l c5_l c6_l repl_en_l comp_en_l done_l
-+ b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 repl_en repl_enb done doneb cmpclk iface
++ b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 repl_en repl_enb done doneb cmpclk cmp_idle iface
 
 * wire estimates between blocks, about 0.1 fF/um
 cw_ng ng vss 40f
@@ -29,6 +32,8 @@ cw_m m vss 30f
 cw_repl repl vss 30f
 cw_rext rext vss 50f
 cw_cmpclk cmpclk vss 20f
+cw_cmp_idle cmp_idle vss 20f
+cw_supply_good supply_good vss 10f
 cw_b0 b0 vss 15f
 cw_b1 b1 vss 15f
 cw_b2 b2 vss 15f

@@ -1,4 +1,4 @@
-.subckt strongarm vdd vss rext vref clk cmp
+.subckt strongarm vdd vss rext vref clk idle cmp
 
 * input networks
 * equal rc on both inputs keeps kickback common mode, tau 10 ns against 500 ns of settling
@@ -46,6 +46,12 @@ xbp1 qb_mid set vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbp2 hold_qb hold_q qb_mid vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xbn1 hold_qb set vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xbn2 hold_qb hold_q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* idle state
+* while the comparator is off both latch inputs are low, so without this the latch keeps
+* whatever the supply left it, half-way included; idle clears it, and cmp rests low
+xidle hold_q idle vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ beats the two series pmos of xqp1 and xqp2
+xidled hold_qb vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ off, equal load on the other side
 
 * output drivers, one per side for equal latch loading
 xon cmp hold_qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives one buffer input in iface
