@@ -3,7 +3,7 @@ pgood: supply trip levels of pgood and of the power-on reset, slow supply ramps
 .include $ROOT/benches/refloop_core.inc
 
 * power-on reset as cells/startcal_analog.spice places it
-xpor vdd 0 supply_good por
+xpor vdd 0 en supply_good por
 cw_good supply_good 0 5f
 
 * supply: up to 1.0 v, slowly through the pgood trip to 1.32 v, down slowly through it

@@ -17,7 +17,7 @@ xfold vdd vss repl rext repl_en repl_enb dg dcas ncas rgate vref repl fold
 xcmp vdd vss rext vref cmpclk cmp_idle cmp_a strongarm
 
 * power-on reset
-xpor vdd vss supply_good por
+xpor vdd vss en supply_good por
 
 * logic interface
 xif vdd vss clk en cmp_a pgood_a supply_good clk_d en_d cmp_d pgood_d

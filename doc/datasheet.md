@@ -24,7 +24,9 @@ During calibration the replica current is folded by a cascoded PMOS mirror into 
 
 ## Sequence
 
-The logic is held in reset while EN or the internal PGOOD is low. PGOOD rises once VDD is above about 1.04 V and I_R flows. It falls at 1.027 V (fast_hot) to 1.039 V (slow_cold) in the replica bench of the run in the table below (extracted core), and it rises slightly higher, by the hysteresis of the pgood block.
+Until a calibration ends, the logic is held in reset while EN or the internal PGOOD is low. PGOOD rises once VDD is above about 1.04 V and I_R flows. It falls at 1.027 V (fast_hot) to 1.039 V (slow_cold) in the replica bench of the run in the table below (extracted core), and it rises slightly higher, by the hysteresis of the pgood block. A deglitch of about 0.3 us keeps shorter supply glitches from moving PGOOD.
+
+CLK may stop once DONE is high. A PGOOD fall after DONE then changes nothing: the code and DONE are held through a supply dip, and the outputs return with the supply. Only EN low or the internal power-on reset clears DONE and loads the fallback code (`FALLBACK_CODE` in `rtl/sar.sv`), which gives about 100 uA at the typical sheet and 27 C. The power-on reset acts when the supply falls to about 0.5 to 0.75 V, where the flip-flops may lose their state. A host that stops CLK must restart it when DONE falls, and a new calibration then runs.
 
 | Event | Clock after EN and PGOOD | Time (us) |
 |---|---|---|
@@ -127,7 +129,7 @@ Each output's current noise at 100 kHz, with the code frozen, is 10.65 pA/rtHz a
 
 ## Logic
 
-The sequencer and SAR (`rtl/sar.sv`) take 147 standard cells and 2,382 um2 after the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`). With a 1 MHz clock and a 5% derate, the worst setup slack is 98.93 ns (slow corner, 1.08 V, 125 C) and the worst hold slack 0.126 ns (fast corner, 1.32 V, -40 C), from OpenSTA on the routed database with its extracted parasitics, one corner loaded at a time. The router and check_antennas report no violations. The Icarus reset test holds EN high and PGOOD low from time zero and finds no output unknown after any reset.
+The sequencer and SAR (`rtl/sar.sv`) take 147 standard cells and 2,382 um2 after the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`). With a 1 MHz clock and a 5% derate, the worst setup slack is 98.93 ns (slow corner, 1.08 V, 125 C) and the worst hold slack 0.126 ns (fast corner, 1.32 V, -40 C), from OpenSTA on the routed database with its extracted parasitics, one corner loaded at a time. The router and check_antennas report no violations. The Icarus reset test holds EN (after the power-on reset gate) and PGOOD low from time zero and finds no output unknown after any reset, including a power-on reset after DONE with the clock stopped.
 
 ## Core layout
 
