@@ -28,3 +28,11 @@ Note that in ngspice the verilated logic keeps its state through any dip. Its br
 ## Runs
 
 The `brownout` bench (`benches/brownout.sp`) runs the whole IP with the verilated logic, EN at 1 us and CLK stopped after 28 cycles, past DONE. The supply dips at 29 us with 1 us edges and is held for 2 us at the parameter `dip`. With dip 1.0 the outputs are read over the last microsecond, 6 to 7 us after the supply is back. With dip 0 the code and DONE are read 0.9 us after the supply is back, then CLK runs again and the outputs are read over the last microsecond, 49 to 50 us later.
+
+| Corner, dip | done | code | Code change from the fallback | err_pct | CPU time |
+|---|---|---|---|---|---|
+| tt, 1.0 V | 1 | 50 | | 0.067 | 2 min 56 s |
+| slow_cold, 1.0 V | 1 | 71 | | 0.173 | 2 min 45 s |
+| tt, 0 V | 0 (1 again at the end) | 50 | 0 | 0.073 | 5 min 39 s |
+
+These runs used the schematics, with the core extracted. In the 1.0 V runs PGOOD fell during the dip (`pgood_fell` 1 at slow_cold; the tt run predates that figure), and the outputs came back to their calibrated values (0.173% at slow_cold is the calibrated error of `cal` there). In the 0 V run the logic was cleared to the fallback code, and the calibration after the restart ended with the code of the first one. The project rows run the 1.0 V dip at slow_cold, where PGOOD trips most readily and the outputs sag most, and the 0 V dip at fast_hot, where the fallback code (50) is furthest from the trimmed one (28), so the restarted calibration has the most to correct. The 20 ns step limit of `cal` was kept and converged through both dips.
