@@ -6,10 +6,11 @@ pgood: supply trip levels of pgood and of the power-on reset, slow supply ramps
 xpor vdd 0 en supply_good por
 cw_good supply_good 0 5f
 
-* supply: up to 1.0 v, slowly through the pgood trip to 1.32 v, down slowly through it
-* again, and on to zero; en is tied to the pin as a host that ties it high would
-* 3 mv/us keeps the deglitch's 0.3 us under 1 mv of trip error
-vsupply vdd_src 0 pwl(0 0 10u 1.0 40u 1.09 42u 1.32 44u 1.32 46u 1.09 76u 1.0 86u 0)
+* supply: up to 1.0 v, slowly through the pgood trip to the corner's supply (at least
+* 1.09 v), down slowly through it again, and on to zero; en is tied to the pin as a host
+* that ties it high would; 3 mv/us keeps the deglitch's 0.3 us under 1 mv of trip error
+.param top = {max(vdd, 1.09)}
+vsupply vdd_src 0 pwl(0 0 10u 1.0 40u 1.09 42u {top} 44u {top} 46u 1.09 76u 1.0 86u 0)
 rsupply vdd_src vdd 1
 ren vdd en 1k
 

@@ -17,9 +17,9 @@ A power-on reset cell (`cells/por.spice`) compares half the supply, from an rhig
 | Corner | Reset releases at (V) | Reset asserts at (V) |
 |---|---|---|
 | tt | 0.730 | 0.629 |
-| slow_cold | 0.868 | 0.726 |
-| fast_hot | 0.607 | 0.534 |
-| slow_cold, 20 mismatch samples | 0.858 to 0.880 | 0.701 to 0.746 |
+| slow_cold | 0.870 | 0.723 |
+| fast_hot | 0.612 | 0.534 |
+| slow_cold, 20 mismatch samples (before the EN switches were added) | 0.858 to 0.880 | 0.701 to 0.746 |
 
 The reset asserts well below the 1.0 V dip at every corner (project row `por_assert`, at most 0.95 V) and releases above about 0.5 V (row `por_release`), below which PGOOD's own output was seen high in the same bench (up to 0.32 V at 0.38 V supply at fast_hot) because its comparator does not yet work. An earlier cut with a long PMOS as the detector's load released at about 0.3 V at tt, because in weak inversion the load's current grows faster with the supply than the detector's, and a first hysteresis device with its gate and source across the full supply held the output high until the supply was below 0.3 V at slow_cold. The load is now rhigh, and the hysteresis device is a quarter of the detector on the same tap.
 
@@ -34,5 +34,6 @@ The `brownout` bench (`benches/brownout.sp`) runs the whole IP with the verilate
 | tt, 1.0 V | 1 | 50 | | 0.067 | 2 min 56 s |
 | slow_cold, 1.0 V | 1 | 71 | | 0.173 | 2 min 45 s |
 | tt, 0 V | 0 (1 again at the end) | 50 | 0 | 0.073 | 5 min 39 s |
+| fast_hot, 0 V | 0 (1 again at the end) | 50 | 0 | 0.086 | 5 min 30 s |
 
-These runs used the schematics, with the core extracted. In the 1.0 V runs PGOOD fell during the dip (`pgood_fell` 1 at slow_cold; the tt run predates that figure), and the outputs came back to their calibrated values (0.173% at slow_cold is the calibrated error of `cal` there). In the 0 V run the logic was cleared to the fallback code, and the calibration after the restart ended with the code of the first one. The project rows run the 1.0 V dip at slow_cold, where PGOOD trips most readily and the outputs sag most, and the 0 V dip at fast_hot, where the fallback code (50) is furthest from the trimmed one (28), so the restarted calibration has the most to correct. The 20 ns step limit of `cal` was kept and converged through both dips.
+These runs used the schematics, with the core extracted. In the 1.0 V runs PGOOD fell during the dip (`pgood_fell` 1 at slow_cold; the tt run predates that figure), and the outputs came back to their calibrated values (0.173% at slow_cold is the calibrated error of `cal` there). In the 0 V runs the logic was cleared to the fallback code, and the calibration after the restart brought the outputs back within 0.09%. The project rows run the 1.0 V dip at slow_cold, where PGOOD trips most readily and the outputs sag most, and the 0 V dip at fast_hot, where the fallback code (50) is furthest from the trimmed one (28), so the restarted calibration has the most to correct. The 20 ns step limit of `cal` was kept and converged through both dips.

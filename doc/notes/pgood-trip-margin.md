@@ -23,4 +23,4 @@ The `pgood` bench (`benches/pgood.sp`) ramps the supply at 3 mV/us through the t
 
 The rising trip's sigma fell from 6.7 to 2.2 mV, and the worst of the 20 samples at slow_cold is 1.0604 V, under the 1.07 V of the project row `pgood_rise_cold`. The row `pgood_rise_floor` keeps the nominal rising trip above 1.0 V at every corner, so no calibration starts below 1.0 V. The falling trip stays above 1.02 V, where the `replica` bench checks the replica just below the PGOOD trip, so that bench still covers the lowest supply of a calibration.
 
-The slow_cold and fast_hot figures in the table above come from a 145 us ramp, and the tt figures from the 86 us ramp that the bench now uses; the two ramps run at the same 3 mV/us through the trip, and at tt they gave the same rising trip (1.0526 V).
+The mismatch samples come from a 145 us ramp that ran through the trip at the same 3 mV/us as the 86 us ramp that the bench now uses. The nominal figures in the table were rerun on the 86 us ramp and gave the same values to 0.1 mV. Each nominal run took about 16 s of CPU time.
