@@ -1,4 +1,4 @@
 .subckt filter in out vss
-xres in out vss rppd w=4u l=7.4u $ about 500 ohm, small enough to add no noise at 100 khz
-xcap out vss cap_cmim w=50u l=50u $ 3.8 pf
+xres in out vss rppd w=10u l=2u $ about 60 ohm, 0.8 pa/rthz at each output; rf isolation of the output gates only
+xcap out vss cap_cmim w=50u l=50u $ 3.8 pf, corner near 700 mhz
 .ends filter
