@@ -42,10 +42,10 @@ def netlist():
     ]
     for suffix in letters(TURNAROUND_FINGERS):
         lines.append(f"xnd{suffix} turn_src idac vss vss sg13_lv_nmos {NMOS_TURN}")
-    lines[-TURNAROUND_FINGERS] += " $ gm/id 3.5 near the zero-tc point, low noise into the reference"
+    lines[-TURNAROUND_FINGERS] += " $ gm/id 5.3 (4.5 hot, 6.6 cold) at 6 ua, v_gs 0.55 v at every corner near the zero-tc point"
     for suffix in letters(TURNAROUND_FINGERS):
         lines.append(f"xnm{suffix} sink_src idac vss vss sg13_lv_nmos {NMOS_TURN}")
-    lines.append(f"xndcas idac idac turn_src vss sg13_lv_nmos {NMOS_CASCODE} $ weak inversion, leaves 0.25 v on the main devices")
+    lines.append(f"xndcas idac idac turn_src vss sg13_lv_nmos {NMOS_CASCODE} $ weak inversion, leaves 0.25 v (slow_cold) to 0.43 v (fast_hot) on the main devices")
     lines.append(f"xnmcas dcas idac sink_src vss sg13_lv_nmos {NMOS_CASCODE}")
 
     lines += ["", "* reference diode, self-biased cascode"]
