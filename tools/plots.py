@@ -5,7 +5,7 @@ Usage: plots.py RUNS OUTDIR
 
 RUNS is the spec folder of a signoff run (build/signoff/startcal/spec or the folder that
 `signoff sim` names). The cal, trim and noise decks of the typical corner and the compliance
-deck of slow_cold are run again with their waveforms written out, four at a time, and
+deck of slow_cold are run again with their waveforms or sweeps written out, four at a time, and
 doc/*.png are drawn from them. The curve against resistor spread is the model's, from the
 block figures that the model bench of the same run wrote at each corner.
 """
@@ -112,13 +112,12 @@ def noise_plot(runs, outdir):
 def compliance_plot(runs, outdir):
     with tempfile.TemporaryDirectory() as name:
         folder = Path(name)
-        rerun(Path(runs) / "compliance" / "slow_cold", "tran 10n 830u 0 20n", "wrdata iv.txt v(iout1) vout1#branch", folder)
+        rerun(Path(runs) / "compliance" / "slow_cold", "dc vout$out 0.05 $&top 0.005",
+              "  if $out eq 1\n    wrdata iv.txt v(iout1) vout1#branch\n  end", folder)
         data = np.loadtxt(folder / "iv.txt")
-    time = data[:, 0]
-    # the slow ramps of output 1 alone: down to 50 mV, then up to 50 mV below the supply
-    sweep = (time > 600e-6) & (time < 770e-6)
-    volts = data[sweep, 1]
-    current = -data[sweep, 3] * 1e6
+    # the dc sweep of output 1 from 50 mV to 50 mV below the supply
+    volts = data[:, 1]
+    current = -data[:, 3] * 1e6
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(volts, current, ".", markersize=1)
     axis.axvspan(0.4, 0.9, color="gray", alpha=0.15)
