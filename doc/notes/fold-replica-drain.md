@@ -61,6 +61,6 @@ The phase margin of the new loop, from `signoff sim signoff/startcal.toml fold_l
 
 ## Benches
 
-With `method=gear reltol=1e-4`, the operating point of the reference loop with dac7, core, filter and fold fails at slow_cold by Newton, gmin stepping and source stepping, even from a nodeset of every top-level net, and ngspice then falls back to a 10 us transient operating point. The replica bench therefore runs one transient from the enable-low state through the four supply levels and checks that the replica current moves by less than 0.002% over the 4 us before each reading. The fold_loop bench goes straight to source stepping with the default tolerances (`gminsteps=0`, as in loop-operating-point.md), which completed at the three corners and at 1.02 V and 1.32 V, and it checks X and the sense node against VREF before the ac runs.
+With `method=gear reltol=1e-4`, the operating point of the reference loop with dac7, core, filter and fold fails at slow_cold by Newton, gmin stepping and source stepping, even from a nodeset of every top-level net, and ngspice then falls back to a 10 us transient operating point. The replica bench therefore runs one transient from the enable-low state through the four supply levels and checks that the replica current moves by less than 0.002% over the 4 us before each reading. The fold_loop bench goes straight to source stepping with the default tolerances (`gminsteps=0`, as the loop bench does, doc/notes/refloop-bench-convergence.md), which completed at the three corners and at 1.02 V and 1.32 V, and it checks X and the sense node against VREF before the ac runs.
 
 The cal bench's `v_replica` is the minimum of the replica drain over 20 to 27 us. With the regulated input it reports the dip at the first code step (0.53 V at fast_hot) and not the settled drain, which was within 1 mV of 0.6 V at every comparator decision in a copy of the cal deck at fast_hot that saved the drain.
