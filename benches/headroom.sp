@@ -7,6 +7,10 @@ headroom: v_ds less v_dsat of every main device and cascode at the frozen code, 
 * the extracted core renumbers its devices, so each core device is read through one finger of
 * its own size outside the ip, biased by copies of its terminal voltages; every finger of a
 * device shares its four nets, so one probe stands for all ten
+* the probes are left out of the trim search: with them in the circuit its source stepping
+* failed at slow_cold and every trial fell back to the transient operating point
+.param probe=0
+
 .subckt probe_main d g s
 edrain pd 0 d s 1
 egate pg 0 g s 1
@@ -21,6 +25,7 @@ ebulk pb 0 0 s 1
 xfinger pd pg 0 pb sg13_lv_nmos w=7.5u l=0.5u ng=1
 .ends probe_cascode
 
+.if (probe == 1)
 xmasm xdut.m xdut.ng 0 probe_main
 xmasc xdut.ng xdut.ncas xdut.m probe_cascode
 xrepm xdut.xcore.repl_src xdut.ng 0 probe_main
@@ -33,6 +38,7 @@ xout3m xdut.xcore.src3 xdut.ngf 0 probe_main
 xout3c iout3 xdut.ncas xdut.xcore.src3 probe_cascode
 xout4m xdut.xcore.src4 xdut.ngf 0 probe_main
 xout4c iout4 xdut.ncas xdut.xcore.src4 probe_cascode
+.endif
 
 .include $ROOT/benches/trim_search.inc
 
@@ -61,6 +67,7 @@ let supply_now = @vsupply[dc]
 set corner_supply = "$&supply_now"
 
 * after DONE with the replica and fold off, then during the search at the same code
+alterparam probe=1
 foreach search 0 1
   set state = run
   if $search

@@ -11,13 +11,16 @@ let supply_now = @vsupply[dc]
 set nominal_supply = "$&supply_now"
 save vout1#branch vout2#branch vout3#branch vout4#branch
 dc vsupply 1.08 1.32 0.005
+
+* the corner's own supply is a point of the sweep, and at either end meas cannot reach it
+let nominal_index = floor(($nominal_supply - 1.08) / 0.005 + 0.5)
 set worst = 0
 set measured = 0
 foreach out 1 2 3 4
   let nominal = 0
   let high = 0
   let low = 0
-  meas dc nominal find vout{$out}#branch at=$nominal_supply
+  let nominal = vout{$out}#branch[nominal_index]
   meas dc high max vout{$out}#branch
   meas dc low min vout{$out}#branch
   if nominal eq 0 or high eq 0 or low eq 0
