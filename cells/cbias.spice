@@ -4,7 +4,7 @@
 * the series main fingers run in triode with their gates on ncas, so the drop
 * follows the main device vdsat over temperature, and the resistor adds a flat part
 xncasa ncas ncas ns vss sg13_lv_nmos w=7.5u l=0.5u ng=1 $ core cascode finger
-xnres ns nt vss rppd w=0.5u l=70u $ 37 kohm
+xnres ns nt vss rppd w=0.5u l=70u $ 37 kohm, output main drains at 0.27 v (slow_cold) to 0.37 v (fast_hot)
 xntra nt ncas nu vss sg13_lv_nmos w=6u l=6u ng=1 $ core main finger
 xntrb nu ncas nv vss sg13_lv_nmos w=6u l=6u ng=1
 xntrc nv ncas vss vss sg13_lv_nmos w=6u l=6u ng=1
