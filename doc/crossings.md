@@ -39,7 +39,7 @@ The calibration at each crossing, from the same run:
 | ss_passives_bcs | 25 | 0.0664 | 283.5 | 0.0007 | 0.5997 |
 | ff_passives_wcs | 76 | 0.1869 | 258.8 | 0.0565 | 0.5996 |
 
-The DC trim search of the noise bench found the calibration's code at all four crossings. Compliance is worst at ff_hot_low (0.90%, against 0.53% at the specification's slow_cold corner); the cause was not traced.
+The DC trim search of the noise bench found the calibration's code at all four crossings. Compliance is worst at ff_hot_low (0.90%, against 0.53% at the specification's slow_cold corner), because the outputs' cascodes leave saturation below 0.53 V there (doc/notes/compliance-ff-hot.md).
 
 ## What the run showed on the way
 

@@ -115,7 +115,7 @@ An output holds its current within 0.53% over 0.4 to 0.9 V at slow_cold, the wor
 |---|---|---|---|---|---|---|---|---|---|---|
 | change from 0.6 V (%) | -24.9 | -9.08 | -3.39 | -1.67 | -0.74 | -0.36 | -0.25 | +0.28 | +0.32 | +0.36 |
 
-The output falls 2% below its value at 0.6 V at 0.237 V. The figures are from the compliance bench of the run above at slow_cold (extracted core), which after the row's sweeps takes output 1 down to 50 mV and up to 50 mV below the supply.
+The output falls 2% below its value at 0.6 V at 0.237 V. The figures are from the compliance bench of the run above at slow_cold (extracted core). The bench now sweeps each output at DC from 50 mV to 50 mV below the supply, and its figures at tt lie within 0.02% of the transient bench's (doc/notes/compliance-supply-dc.md).
 
 ![Output current against output voltage](compliance.png)
 

@@ -10,7 +10,7 @@ The circuit has a zero-current state and several latches, so a cold Newton start
 
 ## Fix
 
-The frozen-code benches set `.option gminsteps=0`, which sends every operating point straight to source stepping (2 s at tt). After the search the circuit is reloaded with `reset` before the next analysis. Supply and output voltage are swept by slow transient ramps instead of dc sweeps, on zero-volt PWL sources in series with the dc sources. Shown in `signoff sim signoff/startcal.toml supply` and `compliance` at tt and slow_cold.
+The frozen-code benches set `.option gminsteps=0`, which sends every operating point straight to source stepping (2 s at tt). After the search the circuit is reloaded with `reset` before the next analysis. Supply and output voltage are swept by slow transient ramps instead of dc sweeps, on zero-volt PWL sources in series with the dc sources. Shown in `signoff sim signoff/startcal.toml supply` and `compliance` at tt and slow_cold. The compliance and supply benches later went back to DC sweeps, from the DC trim search with its 30 us transient fallback for a first point that fails (doc/notes/compliance-supply-dc.md).
 
 ## The loop bench
 

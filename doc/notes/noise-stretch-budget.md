@@ -21,6 +21,8 @@ The model bench of the same run splits the .noise result of output 1 by block (c
 | set resistor | 1.90 | 1.76 |
 | all others | under 0.7 each | under 0.6 each |
 
+The filter resistor was then cut from 497 to 59 ohm (doc/notes/filter-noise.md), which takes its share to 0.77 pA/rtHz at tt and 0.87 at slow_cold. The noise bench then gave 10.44 pA/rtHz at tt and 10.83 at slow_cold (extracted core), against the 8 pA/rtHz goal.
+
 No single block dominates. The two core devices alone give 5.4 pA/rtHz, so 8 pA/rtHz needs the power of all the other blocks together cut to about 40% of its value at tt, which means more than twice the gate area in the pass device, the PMOS copies, the DAC and the op-amp's input pair. The core itself would not need to change.
 
 ## Fix
