@@ -5,8 +5,9 @@ compliance: output change over 0.4 to 0.9 V at dc, code frozen
 .include $ROOT/benches/trim_search.inc
 
 .control
-* each output in turn from 50 mV to 50 mV below the supply, the others held at 0.6 V;
-* the 10 ohm load resistor drops 1 mV, so the sweep is read against the source voltage
+* each output in turn from 50 mV to 50 mV below the supply, the others held at 0.6 V
+* the row's range is read on the source voltage and the datasheet levels on the pin, which
+* lies 1 mV lower across the 10 ohm load resistor
 let top = @vsupply[dc] - 0.05
 set worst = 0
 set measured = 0

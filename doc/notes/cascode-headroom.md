@@ -6,7 +6,7 @@ In the master the diode runs from the cascode's drain, so V_DS(main) + V_DS(casc
 
 The headroom bench (`benches/headroom.sp`) freezes the code by the DC trim search and reads V_DS and V_DSAT (the PSP model's vdss) at 1.08 V and 1.32 V, after DONE and in the search state at the same code. The extracted core renumbers its devices, so each core device is read through a probe finger of its own size outside the IP, biased by copies of the core's terminal voltages. The schematic cells are read directly. One finger stands for each device, because every finger of a device shares its four nets. It prints the least margin (margin_mv), the device that sets it, the master's cascode margin and the master's main-drain offset from the outputs' drains.
 
-With the probe fingers in the circuit from the start, every trial of the trim search at slow_cold failed source stepping and fell back to the 30 us transient operating point, and the bench took 239 s there. With the probes and their controlled sources alone, or with the probe fingers tied to ground, the failures stayed. The probes now enter the circuit only after the search, through an `.if` on a parameter that `alterparam` and `reset` switch on, and the bench takes 86 s at slow_cold with one fallback.
+With the probe fingers in the circuit from the start, every trial of the trim search at slow_cold failed source stepping and fell back to the 30 us transient operating point, and the bench took 239 s there. On copies of the deck cut after the search, the controlled sources alone (a resistor in place of each finger) left the search without a fallback, and the fingers alone, tied to ground, brought the fallbacks back. The probes now enter the circuit only after the search, through an `.if` on a parameter that `alterparam` and `reset` switch on, and the bench takes 86 s at slow_cold with one fallback.
 
 On the landed netlists (NCAS resistor 42 kohm, extracted core) it gave:
 
@@ -40,7 +40,7 @@ Each attempt was run with `signoff sim signoff/startcal.toml headroom` on the ex
 
 ## Status
 
-The headroom row (at least 50 mV at every corner) is not met and is listed in signoff/pending with the figures of attempt 1. Meeting it needs either less drop in the pmirror's units (a smaller source resistor, which raises the pass device's share of the output noise, or wider units), and a DAC reference and turnaround that share 1.08 V differently (a turnaround at lower V_DSAT, whose noise is multiplied by code/28 into the outputs, or a lower-V_SG reference). Both change the noise budget, which stands at 13.9 to 14.2 pA/rtHz against 15 at rspread 1.25, so they need a design review of their own.
+The headroom row (at least 50 mV at every corner) is not met and is listed in signoff/pending with the figures of attempt 1. Meeting it needs both less drop in the pmirror's units (a smaller source resistor, which raises the pass device's share of the output noise, or wider units) and a DAC reference and turnaround that share 1.08 V differently (a turnaround at lower V_DSAT, whose noise is multiplied by code/28 into the outputs, or a lower-V_SG reference). Both change the noise budget, which stands at 12.9 to 14.0 pA/rtHz against 15 at rspread 1.25 (doc/notes/filter-noise.md), so they need a design review of their own.
 
 ## Results after attempt 1
 
@@ -51,3 +51,16 @@ The headroom row (at least 50 mV at every corner) is not met and is listed in si
 | fast_hot | -47.6 | dac7 xnmcas, search, 1.08 V | -20.4 | -102.3 | 36 s |
 
 The CPU times are single-thread user times of `signoff sim` on a shared machine. Apart from the turnaround, the least margins are the pmirror units at 1.08 V (35 mV at tt, 19 mV at slow_cold) and the NCAS-leg cascode xcbca (-24 mV at fast_hot).
+
+The rows that NCAS can move were rerun on the 37 kohm netlist with the 60 ohm filter (`signoff sim`, extracted core, no mismatch samples):
+
+| Bench | Corner | Figure | Limit |
+|---|---|---|---|
+| cal | tt | err_pct 0.098%, code 50 (0.080% and code 50 before), idd_ua 270.1 | 3% |
+| cal | tt, rspread 0.8 | err_pct 0.249%, code 3, idd_ua 308.8 | 3%, 350 uA |
+| replica | tt | diff_pct 0.00096% | 0.2% |
+| replica | slow_cold | diff_pct 0.00063% | 0.2% |
+| replica | fast_hot | diff_pct 0.00145% | 0.2% |
+| trim | tt | step_pct 0.542%, min_step_pct 0.320%, margin_lsb 3.47 at rspread 0.8 and 18.04 at 1.25 | 0.6%, above 0, 2 LSB |
+| loop | tt | pm_deg 88.73 at rspread 0.8, 77.87 at 1.25 | 55 deg |
+| compliance | slow_cold | change_pct 0.522% | 2% |
