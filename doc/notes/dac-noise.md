@@ -19,4 +19,4 @@ Every device in the reference chain carries only 12 uA, and its noise reaches th
 
 ## Fix so far
 
-The turnaround was moved to gm/ID 3.5 (see dac-turnaround-drain.md), which cut its share by a third. The total from these blocks is 7.4 pA/rtHz at tt and 7.6 at slow_cold, both at code 51. The reference chain grows with the code, so at code 74 (slow_cold with refloop) and code 110 (rspread 1.25) the DAC share alone is estimated at 8 and 12 pA/rtHz. Lowering the PMOS unit gm/ID further needs more headroom between dg and the turnaround output than slow_cold leaves. The noise row at rspread 1.25 is therefore at risk and must be checked with refloop in place.
+The turnaround was moved to its zero-temperature-coefficient point, gm/ID 5.3 at tt (see dac-turnaround-drain.md), which cut its share by a third. The total from these blocks is 7.4 pA/rtHz at tt and 7.6 at slow_cold, both at code 51. The reference chain grows with the code, so at code 74 (slow_cold with refloop) and code 110 (rspread 1.25) the DAC share alone is estimated at 8 and 12 pA/rtHz. Lowering the PMOS unit gm/ID further needs more headroom between dg and the turnaround output than slow_cold leaves. The noise row at rspread 1.25 is therefore at risk and must be checked with refloop in place.

@@ -10,4 +10,4 @@ The mirror side of the turnaround drains into dcas, which is VDD less the unit V
 
 ## Fix
 
-The turnaround now runs near the zero-temperature-coefficient point (W=4u L=16u, gm/ID 3.5, V_GS 0.56 V at every corner) behind a wide-swing cascode of W=80u L=1u biased from the diode node itself. Both main devices see the same drain voltage, 0.25 to 0.43 V. The DAC full scale now lies 1.6% (tt, slow_cold) to 2.8% (fast_hot) below 127/182 I_R, a gain error that only narrows the range, and the largest step is 0.541% (tt), 0.542% (slow_cold) and 0.534% (fast_hot) with refloop in place. The self-biased PMOS cascode offset was reduced from 0.12 V to 0.1 V to keep dcas above 0.36 V at slow_cold, where the turnaround output still has 0.3% of headroom error.
+The turnaround now runs near the zero-temperature-coefficient point (W=4u L=16u, V_GS 0.56 V at every corner; gm/ID 5.3 at tt, 4.5 at fast_hot and 6.6 at slow_cold from an operating point at 6 uA a finger, first written as 3.5) behind a wide-swing cascode of W=80u L=1u biased from the diode node itself. Both main devices see the same drain voltage, 0.25 to 0.43 V. The DAC full scale now lies 1.6% (tt, slow_cold) to 2.8% (fast_hot) below 127/182 I_R, a gain error that only narrows the range, and the largest step is 0.541% (tt), 0.542% (slow_cold) and 0.534% (fast_hot) with refloop in place. The self-biased PMOS cascode offset was reduced from 0.12 V to 0.1 V to keep dcas above 0.36 V at slow_cold, where the turnaround output still has 0.3% of headroom error. The headroom bench later found the turnaround's main device 3 mV below V_DSAT there at 1.08 V (doc/notes/cascode-headroom.md).
