@@ -58,9 +58,13 @@ The rows that NCAS can move were rerun on the 37 kohm netlist with the 60 ohm fi
 |---|---|---|---|
 | cal | tt | err_pct 0.098%, code 50 (0.080% and code 50 before), idd_ua 270.1 | 3% |
 | cal | tt, rspread 0.8 | err_pct 0.249%, code 3, idd_ua 308.8 | 3%, 350 uA |
+| cal | slow_cold | err_pct 0.186%, code 71 (0.174% and code 71 before) | 3% |
+| cal | fast_hot | err_pct 0.243%, code 29 (0.086% and code 28 before) | 3% |
 | replica | tt | diff_pct 0.00096% | 0.2% |
 | replica | slow_cold | diff_pct 0.00063% | 0.2% |
 | replica | fast_hot | diff_pct 0.00145% | 0.2% |
 | trim | tt | step_pct 0.542%, min_step_pct 0.320%, margin_lsb 3.47 at rspread 0.8 and 18.04 at 1.25 | 0.6%, above 0, 2 LSB |
 | loop | tt | pm_deg 88.73 at rspread 0.8, 77.87 at 1.25 | 55 deg |
 | compliance | slow_cold | change_pct 0.522% | 2% |
+
+At fast_hot the lower NCAS moved the master's operating point enough to change the code from 28 to 29, and the error rose to 0.24%, about half a step, which is what rounding can leave (the steps at fast_hot run from 0.32% to 0.53% in the trim bench of the clean-clone run of commit 49db9fd). The model bench and the mismatch samples were not rerun.
