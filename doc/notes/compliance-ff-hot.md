@@ -8,7 +8,7 @@
 
 An output's cascode leaves saturation once the output falls below the main device's drain voltage plus the cascode's V_DSAT. The headroom bench (`signoff sim signoff/startcal.toml headroom`, extracted core, NCAS resistor 42 kohm) put the outputs' main drains at 0.383 V at fast_hot, whose process and temperature are those of ff_hot_low and whose NCAS does not depend on the supply. The cascode's V_DSAT there is 0.148 V, so the cascode leaves saturation below 0.53 V. At 0.4 V it has 17 mV across it, and from 0.53 V down the output current follows the main device's own drain conductance as the main drain is pulled down. At slow_cold the main drains sat at 0.290 V and the cascode's V_DSAT is 0.100 V, so the knee lay at 0.39 V, just below the range.
 
-The DC compliance bench at ff_hot_low (`signoff sim crossings/crossings.toml compliance --corner ff_hot_low`, extracted core) shows where the change comes from. Against the value at 0.6 V, the output reads -0.61% at 0.4 V and +0.27% at 0.9 V at ff_hot_low, and -0.25% and +0.28% at slow_cold. The upper half of the range, where the cascode is saturated, is the same at both corners, and the difference lies in the lower half.
+The DC compliance bench at ff_hot_low (`signoff sim crossings/crossings.toml compliance --corner ff_hot_low`, extracted core) shows where the change comes from. Against the value at 0.6 V, the output reads -0.61% at 0.4 V and +0.27% at 0.9 V at ff_hot_low on the 42 kohm netlist, and -0.25% and +0.28% at slow_cold on the 37 kohm netlist, whose knee lies lower still. The upper half of the range, where the cascode is saturated, is the same at both corners, and the difference lies in the lower half.
 
 The two V_DSAT at ff and 85 C add up to 0.417 V (0.269 V for the main device, 0.148 V for the cascode), so no NCAS keeps both saturated at 0.4 V there. The knee can only be moved down as far as the main device's own headroom allows.
 
