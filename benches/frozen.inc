@@ -9,22 +9,20 @@ vsupply vsup 0 {vdd}
 * a pwl source is not scaled by source stepping, so ramps ride on a dc source
 vsupply_step vsup_ramp vsup pwl(0 0)
 rsupply vsup_ramp vdd 1
+ven en 0 {vdd}
 vclk clk 0 0
 
-* enable and logic outputs follow the supply, so the power-up sweep of the trim search starts
-* from a circuit with every node at zero: with them at full level over a dead supply, the first
-* point of each sweep failed source stepping at -40 C and fell back to a 30 us power-up transient
-een en 0 vsup_ramp 0 1
-ec0 c0s 0 vsup_ramp 0 {b0}
-ec1 c1s 0 vsup_ramp 0 {b1}
-ec2 c2s 0 vsup_ramp 0 {b2}
-ec3 c3s 0 vsup_ramp 0 {b3}
-ec4 c4s 0 vsup_ramp 0 {b4}
-ec5 c5s 0 vsup_ramp 0 {b5}
-ec6 c6s 0 vsup_ramp 0 {b6}
-erepl repls 0 vsup_ramp 0 {repl}
+* logic outputs held by sources
+vc0 c0s 0 {b0*vdd}
+vc1 c1s 0 {b1*vdd}
+vc2 c2s 0 {b2*vdd}
+vc3 c3s 0 {b3*vdd}
+vc4 c4s 0 {b4*vdd}
+vc5 c5s 0 {b5*vdd}
+vc6 c6s 0 {b6*vdd}
+vrepl repls 0 {repl*vdd}
 vcomp comps 0 0
-edone dones 0 vsup_ramp 0 {done}
+vdone dones 0 {done*vdd}
 rc0 c0s c0_l 100
 rc1 c1s c1_l 100
 rc2 c2s c2_l 100

@@ -142,7 +142,7 @@ The landed first cut and the plan for the drawn core were reviewed once more in 
    * - B2
      - A model that runs the cal and trim transients and 30 comparator transients would take about 24 minutes a corner, and a fault on it doubles that.
      - high
-     - The model's transistor calibration is the DC trim search, its DAC figures come from one swept operating point, and the faults aim at short benches.
+     - The model's DAC figures come from one swept operating point and the faults aim at short benches. Its comparison with the transistors was first a DC trim search and is now the whole IP's own calibration to just past DONE, about 3 minutes a corner (D4).
      - the whole CI time in the README; the planted faults rerun ``loop``, ``trim_step``, ``logic_codes`` and the core's LVS, never ``cal`` or a model row
    * - B3
      - ``$SIGNOFF_HEADER`` loads the mismatch sections only for a row with samples, so a model's own mismatch benches would draw no mismatch.
@@ -159,3 +159,80 @@ The landed first cut and the plan for the drawn core were reviewed once more in 
      - medium
      - Equal return paths by construction (the script stops if the source contact counts differ), and the drop computed from the drawn geometry.
      - ``core_ground`` as in T1; the planted layout fault ``layout_column_sign`` is caught by LVS
+
+The landed IP was reviewed once more as its users would meet it: over temperature with the code frozen, through supply dips with the clock stopped, at the headroom of every stack, and as a clean-clone CI run on a loaded machine and on a fresh one. Rows D1 to D8 are the findings on the landed IP, and rows P1 to P5 the findings on the plan made to fix them. A row whose figure is still missed is listed in ``signoff/pending`` with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The code is frozen at power-up, but the rppd set resistor (+170 ppm/K) moved the outputs 2.1% over -40 to 85 C: code 48 found at -40 C and held at 85 C gave 98.1 uA, code 53 found at 85 C and held at -40 C gave 102.1 uA.
+     - high
+     - The set resistor is rppd 2 by 55.15 um in series with rhigh 3 by 0.95 um (6.5% of the total, -2300 ppm/K), sized so that the composite's first-order coefficient cancels at the typical sheets (doc/notes/set-resistor-drift.md). The model carries the drift of each part of the resistor.
+     - command bench ``drift`` (trim search at one end of the range, outputs read at the other, both directions): project row ``drift`` (at most 0.5% at every corner); ``model_error_3sigma`` over temperature
+   * - D2
+     - CLK may stop after DONE, but a dip to 1.0 V for 2 us tripped PGOOD, whose reset cleared the code and DONE, and IOUT1 stayed at 78.6 uA. The rising PGOOD trip was 1.053 V at slow_cold with 6.7 mV of offset sigma.
+     - high
+     - After DONE a PGOOD fall holds the code and DONE; only EN low clears them, and a power-on reset cell (``cells/por.spice``) pulls the logic's EN low where the supply fell below the flip-flops' retention. The code's reset value is the fallback code 50. pgood has a larger input pair and a 0.3 us deglitch (doc/notes/brownout-reset.md, doc/notes/pgood-trip-margin.md).
+     - ``brownout`` bench, first run (1.0 V dip at slow_cold): project rows ``brownout_hold_error``, ``brownout_hold_done``, ``brownout_hold_pgood``; ``pgood`` bench: ``pgood_rise_cold`` (20 mismatch samples at slow_cold, at most 1.07 V), ``pgood_rise_floor``, ``por_assert``, ``por_release``; ``logic`` bench and its Icarus reset test
+   * - D3
+     - The master's cascode was in triode (V_DS 99 mV against V_DSAT 126 mV at tt, 43 against 159 mV at fast_hot) and its main drain sat 30 mV from the outputs'. The DAC turnaround was at 253 mV against 257 mV at slow_cold, and its comment gave the wrong gm/ID. The 0.90% compliance at ff_hot_low was not traced.
+     - medium
+     - NCAS is about 20 mV lower (its leg resistor 42 to 37 kohm), which takes the master's drain offset at fast_hot from -29 to -20 mV and keeps the outputs' devices at 77 mV or more. The pmirror units and the DAC turnaround are short of supply at 1.08 V whatever NCAS is, and are not fixed (three attempts in doc/notes/cascode-headroom.md). The ff_hot_low compliance comes from the output cascode leaving saturation below 0.53 V there, where the two V_DSAT add to 0.417 V (doc/notes/compliance-ff-hot.md).
+     - ``headroom`` bench: project row ``headroom`` (at least 50 mV), missed and listed in ``signoff/pending``
+   * - D4
+     - The model biased its block decks at node voltages copied from the whole IP and compared itself with a DC trim search that decided each bit ideally, so its 0.016% agreement showed only that the parts add up at borrowed bias points. It had no drift or decision-noise term.
+     - medium
+     - Every block is biased by its neighbours: the model sweeps the analog path (refloop, dac7, core, filter and fold with ammeters between them) over every code and reads its ratios there, and its mismatch copies sit on the bias lines of one real path. It runs the whole IP's transient calibration itself and is compared with it. A drift term takes each part of the set resistor at both ends of the range with the rhigh sheet drawn apart from rppd's, and a decision-noise term adds the simulated noise at the comparator's inputs to an estimate of the pair's own (doc/notes/model-borrowed-bias.md).
+     - ``model_agreement``, ``model_code``, ``model_untrimmed`` and ``model_error_3sigma`` at every corner; pytest ``tests/test_model.py`` and ``tests/test_model_bench.py``, which also fail when the model's copy ratio or LSB divider disagrees with the cells and the cal bench
+   * - D5
+     - The filter's 500 ohm and 3.8 pF put its pole at 84 MHz, so it removed nothing at 100 kHz, while its resistor added 2.24 pA/rtHz at tt against a comment that said it added none.
+     - low
+     - The filter resistor is 59 ohm (rppd 10 by 2 um) and its comment calls it RF isolation of the output gates (doc/notes/filter-noise.md).
+     - ``noise`` and ``noise_high_spread``; ``gate_leakage``
+   * - D6
+     - On a loaded machine ``.ci/run`` failed after 74 minutes: compliance, an 830 us transient at a 20 ns step, had not finished at slow_cold after 30 minutes, and the model stopped at its own 10-minute ngspice time-out.
+     - high
+     - Compliance and supply take their code from the DC trim search and sweep at DC (doc/notes/compliance-supply-dc.md). The noise bench keeps its operating point between its four analyses, and the model sweeps codes in gray order instead of running a trim search (doc/notes/bench-reload-runtime.md). No bench or script has a wall-clock time-out of its own.
+     - the whole CI time and each bench's CPU time in the README
+   * - D7
+     - On a fresh Debian machine ``.ci/run`` stopped at ``pip install``, because the system Python is externally managed.
+     - medium
+     - ``.ci/run`` installs python3-venv and ``make venv`` puts the packages of ``requirements.txt`` in ``build/venv``, which the Makefile puts first on the path of every bench.
+     - ``.ci/run`` on a clean clone with an empty HOME
+   * - D8
+     - The comparator's output latch had no defined state while EN was low: in half of ten mismatch samples at slow_cold it started half-way between its states, and the interface buffer it drives drew 4 to 6.5 uA.
+     - low
+     - An NMOS holds the latch low while the comparator is idle, with a matching off device on the other side (doc/notes/comparator-idle-latch.md).
+     - ``idle`` bench: project row ``comparator_idle`` (20 mismatch samples at slow_cold, at most 50 nA); ``comparator_offset`` and ``comparator_mean_offset``
+   * - P1
+     - In the master V_DS(main) + V_DS(cascode) = V_GS(main), and V_GS - V_DSAT(main) - V_DSAT(cascode) is -6 mV at fast_hot, so no NCAS saturates the master's cascode without pushing the outputs into triode.
+     - high
+     - The master's cascode stays in triode by design: its offset is common to every code and the calibration removes it through the replica. The headroom row excludes it.
+     - ``headroom`` prints ``master_cascode_mv`` and ``master_offset_mv`` beside the least margin; ``drift`` and ``supply`` show what is left over temperature and supply
+   * - P2
+     - Quarter units would take the core to about 580 devices, and brownout, rext_fault, drift and the model's own transient added at every corner would take CI to about 40 minutes.
+     - high
+     - The half-size unit belongs to the output modes, which are not built yet (``second_range_and_tap`` in ``signoff/pending``). Brownout runs its shallow dip at slow_cold and its deep dip at fast_hot, each with its reason, and every new bench was timed before it was added.
+     - the whole CI time and each bench's CPU time in the README
+   * - P3
+     - The kit draws the rppd and rhigh sheets independently, and with the two at opposite corners the drift of the resistor alone reaches +0.57% and -0.66%, which the joint corners never show.
+     - medium
+     - A parameter ``rhspread`` scales the rhigh segment alone, and the model draws the rhigh sheet apart from rppd's.
+     - project rows ``drift_rhigh_spread`` (tt, rhspread 0.75 and 1.25), ``drift_rhigh_low_cold`` (slow_cold, rhigh at bcs) and ``drift_rhigh_high_hot`` (fast_hot, rhigh at wcs), each at most 0.7%; the last is missed, because the circuit drifts by itself at fast_hot in the same sense, and is listed in ``signoff/pending`` with three sizings in doc/notes/set-resistor-drift.md
+   * - P4
+     - A smaller copy takes the shared noise by its ratio but its own unit noise only by the square root, so the tap would reach 3.88 pA/rtHz against 3.75 at slow_cold and rspread 1.25.
+     - medium
+     - Belongs to the tap and the 50 uA range, which are not built yet.
+     - ``second_range_and_tap`` in ``signoff/pending``
+   * - P5
+     - After a dip to 0 V the power-on reset clears DONE and loads the fallback code, and with CLK stopped nothing follows, so a figure read while DONE is high has no sample.
+     - low
+     - The deep-dip run checks that DONE is low and the fallback code is held, then restarts CLK and requires the outputs within 3% 50 us later. The datasheet tells a host that stops CLK to restart it when DONE falls.
+     - ``brownout`` bench, second run (0 V dip at fast_hot): project rows ``brownout_reset_done``, ``brownout_reset_code`` and ``brownout_restart_error``

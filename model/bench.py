@@ -68,6 +68,8 @@ class Corner:
             self.rext = float(environ["SIGNOFF_REXT"])
             self.rspread = float(environ["SIGNOFF_RSPREAD"])
             self.fclk = float(environ["SIGNOFF_FCLK"])
+            # the rhigh segment's own sheet, set only by the rows that move it
+            self.rhspread = float(environ.get("SIGNOFF_RHSPREAD", "1"))
         except ValueError as error:
             raise ModelError(f"corner parameter garbled: {error}") from None
         for path in (self.header, self.netlist):
@@ -124,6 +126,8 @@ def deck(corner, title, body, params=None, header=None, levels=(), netlist=()):
     """a deck of the model's own: the corner's models and cells, level files, typed-out lines, a body file"""
     lines = [f"model: {title}", f".include {header or corner.header}", f".include {corner.netlist}"]
     lines += [expand_includes(ROOT / "cells" / f"{level}.spice") for level in levels]
+    # after refloop's own default, as signoff places a row's parameters
+    lines.append(f".param rhspread={corner.rhspread}")
     lines += list(netlist)
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     lines += [expand_includes(DECKS / body), ".end", ""]

@@ -62,7 +62,10 @@ def require(values, name):
 
 
 def failures(log_text):
-    return [line.strip() for line in log_text.splitlines() if FAILURES.search(line)]
+    """lines that void a run; ngspice's warnings are notes of a step that it then recovered from
+    (a singular matrix during source stepping, a failed stepping before the transient fallback)"""
+    return [line.strip() for line in log_text.splitlines()
+            if FAILURES.search(line) and not line.strip().lower().startswith("warning:")]
 
 
 def _library_sections(path):

@@ -317,6 +317,8 @@ def test_parse_values():
 def test_failures_in_log():
     good = "Warning: source stepping failed\nNote: Transient op finished successfully\ncode = 5\n"
     assert measure.failures(good) == []
+    assert measure.failures("Warning: singular matrix:  check node n.xref.xrset.nr1#i2\n") == []
+    assert measure.failures("Error: singular matrix:  check node n.xref.xrset.nr1#i2\n")
     assert measure.failures("Error: no such vector i(vout1)\n")
     assert measure.failures("doAnalyses: TRAN:  Timestep too small\n")
 
