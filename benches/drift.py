@@ -1,14 +1,14 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import measure
+import spice
+
+ROOT = spice.ROOT
 
 COLD = -40
 HOT = 85
@@ -17,30 +17,11 @@ SUPPLY_TOLERANCE = 0.02
 
 VALUE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
 TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)")
-# a singular matrix inside source stepping is a warning that the stepping recovers from
-# (fast_hot, at the set resistor's inner node), so it is not listed; a sweep that stops
-# short shows in the supply reached
-FAILURES = re.compile(
-    r"^\s*error|aborted|timestep too small|transient op failed|no such vector|"
-    r"could not find|not found|unknown subckt|fatal",
-    re.IGNORECASE,
-)
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_REXT")
 
 
 class DriftError(Exception):
     pass
-
-
-def inline(path):
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
-        if match:
-            lines.append(inline(ROOT / match.group(1)))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
 
 
 def readings(prefix):
@@ -75,8 +56,8 @@ def deck(header, netlist, calibrate, read, rhspread=None):
         # after the level file, whose own default would otherwise stand
         lines.append(f".param rhspread={rhspread}")
     lines += [
-        inline(ROOT / "benches/frozen.inc"),
-        inline(ROOT / "benches/trim_search.inc"),
+        spice.expand_includes(ROOT / "benches/frozen.inc"),
+        spice.expand_includes(ROOT / "benches/trim_search.inc"),
         "",
         ".control",
         "set num_threads=1",
@@ -94,7 +75,7 @@ def deck(header, netlist, calibrate, read, rhspread=None):
 
 def parse(log, calibrate, read, vdd):
     """code and the four outputs at both temperatures from one run's log"""
-    found = [line.strip() for line in log.splitlines() if FAILURES.search(line)]
+    found = measure.failures(log)
     if found:
         raise DriftError(f"simulation failed: {found[0]}")
 
@@ -156,30 +137,6 @@ def summarise(cold_to_hot, hot_to_cold, target):
     return figures
 
 
-def write_spiceinit(folder):
-    osdi = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    for name in OSDI:
-        if not (osdi / name).is_file():
-            raise DriftError(f"missing kit model {osdi / name}")
-        lines.append(f"osdi {osdi / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    command = ["ngspice", "-b", f"{name}.sp"]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", "-eL"] + command
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / f"{name}.log").write_text(result.stdout)
-    print(f"# {name}: {time.monotonic() - start:.1f} s", file=sys.stderr)
-    if result.returncode != 0:
-        raise DriftError(f"{name}: ngspice exit {result.returncode}")
-    return result.stdout
-
-
 def main(environ):
     missing = [name for name in ENVIRONMENT if not environ.get(name)]
     if missing:
@@ -197,11 +154,14 @@ def main(environ):
     except ValueError as error:
         raise DriftError(f"corner parameter garbled: {error}") from None
 
-    write_spiceinit(folder)
-    results = []
-    for calibrate, read, name in ((COLD, HOT, "cold_to_hot"), (HOT, COLD, "hot_to_cold")):
-        log = simulate(folder, name, deck(header, netlist, calibrate, read, rhspread))
-        results.append(parse(log, calibrate, read, vdd))
+    try:
+        spice.write_spiceinit(folder)
+        results = []
+        for calibrate, read, name in ((COLD, HOT, "cold_to_hot"), (HOT, COLD, "hot_to_cold")):
+            log = spice.run(folder, name, deck(header, netlist, calibrate, read, rhspread))
+            results.append(parse(log, calibrate, read, vdd))
+    except spice.SpiceError as error:
+        raise DriftError(str(error)) from None
     return summarise(results[0], results[1], target)
 
 

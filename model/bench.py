@@ -1,9 +1,6 @@
 import json
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,13 +10,12 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import measure
+import spice
 import startcal
 from startcal import ModelError
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = spice.ROOT
 DECKS = ROOT / "model/decks"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 # mismatch draws: copies of each test structure in one operating point
 CORE_COPIES = 25
@@ -79,58 +75,26 @@ class Corner:
         self.header_text = self.header.read_text()
 
 
-def expand_includes(path):
-    """bench include files with $ROOT resolved, inlined"""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.IGNORECASE)
-        if match:
-            lines.append(expand_includes(ROOT / match.group(1)))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
-
-
-def write_spiceinit(folder):
-    osdi = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in OSDI:
-        if not (osdi / name).is_file():
-            raise ModelError(f"missing kit model {osdi / name}")
-        lines.append(f"osdi {osdi / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def run_deck(corner, name, text):
-    deck = corner.folder / f"{name}.sp"
-    log = corner.folder / f"{name}.log"
-    deck.write_text(text)
-    start = time.monotonic()
-    # line-buffered, so that the solver's notes stay in order with the printed values
-    command = ["ngspice", "-b", deck.name]
-    if shutil.which("stdbuf"):
-        command = ["stdbuf", "-oL", "-eL"] + command
-    result = subprocess.run(command, cwd=corner.folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    output = result.stdout
-    log.write_text(output)
-    print(f"# {name}: {time.monotonic() - start:.1f} s", file=sys.stderr)
-    if result.returncode != 0:
-        raise ModelError(f"{name}: ngspice exit {result.returncode}, see {log}")
+    try:
+        output = spice.run(corner.folder, name, text)
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from None
     found = measure.failures(output)
     if found:
-        raise ModelError(f"{name}: {found[0]} (see {log})")
+        raise ModelError(f"{name}: {found[0]} (see {corner.folder / (name + '.log')})")
     return measure.parse_values(output)
 
 
 def deck(corner, title, body, params=None, header=None, levels=(), netlist=()):
     """a deck of the model's own: the corner's models and cells, level files, typed-out lines, a body file"""
     lines = [f"model: {title}", f".include {header or corner.header}", f".include {corner.netlist}"]
-    lines += [expand_includes(ROOT / "cells" / f"{level}.spice") for level in levels]
+    lines += [spice.expand_includes(ROOT / "cells" / f"{level}.spice") for level in levels]
     # after refloop's own default, as signoff places a row's parameters
     lines.append(f".param rhspread={corner.rhspread}")
     lines += list(netlist)
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
-    lines += [expand_includes(DECKS / body), ".end", ""]
+    lines += [spice.expand_includes(DECKS / body), ".end", ""]
     return "\n".join(lines)
 
 
@@ -316,7 +280,10 @@ def main():
     started = time.monotonic()
     corner = Corner(os.environ)
     corner.folder.mkdir(parents=True, exist_ok=True)
-    write_spiceinit(corner.folder)
+    try:
+        spice.write_spiceinit(corner.folder)
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from None
     constants = measure.design_constants(corner.netlist_text)
     copies = set_resistor_copies(measure.set_resistor((ROOT / "cells/refloop.spice").read_text()))
     levels = ("refloop",)
@@ -368,7 +335,7 @@ def main():
     calibration = run_deck(corner, "calibration", deck(
         corner, "whole ip calibration to just past DONE", "calibration.sp", {"stop": CALIBRATION_STOP},
         levels=("startcal", "startcal_analog", "refloop"),
-        netlist=[expand_includes(ROOT / "benches/powerup.inc")]))
+        netlist=[spice.expand_includes(ROOT / "benches/powerup.inc")]))
     if measure.require(calibration, "calibration_stop") < CALIBRATION_STOP * (1 - 1e-6):
         raise ModelError("the calibration transient stopped short")
     done_time = measure.require(calibration, "done_time")
