@@ -8,8 +8,8 @@ VREF ──┬──────────────────────
     [ota]──PG──[pmirror]── I_R copy ──────▶ master (top)  [strongarm]── CMP ──┐
        │         └─ 2/13 I_R ─ NMOS 1:1 ─▶ [dac7] ─▶ master (cascode source)  │
        X                                                    ▲                 │
-       │     [cbias] [startup] [pgood]                      REXT (6k + Cpin)  │
-   R_set (rppd)                  [core]                     ▲                 │
+       │     [cbias] [startup] [pgood] [por]                REXT (6k + Cpin)  │
+   R_set (rppd+rhigh)            [core]                     ▲                 │
        │                NG ─┬─────────────▶ replica ──▶ [fold] ◀── half LSB    │
       VSS                   └─[filter]────▶ IOUT1..4                           │
 CLK, EN, PGOOD ──▶ [iface] ──▶ [sar: sequencer and 7-bit SAR] ◀───────────────┘
@@ -74,11 +74,11 @@ make test
 
 `make layout` draws the core (`layout/core.py`, written to `build/gds/core.gds`, never committed) and prints each device's source-to-ground resistance times its current; `make kit-rules` measures the kit's LU.b and wide-line spacing rules on it (`tools/kit_rules.py`); `make layout-plot` redraws `doc/core.png`.
 
-The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with pytest, gdstk and numpy, matplotlib and KLayout (for the plots and the layout picture only), and `signoff`, the project's sign-off command, which draws on the kit's own DRC, LVS and extraction decks. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the packages that it can and checks for the rest.
+The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with the packages of `requirements.txt` (pytest, gdstk and numpy), which `make venv` installs in a virtual environment, `build/venv`, that the Makefile puts first on the path of every bench, matplotlib and KLayout (for the plots and the layout picture only), and `signoff`, the project's sign-off command, which draws on the kit's own DRC, LVS and extraction decks. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the packages that it can, the Python ones through `make venv` because a fresh system Python is externally managed, and checks for the rest.
 
 Two longer runs stay outside CI: `make crossings` (the block benches and the whole calibration with its noise, compliance and supply benches at the four crossing corners, about 10 minutes on 8 cores, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner, 26 to 31 minutes a corner on one thread; its last results are in doc/design_review.rst row S2 and the datasheet).
 
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet. It holds three items: the second output range and the 25 uA tap, which the specification defers, the noise stretch row, which is missed and gates nothing, and the headroom row, which is missed at 1.08 V in the pmirror and the DAC turnaround (doc/notes/cascode-headroom.md).
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet. It holds four items: the second output range and the 25 uA tap, which the specification defers; the noise stretch row, which is missed and gates nothing; the headroom row, which is missed at 1.08 V in the pmirror and the DAC turnaround (three attempts in doc/notes/cascode-headroom.md); and the drift row with the rhigh sheet at its wcs value and rppd at bcs at fast_hot, where the circuit's own drift adds to the resistor's (three sizings in doc/notes/set-resistor-drift.md).
 
 ## Layout of the project
 
@@ -87,10 +87,10 @@ Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means tha
 | `cells/` | one hand-written SPICE subcircuit a block; `refloop`, `startcal_analog` and `startcal` are the levels above them; `core.spice` and `dac7.spice` are typed out by generators in `tools/` and say so |
 | `layout/` | the gdstk script of the drawn core, its placement list (shared with `tools/gen_core.py`) and the KLayout script of its picture |
 | `rtl/` | the sequencer and SAR in SystemVerilog, the d_cosim wrapper and its build script |
-| `model/` | the Python model of errors and noise (`startcal.py`) and its command bench, which simulates the model's inputs at each corner (`bench.py`, `measure.py`) |
+| `model/` | the Python model of errors and noise (`startcal.py`) and its command bench, which simulates the model's inputs at each corner and the whole IP's calibration it is compared with (`bench.py`, `measure.py`, with its decks in `model/decks/`); `spice.py` runs ngspice for the command benches |
 | `flow/` | the script that takes the logic through the stock OpenROAD flow and times it at the slow and fast corners, with its configuration and SDC |
 | `benches/` | plain ngspice decks, one a bench |
-| `tools/` | device and cell tables from ngspice sweeps, generators of the regular netlists, the kit-rule script, the plot script |
+| `tools/` | device and cell tables from ngspice sweeps, generators of the regular netlists, the kit-rule script, the plot script, and the scripts that type out the results table and the run time of each bench from a signoff run |
 | `tests/` | pytest tests of the Python tools and the model, with their cases in `tests/cases/`; `tests/logic/` holds the logic's Verilator testbench and Icarus reset test; `tests/faults/` holds the planted faults, patches that signoff applies to a copy |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the four crossing corners, run by `make crossings` outside CI (doc/crossings.md) |
