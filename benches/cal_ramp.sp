@@ -18,7 +18,7 @@ xdut vdd 0 en clk vref rext iout1 iout2 iout3 iout4 done code0 code1 code2 code3
 * a 15 ns step limit through the calibration: with 50 ns the transient stalled in a comparator
 * decision at ss, 1.32 V, -40 C (doc/notes/crossing-calibration-step.md), and with 20 ns at tt
 * once the power-on reset and the comparator's idle hold were added (doc/notes/ramp-step-limit.md)
-.tran 10n {tramp+80u} 0 15n
+.tran 10n {tramp+50u} 0 15n
 .control
 set num_threads=1
 save vout1#branch vout2#branch vout3#branch vout4#branch v(vsup) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)

@@ -27,7 +27,7 @@ class DriftError(Exception):
 def readings(prefix):
     lines = [
         "let supply_top = @vsupply[dc]",
-        "dc vsupply 0 $&supply_top 0.01",
+        "dc vsupply 0 $&supply_top 0.02",
         "let last = length(v(vdd)) - 1",
         f"let {prefix}_vdd = v(vdd)[last]",
         f'echo "{prefix}_vdd = $&{prefix}_vdd"',

@@ -9,9 +9,9 @@ ven ens 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 ren ens en 50
 vclk clk 0 0
 
-* code counter from pulse sources, a new code every 2 us from 10 us on; a transient
+* code counter from pulse sources, a new code every 1 us from 10 us on; a transient
 * from the enable-low state avoids the operating points that fail on this circuit
-.param step=2u start=10u
+.param step=1u start=10u
 vc0 c0s 0 pulse(0 {vdd} {start+step} 2n 2n {step-2n} {2*step})
 vc1 c1s 0 pulse(0 {vdd} {start+2*step} 2n 2n {2*step-2n} {4*step})
 vc2 c2s 0 pulse(0 {vdd} {start+4*step} 2n 2n {4*step-2n} {8*step})
@@ -44,7 +44,8 @@ xdut vdd 0 en clk vref rext iout1 iout2 iout3 iout4
 set num_threads=1
 save vout1#branch vout2#branch vout3#branch vout4#branch
 * steps over 50 ns stall at a code edge in some slow_cold runs
-tran 10n 268u 0 50n
+let stop = 10u + 129 * 1u
+tran 10n $&stop 0 50n
 
 * output at the end of every code window
 let codes = 128
@@ -54,7 +55,7 @@ let i3 = vector(codes)
 let i4 = vector(codes)
 let code = 0
 while code < codes
-  let sample = 10u + (code + 1) * 2u - 0.1u
+  let sample = 10u + (code + 1) * 1u - 0.1u
   meas tran reading1 find i(vout1) at=$&sample
   meas tran reading2 find i(vout2) at=$&sample
   meas tran reading3 find i(vout3) at=$&sample

@@ -11,7 +11,7 @@ let supply_top = @vsupply[dc]
 foreach bit 6 5 4 3 2 1 0
   alterparam b$bit=1
   reset
-  dc vsupply 0 $&supply_top 0.01
+  dc vsupply 0 $&supply_top 0.02
   let last = length(v(rext)) - 1
   if v(rext)[last] ge v(vref)[last]
     alterparam b$bit=0

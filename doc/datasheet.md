@@ -4,7 +4,7 @@ sabbias-startcal sinks four 100 uA bias currents for the LNA and LO buffers of a
 
 ## Operation
 
-The op-amp forces VREF across an rppd set resistor, which sets I_R = VREF / R_set, about 78 uA. A cascoded PMOS mirror copies I_R into the top of the NMOS master and 2/13 of I_R into the DAC reference. The 7-bit DAC adds code x I_R / 182 at the source of the master cascode, so the master carries I_R (1 + code / 182). The four outputs copy the master through a gate filter of rppd and cap_cmim, and a fifth unit output, the replica, copies it without the filter.
+The op-amp forces VREF across the set resistor, which sets I_R = VREF / R_set, about 78 uA. The set resistor is rppd (2 by 55.15 um) in series with a short rhigh segment (3 by 0.95 um, 6.5% of the total at tt), whose -2300 ppm/K cancels the rppd's +170 ppm/K at the typical sheets, so the code found at power-up holds the outputs while the die warms or cools. A cascoded PMOS mirror copies I_R into the top of the NMOS master and 2/13 of I_R into the DAC reference. The 7-bit DAC adds code x I_R / 182 at the source of the master cascode, so the master carries I_R (1 + code / 182). The four outputs copy the master through a gate filter of rppd and cap_cmim, and a fifth unit output, the replica, copies it without the filter.
 
 During calibration the replica current is folded by a cascoded PMOS mirror into REXT, less half an LSB from two DAC units in series. The fold's input, which is the replica's drain, is held at VREF by a small switched amplifier that drives the mirror gate, so the replica works at the outputs' 0.6 V. The amplifier's tail comes from four DAC units and adds about 5 uA to the supply current during calibration; VREF meets only a MOS gate. A StrongARM latch compares REXT with VREF on every falling clock edge, and the SAR keeps the bit under test while REXT is below VREF. After the seventh decision the code is held, DONE rises, and the replica, fold, amplifier, comparator clock and unselected DAC units are switched off on the same edge. Because VREF sets both I_R and the target, its error cancels, and the calibrated output is VREF / R_ext.
 
@@ -24,9 +24,16 @@ During calibration the replica current is folded by a cascoded PMOS mirror into 
 
 ## Sequence
 
-Until a calibration ends, the logic is held in reset while EN or the internal PGOOD is low. PGOOD rises once VDD is above about 1.04 V and I_R flows. It falls at 1.027 V (fast_hot) to 1.039 V (slow_cold) in the replica bench of the run in the table below (extracted core), and it rises slightly higher, by the hysteresis of the pgood block. A deglitch of about 0.3 us keeps shorter supply glitches from moving PGOOD.
+Until a calibration ends, the logic is held in reset while EN or the internal PGOOD is low. PGOOD rises once VDD is above its rising trip and I_R flows, and falls at its falling trip, 15 to 20 mV lower. A deglitch of about 0.3 us keeps shorter supply glitches from moving PGOOD. The trips below are from the pgood bench (slow supply ramps, schematic) of the run in the table below.
 
-CLK may stop once DONE is high. A PGOOD fall after DONE then changes nothing: the code and DONE are held through a supply dip, and the outputs return with the supply. Only EN low or the internal power-on reset clears DONE and loads the fallback code (`FALLBACK_CODE` in `rtl/sar.sv`), which gives about 100 uA at the typical sheet and 27 C. The power-on reset acts when the supply falls to about 0.5 to 0.75 V, where the flip-flops may lose their state. A host that stops CLK must restart it when DONE falls, and a new calibration then runs.
+| Level (V) | tt | slow_cold | fast_hot | slow_cold, 20 mismatch samples |
+|---|---|---|---|---|
+| PGOOD rising trip | 1.053 | 1.058 | 1.043 | 1.053 to 1.063 |
+| PGOOD falling trip | 1.037 | 1.039 | 1.032 | |
+| power-on reset releases | 0.730 | 0.870 | 0.613 | |
+| power-on reset asserts | 0.629 | 0.723 | 0.533 | |
+
+CLK may stop once DONE is high. A PGOOD fall after DONE then changes nothing: the code and DONE are held through a supply dip, and the outputs return with the supply. Only EN low or the internal power-on reset clears DONE and loads the fallback code, 50 (`FALLBACK_CODE` in `rtl/sar.sv`), which gives about 100 uA at the typical sheet and 27 C. The power-on reset asserts when the supply falls to 0.53 to 0.72 V, where the flip-flops may lose their state, and reaches the logic as EN low. A host that stops CLK must restart it when DONE falls, and a new calibration then runs.
 
 | Event | Clock after EN and PGOOD | Time (us) |
 |---|---|---|
@@ -85,17 +92,44 @@ The core's area from the layout is 7,008.7 um2 (`signoff run signoff/core.toml`,
 
 At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core) every row is met: the calibrated error is at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.039% at the three corners of the run above and 0.057% at the crossings (`cal`, done_shift_pct, extracted core). Through a 1 ms supply ramp with EN tied high, the calibrated error is 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot, and DONE rises with VDD at 1.078, 1.080 and 1.071 V (`make ramp` on commit 67328f4, 2026-12-26, extracted core, outside CI). The codes are those of the calibration at full supply.
 
+## Temperature drift
+
+The code is found once, at the temperature of the power-up, and then held. The drift bench runs the DC trim search at one end of -40 to 85 C and reads the outputs at the other end with the code frozen, in both directions, at the corner's process and supply. The figure is the largest change of any output in either direction, in % of the 100 uA target. Because the kit draws the rppd and rhigh sheets independently, the bench also scales the rhigh segment alone (rhspread) to its own bcs and wcs sheets while rppd stays at the corner's.
+
+| Case | Codes, -40 C and 85 C | Change (%) | Limit (%) |
+|---|---|---|---|
+| tt | 51, 51 | 0.045 | 0.5 |
+| slow_cold | 77, 76 | 0.110 | 0.5 |
+| fast_hot | 25, 25 | 0.053 | 0.5 |
+| tt, rhigh at its bcs sheet (rhspread 0.75) | 47, 48 | 0.371 | 0.7 |
+| tt, rhigh at its wcs sheet (rhspread 1.25) | 55, 54 | 0.448 | 0.7 |
+| slow_cold (rppd wcs), rhigh at bcs (rhspread 0.6) | 69, 70 | 0.666 | 0.7 |
+| fast_hot (rppd bcs), rhigh at wcs (rhspread 1.667) | 33, 31 | 0.916 | 0.7, not met |
+
+The last case is not met. There the rhigh segment outweighs the rppd's coefficient, and the rest of the circuit drifts by itself at fast_hot in the same sense, so no length of the segment meets it together with the slow_cold case (doc/notes/set-resistor-drift.md). With rppd alone the same search at tt found codes 48 and 53 and the outputs moved 1.9% (same note, schematic of the earlier resistor). The composite resistor is not flat at 27 C: a part calibrated at tt and 27 C reads about 0.2% low at both ends of the range, which the model's error over temperature includes. All figures are from the drift bench of the run in the table above (extracted core).
+
+## Supply dips and the fallback code
+
+With CLK stopped after DONE, the brownout bench dips the supply for 2 us with 1 us edges (whole IP with its logic, extracted core, run above).
+
+| Dip | Corner | PGOOD | DONE after the dip | Code | Outputs |
+|---|---|---|---|---|---|
+| to 1.0 V | slow_cold | fell | high | 77, held | 0.192% from 100 uA once the supply is back |
+| to 0 V | fast_hot | fell | low | 50, the fallback code | 0.057% from 100 uA 50 us after CLK restarts and a new calibration has run |
+
+The shallow dip runs at slow_cold, where PGOOD trips most readily from the 1.08 V supply and the outputs sag most. The deep dip runs at fast_hot, where the fallback code lies furthest from the trimmed one (25). Before the restart the fallback code gives the untrimmed spread of the part (24.8 to 25.0% over the resistor spread, see Calibration accuracy), so a host that stops CLK must restart it when DONE falls. In ngspice the verilated logic keeps its state through any dip, and its bridges read a dead supply as EN low with or without the power-on reset, so the reset cell's own levels come from the pgood bench (Sequence).
+
 ## Calibration accuracy
 
-The error before trim is that of an IP whose code is held at the value that the typical set resistor needs, over the set resistor's spread of -20 to +25% about its typical value. The error after trim is that of the nominal devices over the same spread. The error at 3 sigma and the calibration yield add the mismatch of the replica against the outputs, the fold mirror, the DAC units and the comparator input pair, drawn from the spreads that the model bench measured at the corner (20,000 draws with a fixed seed, resistor spread uniform). A calibration counts towards the yield only if all four outputs are within 3%. All figures are from the model bench of the run above.
+The error before trim is that of an IP whose code is held at the value that the typical set resistor needs, over the set resistor's spread of -20 to +25% about its typical value. The error after trim is that of the nominal devices over the same spread. The error at 3 sigma and the calibration yield add the mismatch of the replica against the outputs, the fold mirror, the DAC units and the comparator input pair, the noise at each of the seven decisions, and the drift of the set resistor with the code frozen, read where the part was calibrated and at both ends of -40 to 85 C with the rhigh sheet drawn apart from the rppd sheet (20,000 draws with a fixed seed, resistor spread uniform). A part counts towards the yield only if all four outputs are within 3% at every temperature read. All figures are from the model bench of the run above.
 
-| Corner | Error before trim (%) | Error after trim (%) | Error at 3 sigma (%) | Yield (%) | LSB (% of I_R) | Code, model and transistors |
-|---|---|---|---|---|---|---|
-| tt | 24.76 | 0.259 | 1.01 | 100 | 0.550 | 50, 50 |
-| slow_cold | 24.72 | 0.258 | 1.16 | 100 | 0.548 | 71, 71 |
-| fast_hot | 24.85 | 0.258 | 0.93 | 100 | 0.550 | 28, 28 |
+| Corner | Error before trim (%) | Error after trim (%) | Error at 3 sigma, calibration temperature (%) | Error at 3 sigma over temperature (%) | Yield (%) | LSB (% of I_R) | Code, model and transistors |
+|---|---|---|---|---|---|---|---|
+| tt | 24.82 | 0.266 | 1.12 | 1.22 | 100 | 0.550 | 50, 50 |
+| slow_cold | 24.74 | 0.260 | 1.33 | 1.43 | 100 | 0.548 | 76, 77 |
+| fast_hot | 25.00 | 0.253 | 1.00 | 1.16 | 100 | 0.550 | 26, 25 |
 
-The model reads its block figures from simulations at the corner: the DAC's output at every code from one swept operating point, the copy ratios of the reference loop, the fold's transfer with its half-LSB offset (0.50 LSB), the comparator's systematic offset from one search with the real source networks (-0.0125 mV at tt), the output noise from .noise, and the spreads from DC mismatch decks under its own statistical header. The spreads at tt are 0.22% for the replica against an output, 0.19% for the fold, 0.70% for one DAC unit and 0.84 mV for the comparator pair. It then finds the code as the SAR does, rounding by the half-LSB source, and gives the calibrated current. Against the DC trim search of the transistors it finds the same code at every corner, agrees on the calibrated current within 0.016%, and on the untrimmed output at codes 0, 64 and 127 within 0.021%.
+The model reads its block figures from simulations at the corner, each block biased by its neighbours: the analog path (reference loop, DAC, core, filter and fold) swept over every code gives the DAC's gain, the copy ratios and the fold's transfer with its half-LSB offset (0.50 LSB), read with the pad held at VREF. The comparator's systematic offset comes from one search with the real source networks (-0.0125 mV at tt), the decision noise from .noise of the comparator's input difference up to the clock frequency with an estimate of the pair's own thermal noise (0.085 mV at tt), the output noise from .noise, and the spreads from DC mismatch copies on the bias lines of one real analog path under the model's own statistical header. The spreads at tt are 0.28% for the replica against an output, 0.18% for the fold, 1.17% for one DAC unit and 0.82 mV for the comparator pair. The model finds the code as the SAR does and gives the calibrated current. The bench then runs the whole IP's own calibration, with its comparator and logic, to 8 us past DONE. Against it the model's calibrated current agrees within 0.087% at tt, 0.33% at slow_cold and 0.099% at fast_hot, and its code is one away at slow_cold and fast_hot. On the output before trim at codes 0, 64 and 127, where the copy ratios read at code 64 are held for every code, it agrees within 0.68%.
 
 ![Output current against resistor spread](spread.png)
 
@@ -103,33 +137,33 @@ The model reads its block figures from simulations at the corner: the DAC's outp
 
 | Condition | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|
-| after calibration, outputs excluded (uA) | 270.1 | 251.1 | 291.4 | extracted core, `cal` |
-| after calibration, rspread 0.8 (uA) | 308.8 | | | extracted core, `cal` |
+| after calibration, outputs excluded (uA) | 271.2 | 249.5 | 296.4 | extracted core, `cal` |
+| after calibration, rspread 0.8 (uA) | 310.0 | | | extracted core, `cal` |
 | EN low, before the enable edge (uA) | 0.10 | 0.02 | 1.52 | extracted core, `cal` |
 
-The EN-low figure is the mean supply current from 1 to 1.9 us of the cal bench, before EN rises at 2 us, with the supply at its full value and CLK running.
+The EN-low figure is the mean supply current from 1 to 1.9 us of the cal bench, before EN rises at 2 us, with the supply at its full value and CLK running. With EN low the comparator's output latch is held low, and over 20 mismatch samples at slow_cold the comparator and its interface cells draw 3.6 nA (idle bench, schematic).
 
 ## Output compliance
 
-An output holds its current within 0.53% over 0.4 to 0.9 V at slow_cold, the worst corner. Below 0.4 V the output cascode and then the main device leave saturation. The load that sets an output's voltage must keep it above the knee at the lowest supply and the highest current.
+An output holds its current within 0.53% over 0.4 to 0.9 V at slow_cold, the corner of the specification. Below 0.4 V the output cascode and then the main device leave saturation. The load that sets an output's voltage must keep it above the knee at the lowest supply and the highest current.
 
 | Output voltage (V) | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.90 | 0.95 | 1.00 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| change from 0.6 V (%) | -24.9 | -9.08 | -3.39 | -1.67 | -0.74 | -0.36 | -0.25 | +0.28 | +0.32 | +0.36 |
+| change from 0.6 V (%) | -24.8 | -8.80 | -2.88 | -1.19 | -0.51 | -0.32 | -0.25 | +0.28 | +0.32 | +0.36 |
 
-The output falls 2% below its value at 0.6 V at 0.237 V. The figures are from the compliance bench of the run above at slow_cold (extracted core). The bench now sweeps each output at DC from 50 mV to 50 mV below the supply, and its figures at tt lie within 0.02% of the transient bench's (doc/notes/compliance-supply-dc.md).
+The output falls 2% below its value at 0.6 V at 0.220 V. The figures are from the compliance bench of the run above at slow_cold (extracted core), which sweeps each output at DC from 50 mV to 50 mV below the supply at the code of the DC trim search (doc/notes/compliance-supply-dc.md). At the crossing ff_hot_low (ff, 85 C, 1.08 V) the change over 0.4 to 0.9 V was 0.77% in one run of the same bench there (`signoff sim crossings/crossings.toml compliance --corner ff_hot_low`, extracted core, before the set resistor gained its rhigh segment), because the output cascode leaves saturation below 0.53 V there (doc/notes/compliance-ff-hot.md).
 
 ![Output current against output voltage](compliance.png)
 
 ## Noise
 
-Each output's current noise at 100 kHz, with the code frozen, is 10.65 pA/rtHz at tt, 11.09 at slow_cold and 10.11 at fast_hot (`noise`, extracted core). At rspread 1.25, where the code and the DAC's share of the noise are largest, it reaches 14.20 pA/rtHz at slow_cold. The stretch goal of 8 pA/rtHz is not met. ngspice's .noise runs with the code frozen and the clock stopped, so the figures hold after DONE, and no figure is given for the calibration itself.
+Each output's current noise at 100 kHz, with the code frozen, is 10.45 pA/rtHz at tt, 11.21 at slow_cold and 9.81 at fast_hot (`noise`, extracted core). At rspread 1.25, where the code and the DAC's share of the noise are largest, it reaches 13.85 pA/rtHz at tt, 13.90 at slow_cold and 12.61 at fast_hot. The gate filter's 59 ohm resistor adds under 1 pA/rtHz (doc/notes/filter-noise.md). The stretch goal of 8 pA/rtHz is not met. ngspice's .noise runs with the code frozen and the clock stopped, so the figures hold after DONE, and no figure is given for the calibration itself.
 
 ![Output current noise](noise.png)
 
 ## Logic
 
-The sequencer and SAR (`rtl/sar.sv`) take 147 standard cells and 2,382 um2 after the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`). With a 1 MHz clock and a 5% derate, the worst setup slack is 98.93 ns (slow corner, 1.08 V, 125 C) and the worst hold slack 0.126 ns (fast corner, 1.32 V, -40 C), from OpenSTA on the routed database with its extracted parasitics, one corner loaded at a time. The router and check_antennas report no violations. The Icarus reset test holds EN (after the power-on reset gate) and PGOOD low from time zero and finds no output unknown after any reset, including a power-on reset after DONE with the clock stopped.
+The sequencer and SAR (`rtl/sar.sv`) take 160 standard cells and 2,475 um2 after the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`). With a 1 MHz clock and a 5% derate, the worst setup slack is 98.87 ns (slow corner, 1.08 V, 125 C) and the worst hold slack 0.137 ns (fast corner, 1.32 V, -40 C), from OpenSTA on the routed database with its extracted parasitics, one corner loaded at a time. The router and check_antennas report no violations. The Icarus reset test holds EN (after the power-on reset gate) and PGOOD low from time zero and finds no output unknown after any reset, including a power-on reset after DONE with the clock stopped.
 
 ## Core layout
 
@@ -149,4 +183,4 @@ The plots are drawn by `tools/plots.py` from the run above. The calibration, tri
 
 ## Not characterised
 
-The second output range and the ratioed 25 uA tap are not built. The noise stretch goal is missed, as given above.
+The second output range and the ratioed 25 uA tap are not built. The noise stretch goal is missed, as given above. Two rows of the project's own are not met and stay in `signoff/pending`: the drift with rppd at bcs and rhigh at wcs at fast_hot (Temperature drift), and the headroom of every main device and cascode but the master's cascode, which must keep 50 mV above V_DSAT at both supply ends. The headroom bench finds -2.6 mV at tt and -3.2 mV at slow_cold in the DAC turnaround and -53.5 mV at fast_hot in its cascode, all in the search state at 1.08 V, where the pmirror units and the turnaround are short of supply (doc/notes/cascode-headroom.md).

@@ -16,4 +16,8 @@ The model no longer runs a trim search (doc/notes/model-borrowed-bias.md).
 
 Driving the enable and logic levels of `benches/frozen.inc` from the supply, so that each trial of the search starts from a circuit at rest, was tried and not kept. It left the codes and noise figures unchanged (71 and 11.094 pA/rtHz at slow_cold, 127 and 14.196 at rspread 1.25), but each trial at slow_cold still fell back once, mid-sweep, so it did not shorten the search.
 
-Every figure is from `signoff sim signoff/startcal.toml noise` on the core extracted from the drawn GDS, with the other blocks as schematics.
+The power-up sweep of each trial now steps the supply by 20 mV instead of 10 mV. On the extracted core this gave the same codes and figures (noise 11.21 pA/rtHz at code 77 at slow_cold and 13.895 at code 127 with rspread 1.25; drift 0.1095% at slow_cold with codes 77 and 76) in 113 s and 151 s against 168 s and 193 s for the two noise runs of the second clean-clone run.
+
+The cal_ramp deck now stops 50 us after its ramp instead of 80 us, because the outputs are within 0.007% of their value at 80 us by then, and the trim bench steps its code every 1 us instead of 2 us, which gave the same steps and margins to 0.0001% at the three corners and shortened each run by about 15%, since the code edges and not the flat parts set its step count.
+
+Every figure is from `signoff sim signoff/startcal.toml` (noise, drift, cal_ramp and trim) on the core extracted from the drawn GDS, with the other blocks as schematics.
