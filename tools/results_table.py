@@ -24,6 +24,7 @@ COMMANDS = {
     "model": "model",
     "logic": "RTL",
     "flow": "routed logic",
+    "drift": "extracted core",
 }
 
 

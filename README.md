@@ -1,6 +1,6 @@
 # sabbias-startcal
 
-sabbias-startcal is a self-calibrating bias-current IP for a 2.4 GHz receiver on IHP SG13G2, built from sg13_lv devices only. At power-up it trims its master current against one precision 6 kohm resistor off chip, then sinks four 100 uA currents for the LNA and LO buffers. Every current ratio is a count of one identical transistor finger, so the only absolute quantity on chip is the rppd set resistor, and the calibration removes its spread. It runs from 1.08 to 1.32 V and from -40 to 85 C.
+sabbias-startcal is a self-calibrating bias-current IP for a 2.4 GHz receiver on IHP SG13G2, built from sg13_lv devices only. At power-up it trims its master current against one precision 6 kohm resistor off chip, then sinks four 100 uA currents for the LNA and LO buffers. Every current ratio is a count of one identical transistor finger, so the only absolute quantity on chip is the set resistor, and the calibration removes its spread. The set resistor is rppd with a short rhigh segment in series that cancels its temperature coefficient, so the code found at power-up holds over temperature, and a code once found survives a supply dip with the clock stopped. It runs from 1.08 to 1.32 V and from -40 to 85 C.
 
 ```
 VREF ──┬────────────────────────────────────────────────────┐
@@ -22,46 +22,91 @@ The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 
 
 The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), the drawn geometry itself (the ground drop), the Python model (whose inputs are simulated on the extracted core at the same corner), the RTL in its own testbench, or the logic routed by the stock OpenROAD flow. signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
 
-Run: `.ci/run` on a clean clone of commit 49db9fd, 2026-12-26, with an empty HOME. The whole of `.ci/run` took 1,321 s (22 minutes) on 8 cores: pytest, the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 980 s, its planted faults 290 s). The last clean-clone run, of commit 39861ff (1,377 s, after the 1 ms ramp record and a design note), gave the same table. Both configurations end in SIGNOFF PASS. The drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault (tests/faults/layout_column_sign.patch) is caught by LVS. The whole IP meets all 31 rows that gate, and its three planted faults are caught: a Miller network on the wrong node of the op-amp (tests/faults/ota_miller_node.patch) by the loop row, a DAC bit drawn with one unit missing (tests/faults/dac_bit4_unit.patch) by trim_step, and a SAR that keeps the bit under test on the wrong comparator level (tests/faults/sar_compare_sense.patch) by logic_codes. Of the stretch rows, the calibrated error of 1.5% and the calibration yield of 99.7% are met, and the noise of 8 pA/rtHz is missed (11.09 pA/rtHz at slow_cold). signoff noted that in the noise and cal_ramp benches one operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md).
+Run: `.ci/run` on a clean clone of commit 384a6aa, 2026-12-26, with an empty HOME. The whole of `.ci/run` took 1,470 s (24.5 minutes) on 8 cores: the virtual environment, pytest (175 tests), the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 1,176 s, its planted faults 239 s). signoff/core.toml ends in SIGNOFF PASS: the drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault (tests/faults/layout_column_sign.patch) is caught by LVS. signoff/startcal.toml ends in SIGNOFF OPEN: all 20 rows that gate in the locked limits are met, and 25 of the 27 rows of the project's own. The two that are not, the headroom row and the drift row with the two resistor sheets at opposite corners at fast_hot, are listed in `signoff/pending` with their figures. Its three planted faults are caught: a Miller network on the wrong node of the op-amp (tests/faults/ota_miller_node.patch) by the loop row, a DAC bit drawn with one unit missing (tests/faults/dac_bit4_unit.patch) by trim_step, and a SAR that keeps the bit under test on the wrong comparator level (tests/faults/sar_compare_sense.patch) by logic_codes. Of the stretch rows, the calibrated error of 1.5% and the calibration yield of 99.7% are met, and the noise of 8 pA/rtHz is missed (11.21 pA/rtHz at slow_cold). signoff noted that in the noise, compliance, supply, cal_ramp and headroom benches an operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md). Two clean-clone runs came before it: on commit 0eb2fdb the 1 us ramp calibration stalled at tt (doc/notes/ramp-step-limit.md), and on commit e3d087d the run was green but took 1,808 s, which the changes of doc/notes/bench-reload-runtime.md brought down.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.515695 | % | slow_cold | 0.515695 | 0.515695 | met | extracted core |
+| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.529141 | % | slow_cold | 0.529141 | 0.529141 | met | extracted core |
 | Ground drop seen by an output after DONE against the replica during the search, from the drawn source network | at most 0.2 | 0.006517 | mV | tt | 0.006517 | 0.006517 | met | drawn geometry |
-| Calibrated output error, typical corner | at most 3 | 0.07958 | % | tt | 0.07958 | 0.07958 | met | extracted core |
-| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.17389 | % | slow_cold | 0.07958 | 0.17389 | met | extracted core |
-| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.6501 | % | tt sample 8 | 0.1446 | 0.6501 | met | extracted core |
-| Calibrated output error, stretch | at most 1.5 | 0.17389 | % | slow_cold | 0.07958 | 0.17389 | met (stretch) | extracted core |
-| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00630502 | % | tt | 0 | 0.006305 | met | extracted core |
-| Supply current after calibration, outputs excluded | at most 350 | 270.094 | uA | tt | 270.094 | 270.094 | met | extracted core |
-| Output current noise at 100 kHz, code frozen | at most 15 | 11.0938 | pA/rtHz | slow_cold | 10.114 | 11.094 | met | extracted core |
-| Output current noise at 100 kHz, stretch | at most 8 | 11.0938 | pA/rtHz | slow_cold | 10.114 | 11.094 | missed (stretch) | extracted core |
-| Output change over 0.4 to 0.9 V | at most 2 | 0.531577 | % | slow_cold | 0.531577 | 0.531577 | met | extracted core |
-| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.114187 | % | slow_cold | 0.048812 | 0.11419 | met | extracted core |
-| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 70.06665 | deg | fast_hot rspread=1.25 | 70.067 | 88.721 | met | extracted core |
-| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 1.414754 | us | slow_cold tramp=0 | 0 | 1.4148 | met | extracted core |
-| Largest output step between adjacent codes | at most 0.6 | 0.542068 | % | slow_cold | 0.53466 | 0.54207 | met | extracted core |
-| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.2017 | LSB | tt rspread=0.8 | 3.2017 | 18.253 | met | extracted core |
-| StrongARM input offset, standard deviation | at most 2 | 0.8198424 | mV | tt, sigma of 30 samples | 0.8198424 | 0.8198424 | met | schematic |
-| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.00207068 | % | fast_hot temp=85 | 0.00022499 | 0.0020707 | met | extracted core |
-| Model against transistors on calibrated current | at most 1 | 0.0159929 | % | fast_hot | 0.0019423 | 0.015993 | met | model |
+| Calibrated output error, typical corner | at most 3 | 0.07582 | % | tt | 0.07582 | 0.07582 | met | extracted core |
+| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.1913 | % | slow_cold | 0.0573 | 0.1913 | met | extracted core |
+| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.6603 | % | tt sample 4 | 0.2443 | 0.6603 | met | extracted core |
+| Calibrated output error, stretch | at most 1.5 | 0.1913 | % | slow_cold | 0.0573 | 0.1913 | met (stretch) | extracted core |
+| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00630478 | % | tt | 0 | 0.0063048 | met | extracted core |
+| Supply current after calibration, outputs excluded | at most 350 | 271.249 | uA | tt | 271.249 | 271.249 | met | extracted core |
+| Output current noise at 100 kHz, code frozen | at most 15 | 11.2096 | pA/rtHz | slow_cold | 9.8133 | 11.21 | met | extracted core |
+| Output current noise at 100 kHz, stretch | at most 8 | 11.2096 | pA/rtHz | slow_cold | 9.8133 | 11.21 | missed (stretch) | extracted core |
+| Output change over 0.4 to 0.9 V | at most 2 | 0.525384 | % | slow_cold | 0.525384 | 0.525384 | met | extracted core |
+| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.110193 | % | slow_cold | 0.043875 | 0.11019 | met | extracted core |
+| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 69.81495 | deg | slow_cold rspread=0.8 | 69.815 | 88.679 | met | extracted core |
+| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 1.415349 | us | slow_cold tramp=0 | 0 | 1.4153 | met | extracted core |
+| Largest output step between adjacent codes | at most 0.6 | 0.542325 | % | tt | 0.53596 | 0.54232 | met | extracted core |
+| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.75798 | LSB | tt rspread=0.8 | 3.758 | 18.521 | met | extracted core |
+| StrongARM input offset, standard deviation | at most 2 | 0.9785575 | mV | tt, sigma of 30 samples | 0.9785575 | 0.9785575 | met | schematic |
+| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.000250531 | % | fast_hot temp=85 | 2.5642e-05 | 0.00025053 | met | extracted core |
+| Model against transistors on calibrated current | at most 1 | 0.325262 | % | slow_cold | 0.087343 | 0.32526 | met | model |
 | Calibration yield over resistor spread and mismatch, from the model | at least 99.7 | 100 | % | tt | 100 | 100 | met (stretch) | model |
 | SAR codes found exactly by the self-checking bench, of 128 | at least 128 | 128 | codes | tt | 128 | 128 | met | RTL |
 | Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
-| Worst setup slack, slow and fast | at least 0 | 98.9261 | ns | tt | 98.9261 | 98.9261 | met | routed logic |
-| Worst hold slack, slow and fast | at least 0 | 0.1257 | ns | tt | 0.1257 | 0.1257 | met | routed logic |
+| Worst setup slack, slow and fast | at least 0 | 98.8694 | ns | tt | 98.8694 | 98.8694 | met | routed logic |
+| Worst hold slack, slow and fast | at least 0 | 0.1367 | ns | tt | 0.1367 | 0.1367 | met | routed logic |
 | Routing and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic |
-| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.17375 | % | slow_cold tramp=1e-06 | 0.07973 | 0.17375 | met | extracted core |
-| Supply current after calibration at rspread 0.8 | at most 350 | 308.793 | uA | tt rspread=0.8 | 308.793 | 308.793 | met | extracted core |
-| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 14.1958 | pA/rtHz | slow_cold rspread=1.25 | 13.065 | 14.196 | met | extracted core |
-| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.318517 | % | fast_hot | 0.31852 | 0.32091 | met | extracted core |
+| Output error once the supply is back from a 2 us dip to 1.0 V with CLK stopped after DONE | at most 3 | 0.1923 | % | slow_cold dip=1.0 | 0.1923 | 0.1923 | met | extracted core |
+| DONE still high once the supply is back from the 1.0 V dip | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
+| PGOOD fell during the 1.0 V dip, so the hold was exercised | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
+| DONE low after a 2 us dip to 0 V, before CLK runs again | at most 0 | 0 | flag | fast_hot dip=0 | 0 | 0 | met | extracted core |
+| Code after the dip to 0 V against the fallback code held before EN | at least 0, at most 0 | 0 | codes | fast_hot dip=0 | 0 | 0 | met | extracted core |
+| Output error 50 us after CLK restarts following the dip to 0 V | at most 3 | 0.0573 | % | fast_hot dip=0 | 0.0573 | 0.0573 | met | extracted core |
+| Output change with the code frozen, calibrated at one end of -40 to 85 C and read at the other, worst of both directions | at most 0.5 | 0.1095 | % | slow_cold | 0.045 | 0.1095 | met | extracted core |
+| Temperature drift with the rhigh sheet alone at its bcs and wcs values | at most 0.7 | 0.4483 | % | tt rhspread=1.25 | 0.371 | 0.4483 | met | extracted core |
+| Temperature drift with rppd at wcs and rhigh at bcs | at most 0.7 | 0.6664 | % | slow_cold rhspread=0.6 | 0.6664 | 0.6664 | met | extracted core |
+| Temperature drift with rppd at bcs and rhigh at wcs | at most 0.7 | 0.9162 | % | fast_hot rhspread=1.6666667 | 0.9162 | 0.9162 | not met | extracted core |
+| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.192 | % | slow_cold tramp=1e-06 | 0.0573 | 0.192 | met | extracted core |
+| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 13.8953 | pA/rtHz | slow_cold rspread=1.25 | 12.613 | 13.895 | met | extracted core |
+| Supply current after calibration at rspread 0.8 | at most 350 | 309.996 | uA | tt rspread=0.8 | 309.996 | 309.996 | met | extracted core |
+| Least V_DS less V_DSAT of the main devices and cascodes in core, dac7, pmirror and fold at the frozen code, at 1.08 V and 1.32 V, the master's cascode excepted | at least 50 | -53.461 | mV | fast_hot | -53.461 | -2.5755 | not met | extracted core |
+| PGOOD rising trip over mismatch samples, below the 1.08 V minimum supply | at most 1.07 | 1.06278 | V | slow_cold sample 16 | 1.0528 | 1.0628 | met | extracted core |
+| PGOOD rising trip: no calibration starts below 1.0 V | at least 1 | 1.04338 | V | fast_hot | 1.0434 | 1.0576 | met | extracted core |
+| Supply at which the power-on reset asserts on a falling supply, below the 1.0 V dip floor | at most 0.95 | 0.723182 | V | slow_cold | 0.5334 | 0.72318 | met | extracted core |
+| Supply at which the power-on reset releases, above the level where PGOOD's output is not yet defined | at least 0.5 | 0.612698 | V | fast_hot | 0.6127 | 0.86994 | met | extracted core |
+| Supply current of the comparator and its interface cells with EN low, from a transient, over mismatch samples | at most 50 | 3.59801 | nA | slow_cold sample 9 | 3.5743 | 3.598 | met | schematic |
+| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.317824 | % | fast_hot | 0.31782 | 0.32039 | met | extracted core |
 | Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | -0.0125 | mV | tt | -0.0125 | 0.0125 | met | schematic |
-| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.315917 | us | slow_cold | 1.5278 | 2.3159 | met | extracted core |
-| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00317874 | % | fast_hot | 0.00076329 | 0.0031787 | met | extracted core |
-| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 67.59159 | deg | fast_hot | 67.592 | 72.323 | met | extracted core |
-| Model's trim code against the transistors' DC trim search | at most 1 | 0 | codes | tt | 0 | 0 | met | model |
-| Model against transistors on the output before trim, worst of codes 0, 64 and 127 | at most 1 | 0.0203673 | % | fast_hot | 0.0034592 | 0.020367 | met | model |
-| Calibrated output error at 3 sigma over resistor spread and mismatch, from the model | at most 3 | 1.16098 | % | slow_cold | 0.92553 | 1.161 | met | model |
+| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.329564 | us | slow_cold | 1.4839 | 2.3296 | met | extracted core |
+| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00143045 | % | fast_hot | 0.00062263 | 0.0014304 | met | extracted core |
+| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 66.85573 | deg | fast_hot | 66.856 | 72.037 | met | extracted core |
+| Model's trim code against the whole IP's transient calibration | at most 1 | 1 | codes | slow_cold | 0 | 1 | met | model |
+| Model against transistors on the output before trim, worst of codes 0, 64 and 127, with the copy ratios read at code 64 | at most 1 | 0.677617 | % | fast_hot | 0.33968 | 0.67762 | met | model |
+| Calibrated output error at 3 sigma over resistor spread, mismatch, decision noise and temperature with the code frozen, from the model | at most 3 | 1.43014 | % | slow_cold | 1.1585 | 1.4301 | met | model |
+
+### Run time of each bench
+
+Every run is one ngspice thread. The table is typed out by `tools/bench_times.py build/signoff/startcal/spec` from the run folders of the same run (from the deck to the last line of the log, so on a machine with a core a run it is the run's CPU time). signoff starts the runs in the order of the rows, and the project's rows of the longest runs come first.
+
+| Bench | Runs | Sum of runs (s) | Longest run (s) | Where |
+|---|---|---|---|---|
+| cal | 12 | 2147 | 193 | fast_hot |
+| comparator | 33 | 1117 | 40 | tt_sample_23 |
+| drift | 7 | 1116 | 237 | tt_rhspread_1.25 |
+| model | 3 | 950 | 355 | slow_cold |
+| cal_ramp | 3 | 685 | 246 | slow_cold_tramp_1e-06 |
+| trim | 5 | 635 | 135 | fast_hot |
+| brownout | 2 | 591 | 434 | fast_hot_dip_0 |
+| noise | 6 | 408 | 161 | slow_cold_rspread_1.25 |
+| pgood | 23 | 388 | 20 | slow_cold |
+| headroom | 3 | 241 | 165 | slow_cold |
+| supply | 3 | 211 | 152 | slow_cold |
+| compliance | 1 | 199 | 199 | slow_cold |
+| bias_start | 9 | 182 | 36 | tt_tramp_0.001 |
+| replica | 3 | 152 | 53 | tt |
+| flow | 1 | 68 | 68 | tt |
+| loop | 6 | 40 | 9 | slow_cold_rspread_0.8 |
+| dead_start | 3 | 36 | 12 | tt |
+| fold_loop | 3 | 15 | 7 | slow_cold |
+| idle | 20 | 14 | 1 | slow_cold_sample_7 |
+| logic | 1 | 8 | 8 | tt |
+| leakage | 3 | 6 | 2 | tt_temp_85 |
+| all | 150 | 9211 | | |
 
 ## Use
 
@@ -76,7 +121,7 @@ make test
 
 The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), Python 3 with the packages of `requirements.txt` (pytest, gdstk and numpy), which `make venv` installs in a virtual environment, `build/venv`, that the Makefile puts first on the path of every bench, matplotlib and KLayout (for the plots and the layout picture only), and `signoff`, the project's sign-off command, which draws on the kit's own DRC, LVS and extraction decks. The IHP SG13G2 PDK must lie under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the packages that it can, the Python ones through `make venv` because a fresh system Python is externally managed, and checks for the rest.
 
-Two longer runs stay outside CI: `make crossings` (the block benches and the whole calibration with its noise, compliance and supply benches at the four crossing corners, about 10 minutes on 8 cores, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner, 26 to 31 minutes a corner on one thread; its last results are in doc/design_review.rst row S2 and the datasheet).
+Two longer runs stay outside CI: `make crossings` (the block benches and the whole calibration with its noise, compliance and supply benches at the four crossing corners, about 10 minutes on 8 cores, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner; its last results, 26 to 31 minutes a corner on one thread with the 20 ns step limit of commit 67328f4, are in doc/design_review.rst row S2 and the datasheet, and it has not been run with the 15 ns limit of the current deck).
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet. It holds four items: the second output range and the 25 uA tap, which the specification defers; the noise stretch row, which is missed and gates nothing; the headroom row, which is missed at 1.08 V in the pmirror and the DAC turnaround (three attempts in doc/notes/cascode-headroom.md); and the drift row with the rhigh sheet at its wcs value and rppd at bcs at fast_hot, where the circuit's own drift adds to the resistor's (three sizings in doc/notes/set-resistor-drift.md).
 

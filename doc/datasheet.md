@@ -47,50 +47,66 @@ In the cal bench of that run, EN rises at 2 us and DONE at 27.5 us at every corn
 
 ## Electrical characteristics
 
-From `.ci/run` on a clean clone of commit 49db9fd, 2026-12-26, with an empty HOME (1,321 s on 8 cores): `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. Both ended in SIGNOFF PASS. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); the drawn geometry (the ground drop); the Python model, whose inputs are simulated at the same corner on the extracted core (model); the SAR's RTL in its own testbench (RTL); or the logic placed and routed by the stock OpenROAD flow (routed logic). Rows marked stretch gate nothing.
+From `.ci/run` on a clean clone of commit 384a6aa, 2026-12-26, with an empty HOME (1,470 s on 8 cores): `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. signoff/core.toml ended in SIGNOFF PASS and signoff/startcal.toml in SIGNOFF OPEN, with the two rows marked not met listed in `signoff/pending`. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); the drawn geometry (the ground drop); the Python model, whose inputs are simulated at the same corner on the extracted core (model); the SAR's RTL in its own testbench (RTL); or the logic placed and routed by the stock OpenROAD flow (routed logic). Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.515695 | % | slow_cold | 0.515695 | 0.515695 | met | extracted core |
+| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.529141 | % | slow_cold | 0.529141 | 0.529141 | met | extracted core |
 | Ground drop seen by an output after DONE against the replica during the search, from the drawn source network | at most 0.2 | 0.006517 | mV | tt | 0.006517 | 0.006517 | met | drawn geometry |
-| Calibrated output error, typical corner | at most 3 | 0.07958 | % | tt | 0.07958 | 0.07958 | met | extracted core |
-| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.17389 | % | slow_cold | 0.07958 | 0.17389 | met | extracted core |
-| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.6501 | % | tt sample 8 | 0.1446 | 0.6501 | met | extracted core |
-| Calibrated output error, stretch | at most 1.5 | 0.17389 | % | slow_cold | 0.07958 | 0.17389 | met (stretch) | extracted core |
-| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00630502 | % | tt | 0 | 0.006305 | met | extracted core |
-| Supply current after calibration, outputs excluded | at most 350 | 270.094 | uA | tt | 270.094 | 270.094 | met | extracted core |
-| Output current noise at 100 kHz, code frozen | at most 15 | 11.0938 | pA/rtHz | slow_cold | 10.114 | 11.094 | met | extracted core |
-| Output current noise at 100 kHz, stretch | at most 8 | 11.0938 | pA/rtHz | slow_cold | 10.114 | 11.094 | missed (stretch) | extracted core |
-| Output change over 0.4 to 0.9 V | at most 2 | 0.531577 | % | slow_cold | 0.531577 | 0.531577 | met | extracted core |
-| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.114187 | % | slow_cold | 0.048812 | 0.11419 | met | extracted core |
-| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 70.06665 | deg | fast_hot rspread=1.25 | 70.067 | 88.721 | met | extracted core |
-| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 1.414754 | us | slow_cold tramp=0 | 0 | 1.4148 | met | extracted core |
-| Largest output step between adjacent codes | at most 0.6 | 0.542068 | % | slow_cold | 0.53466 | 0.54207 | met | extracted core |
-| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.2017 | LSB | tt rspread=0.8 | 3.2017 | 18.253 | met | extracted core |
-| StrongARM input offset, standard deviation | at most 2 | 0.8198424 | mV | tt, sigma of 30 samples | 0.8198424 | 0.8198424 | met | schematic |
-| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.00207068 | % | fast_hot temp=85 | 0.00022499 | 0.0020707 | met | extracted core |
-| Model against transistors on calibrated current | at most 1 | 0.0159929 | % | fast_hot | 0.0019423 | 0.015993 | met | model |
+| Calibrated output error, typical corner | at most 3 | 0.07582 | % | tt | 0.07582 | 0.07582 | met | extracted core |
+| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.1913 | % | slow_cold | 0.0573 | 0.1913 | met | extracted core |
+| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.6603 | % | tt sample 4 | 0.2443 | 0.6603 | met | extracted core |
+| Calibrated output error, stretch | at most 1.5 | 0.1913 | % | slow_cold | 0.0573 | 0.1913 | met (stretch) | extracted core |
+| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00630478 | % | tt | 0 | 0.0063048 | met | extracted core |
+| Supply current after calibration, outputs excluded | at most 350 | 271.249 | uA | tt | 271.249 | 271.249 | met | extracted core |
+| Output current noise at 100 kHz, code frozen | at most 15 | 11.2096 | pA/rtHz | slow_cold | 9.8133 | 11.21 | met | extracted core |
+| Output current noise at 100 kHz, stretch | at most 8 | 11.2096 | pA/rtHz | slow_cold | 9.8133 | 11.21 | missed (stretch) | extracted core |
+| Output change over 0.4 to 0.9 V | at most 2 | 0.525384 | % | slow_cold | 0.525384 | 0.525384 | met | extracted core |
+| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.110193 | % | slow_cold | 0.043875 | 0.11019 | met | extracted core |
+| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 69.81495 | deg | slow_cold rspread=0.8 | 69.815 | 88.679 | met | extracted core |
+| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 1.415349 | us | slow_cold tramp=0 | 0 | 1.4153 | met | extracted core |
+| Largest output step between adjacent codes | at most 0.6 | 0.542325 | % | tt | 0.53596 | 0.54232 | met | extracted core |
+| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.75798 | LSB | tt rspread=0.8 | 3.758 | 18.521 | met | extracted core |
+| StrongARM input offset, standard deviation | at most 2 | 0.9785575 | mV | tt, sigma of 30 samples | 0.9785575 | 0.9785575 | met | schematic |
+| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.000250531 | % | fast_hot temp=85 | 2.5642e-05 | 0.00025053 | met | extracted core |
+| Model against transistors on calibrated current | at most 1 | 0.325262 | % | slow_cold | 0.087343 | 0.32526 | met | model |
 | Calibration yield over resistor spread and mismatch, from the model | at least 99.7 | 100 | % | tt | 100 | 100 | met (stretch) | model |
 | SAR codes found exactly by the self-checking bench, of 128 | at least 128 | 128 | codes | tt | 128 | 128 | met | RTL |
 | Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
-| Worst setup slack, slow and fast | at least 0 | 98.9261 | ns | tt | 98.9261 | 98.9261 | met | routed logic |
-| Worst hold slack, slow and fast | at least 0 | 0.1257 | ns | tt | 0.1257 | 0.1257 | met | routed logic |
+| Worst setup slack, slow and fast | at least 0 | 98.8694 | ns | tt | 98.8694 | 98.8694 | met | routed logic |
+| Worst hold slack, slow and fast | at least 0 | 0.1367 | ns | tt | 0.1367 | 0.1367 | met | routed logic |
 | Routing and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic |
-| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.17375 | % | slow_cold tramp=1e-06 | 0.07973 | 0.17375 | met | extracted core |
-| Supply current after calibration at rspread 0.8 | at most 350 | 308.793 | uA | tt rspread=0.8 | 308.793 | 308.793 | met | extracted core |
-| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 14.1958 | pA/rtHz | slow_cold rspread=1.25 | 13.065 | 14.196 | met | extracted core |
-| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.318517 | % | fast_hot | 0.31852 | 0.32091 | met | extracted core |
+| Output error once the supply is back from a 2 us dip to 1.0 V with CLK stopped after DONE | at most 3 | 0.1923 | % | slow_cold dip=1.0 | 0.1923 | 0.1923 | met | extracted core |
+| DONE still high once the supply is back from the 1.0 V dip | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
+| PGOOD fell during the 1.0 V dip, so the hold was exercised | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
+| DONE low after a 2 us dip to 0 V, before CLK runs again | at most 0 | 0 | flag | fast_hot dip=0 | 0 | 0 | met | extracted core |
+| Code after the dip to 0 V against the fallback code held before EN | at least 0, at most 0 | 0 | codes | fast_hot dip=0 | 0 | 0 | met | extracted core |
+| Output error 50 us after CLK restarts following the dip to 0 V | at most 3 | 0.0573 | % | fast_hot dip=0 | 0.0573 | 0.0573 | met | extracted core |
+| Output change with the code frozen, calibrated at one end of -40 to 85 C and read at the other, worst of both directions | at most 0.5 | 0.1095 | % | slow_cold | 0.045 | 0.1095 | met | extracted core |
+| Temperature drift with the rhigh sheet alone at its bcs and wcs values | at most 0.7 | 0.4483 | % | tt rhspread=1.25 | 0.371 | 0.4483 | met | extracted core |
+| Temperature drift with rppd at wcs and rhigh at bcs | at most 0.7 | 0.6664 | % | slow_cold rhspread=0.6 | 0.6664 | 0.6664 | met | extracted core |
+| Temperature drift with rppd at bcs and rhigh at wcs | at most 0.7 | 0.9162 | % | fast_hot rhspread=1.6666667 | 0.9162 | 0.9162 | not met | extracted core |
+| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.192 | % | slow_cold tramp=1e-06 | 0.0573 | 0.192 | met | extracted core |
+| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 13.8953 | pA/rtHz | slow_cold rspread=1.25 | 12.613 | 13.895 | met | extracted core |
+| Supply current after calibration at rspread 0.8 | at most 350 | 309.996 | uA | tt rspread=0.8 | 309.996 | 309.996 | met | extracted core |
+| Least V_DS less V_DSAT of the main devices and cascodes in core, dac7, pmirror and fold at the frozen code, at 1.08 V and 1.32 V, the master's cascode excepted | at least 50 | -53.461 | mV | fast_hot | -53.461 | -2.5755 | not met | extracted core |
+| PGOOD rising trip over mismatch samples, below the 1.08 V minimum supply | at most 1.07 | 1.06278 | V | slow_cold sample 16 | 1.0528 | 1.0628 | met | extracted core |
+| PGOOD rising trip: no calibration starts below 1.0 V | at least 1 | 1.04338 | V | fast_hot | 1.0434 | 1.0576 | met | extracted core |
+| Supply at which the power-on reset asserts on a falling supply, below the 1.0 V dip floor | at most 0.95 | 0.723182 | V | slow_cold | 0.5334 | 0.72318 | met | extracted core |
+| Supply at which the power-on reset releases, above the level where PGOOD's output is not yet defined | at least 0.5 | 0.612698 | V | fast_hot | 0.6127 | 0.86994 | met | extracted core |
+| Supply current of the comparator and its interface cells with EN low, from a transient, over mismatch samples | at most 50 | 3.59801 | nA | slow_cold sample 9 | 3.5743 | 3.598 | met | schematic |
+| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.317824 | % | fast_hot | 0.31782 | 0.32039 | met | extracted core |
 | Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | -0.0125 | mV | tt | -0.0125 | 0.0125 | met | schematic |
-| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.315917 | us | slow_cold | 1.5278 | 2.3159 | met | extracted core |
-| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00317874 | % | fast_hot | 0.00076329 | 0.0031787 | met | extracted core |
-| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 67.59159 | deg | fast_hot | 67.592 | 72.323 | met | extracted core |
-| Model's trim code against the transistors' DC trim search | at most 1 | 0 | codes | tt | 0 | 0 | met | model |
-| Model against transistors on the output before trim, worst of codes 0, 64 and 127 | at most 1 | 0.0203673 | % | fast_hot | 0.0034592 | 0.020367 | met | model |
-| Calibrated output error at 3 sigma over resistor spread and mismatch, from the model | at most 3 | 1.16098 | % | slow_cold | 0.92553 | 1.161 | met | model |
+| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.329564 | us | slow_cold | 1.4839 | 2.3296 | met | extracted core |
+| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00143045 | % | fast_hot | 0.00062263 | 0.0014304 | met | extracted core |
+| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 66.85573 | deg | fast_hot | 66.856 | 72.037 | met | extracted core |
+| Model's trim code against the whole IP's transient calibration | at most 1 | 1 | codes | slow_cold | 0 | 1 | met | model |
+| Model against transistors on the output before trim, worst of codes 0, 64 and 127, with the copy ratios read at code 64 | at most 1 | 0.677617 | % | fast_hot | 0.33968 | 0.67762 | met | model |
+| Calibrated output error at 3 sigma over resistor spread, mismatch, decision noise and temperature with the code frozen, from the model | at most 3 | 1.43014 | % | slow_cold | 1.1585 | 1.4301 | met | model |
 
 The core's area from the layout is 7,008.7 um2 (`signoff run signoff/core.toml`, same run).
 
-At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core) every row is met: the calibrated error is at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.039% at the three corners of the run above and 0.057% at the crossings (`cal`, done_shift_pct, extracted core). Through a 1 ms supply ramp with EN tied high, the calibrated error is 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot, and DONE rises with VDD at 1.078, 1.080 and 1.071 V (`make ramp` on commit 67328f4, 2026-12-26, extracted core, outside CI). The codes are those of the calibration at full supply.
+At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core, before the set resistor, NCAS, filter, PGOOD and power-on reset of this design; not rerun since) every row was met: the calibrated error was at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.026% at the three corners of the run above, and moved by 0.057% at the crossings (`cal`, done_shift_pct, extracted core). Through a 1 ms supply ramp with EN tied high, the calibrated error was 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot, and DONE rose with VDD at 1.078, 1.080 and 1.071 V (`make ramp` on commit 67328f4, 2026-12-26, extracted core, outside CI, not rerun on this design). The codes were those of the calibration at full supply.
 
 ## Temperature drift
 

@@ -70,6 +70,8 @@ Three sizings were simulated, each at the two opposite-sheet cases. A shorter rh
 
 The two cases together span 1.6%, more than the 1.4% that two limits of 0.7% allow, so no length of the segment meets both. The typical-sheet sizing is kept, and the row is listed in signoff/pending with its figure. Meeting it needs the circuit's own drift at fast_hot to fall, or a segment whose sheet tracks rppd's more closely.
 
+In the clean-clone run of commit 384a6aa, after NCAS was lowered by 20 mV (doc/notes/cascode-headroom.md) and the trim search took 20 mV supply steps, the drift bench gave 0.045% at tt, 0.110% at slow_cold and 0.053% at fast_hot, 0.371% and 0.448% at tt with rhspread 0.75 and 1.25, 0.666% at slow_cold with rhspread 0.6 and 0.916% at fast_hot with rhspread 1.6667, so the last row stays missed.
+
 ## Run time
 
 The bench takes 232 s of CPU at tt, 160 s at slow_cold and 69 s at fast_hot. The trim search dominates. At tt the search at -40 C takes about 180 s, because each of its seven trials fails source stepping at zero supply and falls back to the search's 30 us transient operating point. The search at 85 C takes about 20 s. The two readings take about 5 s each.
