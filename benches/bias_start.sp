@@ -24,7 +24,7 @@ cref vref 0 10p
 * time origin of the settling figure, read back by the control block
 vtref tref 0 {tref}
 
-xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
+xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 
 .option method=gear reltol=1e-4
 * 100 gohm from every node to ground gives the nodes that only leakage holds, with the supply or

@@ -19,10 +19,10 @@ cref vref 0 10p
 
 * the master takes the pmirror copy at ng and the dac at m, ncas comes from cbias,
 * and the outputs take ngf through the filter
-xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
-xdac vdd 0 idac m b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
+xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
+xdac vdd 0 idac mt b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
 xfilter ng ngf 0 filter
-xcore 0 ng ngf m ncas rgate out1 out2 out3 out4 repl core
+xcore 0 ng ngf mt ncas rgate out1 out2 out3 out4 repl core
 
 * code 51 to start, then the code that calibration would hold at this corner
 vb0 b0_src 0 {vdd}

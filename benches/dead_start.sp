@@ -13,10 +13,10 @@ ren en_src en 1k
 vref vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 10p
-.ic v(pg)={vdd} v(pcas)={vdd} v(ncas)=0 v(xref.x)=0 v(xref.nb)=0 v(xref.xota.o1)=0 v(xref.xota.d1)={vdd} v(ng)=0 v(m)=0 v(ngf)=0 v(rgate)=0
+.ic v(pg)={vdd} v(pcas)={vdd} v(ncas)=0 v(xref.x)=0 v(xref.nb)=0 v(xref.xota.o1)=0 v(xref.xota.d1)={vdd} v(ng)=0 v(mt)=0 v(ngf)=0 v(rgate)=0
 + v(idac)=0 v(dg)={vdd} v(dcas)={vdd}
 
-xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
+xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 
 .option method=gear reltol=1e-4
 * 100 gohm from every node to ground gives the nodes that only leakage holds, with the supply or

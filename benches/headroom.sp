@@ -26,8 +26,8 @@ xfinger pd pg 0 pb sg13_lv_nmos w=7.5u l=0.5u ng=1
 .ends probe_cascode
 
 .if (probe == 1)
-xmasm xdut.m xdut.ng 0 probe_main
-xmasc xdut.ng xdut.ncas xdut.m probe_cascode
+xmasm xdut.xcore.m xdut.ng 0 probe_main
+xmasc xdut.mt xdut.ncas xdut.xcore.m probe_cascode
 xrepm xdut.xcore.repl_src xdut.ng 0 probe_main
 xrepc xdut.repl xdut.rgate xdut.xcore.repl_src probe_cascode
 xout1m xdut.xcore.src1 xdut.ngf 0 probe_main
@@ -50,7 +50,7 @@ set core_search = ( xrepm xrepc )
 set pmos_on = ( xref.xmirror.xpassa xref.xmirror.xpassca xref.xmirror.xmasa xref.xmirror.xmasca )
 set pmos_on = ( $pmos_on xref.xmirror.xdaca xref.xmirror.xdacca xref.xmirror.xotaa xref.xmirror.xotaca )
 set pmos_on = ( $pmos_on xref.xmirror.xcba xref.xmirror.xcbca xdac.xrefua xdac.xrefcas )
-set nmos_on = ( xdac.xnda xdac.xndcas xdac.xnma xdac.xnmcas )
+set nmos_on = ( xdac.xnda xdac.xnma xdac.xlegn )
 * the upper unit of the half-lsb source runs in triode under the lower one by design
 set pmos_search = ( xfold.xinda xfold.xinc xfold.xoutda xfold.xoutc xfold.xbiasa xfold.xhalfb xfold.xhalfc )
 set nmos_search = ( xfold.xtaila )
@@ -87,7 +87,7 @@ foreach search 0 1
       let node_ncas = v(xdut.ncas)
       let node_pcas = v(xdut.pcas)
       let node_dcas = v(xdut.dcas)
-      let node_m = v(xdut.m)
+      let node_m = v(xdut.xcore.m)
       let node_src = v(xdut.xcore.src1)
       let bits = vector(7)
       foreach bit 0 1 2 3 4 5 6
@@ -95,7 +95,7 @@ foreach search 0 1
       end
       let offsets = vector(4)
       foreach out 1 2 3 4
-        let offsets[$out - 1] = (v(xdut.m) - v(xdut.xcore.src$out)) * 1000
+        let offsets[$out - 1] = (v(xdut.xcore.m) - v(xdut.xcore.src$out)) * 1000
       end
     else
       let step = span / 12
@@ -105,7 +105,7 @@ foreach search 0 1
       let node_ncas = v(xdut.ncas)[last]
       let node_pcas = v(xdut.pcas)[last]
       let node_dcas = v(xdut.dcas)[last]
-      let node_m = v(xdut.m)[last]
+      let node_m = v(xdut.xcore.m)[last]
       let node_src = v(xdut.xcore.src1)[last]
       let bits = vector(7)
       foreach bit 0 1 2 3 4 5 6
@@ -113,7 +113,7 @@ foreach search 0 1
       end
       let offsets = vector(4)
       foreach out 1 2 3 4
-        let offsets[$out - 1] = (v(xdut.m)[last] - v(xdut.xcore.src$out)[last]) * 1000
+        let offsets[$out - 1] = (v(xdut.xcore.m)[last] - v(xdut.xcore.src$out)[last]) * 1000
       end
     end
     if abs(node_vdd - $supply) gt 0.01

@@ -11,9 +11,9 @@ rref vref_src vref 1k
 cref vref 0 10p
 
 * reference loop, dac, mirror array and filter
-xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
-xdac vdd 0 idac m b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
-xcore 0 ng ngf m ncas ncas out1 out2 out3 out4 repl core
+xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
+xdac vdd 0 idac mt b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
+xcore 0 ng ngf mt ncas ncas out1 out2 out3 out4 repl core
 xfilter ng ngf 0 filter
 
 * code 51 held after calibration

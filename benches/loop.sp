@@ -13,7 +13,7 @@ cref vref 0 10p
 
 * loop under test
 * the probe sits between the op-amp output and the gate line, both sources zero at dc
-xref vdd 0 en vref pgota pg pcas ncas ng idac pgood_a refloop
+xref vdd 0 en vref pgota pg pcas ncas mt ng idac pgood_a refloop
 vprobe pgota pg dc 0 ac 1
 iprobe 0 pgota dc 0 ac 0
 
@@ -25,7 +25,7 @@ iprobe 0 pgota dc 0 ac 0
 .control
 set num_threads=1
 op
-print v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(m) v(idac) v(dg) v(dcas) v(repl) v(rext) v(pgood_a)
+print v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(mt) v(idac) v(dg) v(dcas) v(repl) v(rext) v(pgood_a)
 
 * voltage injection, then current injection
 ac dec 60 10 1g

@@ -19,7 +19,7 @@ vrefsrc vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 10p
 
-xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
+xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 
 .option method=gear reltol=1e-4
 * leakage alone holds some nodes at zero supply, as in bias_start

@@ -1,7 +1,7 @@
 * blocks as cells/startcal_analog.spice connects them, fold apart
-xref vdd 0 en vref pg pg pcas ncas ng idac pgood_a refloop
-xdac vdd 0 idac m b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
-xcore 0 ng ngf m ncas rgate out1 out2 out3 out4 repl core
+xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
+xdac vdd 0 idac mt b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
+xcore 0 ng ngf mt ncas rgate out1 out2 out3 out4 repl core
 xfilter ng ngf 0 filter
 
 * replica current, from the fold's input into the core's replica drain
@@ -11,7 +11,7 @@ vrepl fold_in repl 0
 cw_ng ng 0 40f
 cw_ngf ngf 0 60f
 cw_ncas ncas 0 60f
-cw_m m 0 30f
+cw_mt mt 0 30f
 cw_repl repl 0 30f
 cw_rext rext 0 50f
 cw_rgate rgate 0 20f

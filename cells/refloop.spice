@@ -1,10 +1,11 @@
 * rhigh sheet against its typical value, 1 in the product
 .param rhspread=1
 
-.subckt refloop vdd vss en vref pgota pg pcas ncas itop idac pgood_a
+.subckt refloop vdd vss en vref pgota pg pcas ncas mt ngreg idac pgood_a
 
 xota vdd vss x vref pgota nb ota
-xmirror vdd pg pcas x itop idac nb ncas pmirror
+xmirror vdd pg pcas x mt idac nb ncas pmirror
+xmreg vdd vss en vref mt ngreg nb mreg
 xcbias vdd vss nb pcas ncas cbias
 xstart vdd vss en x pg pcas ncas nb startup
 xgood vdd vss en vref nb pgood_a pgood

@@ -3,13 +3,13 @@
 + b0 b1 b2 b3 b4 b5 b6 done
 
 * reference loop, the op-amp output tied to the gate line
-xref vdd vss en vref pg pg pcas ncas ng idac pgood_a refloop
+xref vdd vss en vref pg pg pcas ncas mt ng idac pgood_a refloop
 
-* trim dac into the master cascode source
-xdac vdd vss idac m b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
+* trim dac into the master's top
+xdac vdd vss idac mt b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
 
 * mirror array and gate filter
-xcore vss ng ngf m ncas rgate iout1 iout2 iout3 iout4 repl core
+xcore vss ng ngf mt ncas rgate iout1 iout2 iout3 iout4 repl core
 xfilter ng ngf vss filter
 
 * replica fold and comparator
@@ -28,7 +28,7 @@ xif vdd vss clk en cmp_a pgood_a supply_good clk_d en_d cmp_d pgood_d
 cw_ng ng vss 40f
 cw_ngf ngf vss 60f
 cw_ncas ncas vss 60f
-cw_m m vss 30f
+cw_mt mt vss 30f
 cw_repl repl vss 30f
 cw_rext rext vss 50f
 cw_cmpclk cmpclk vss 20f

@@ -2,7 +2,7 @@
 
 # device: main drain (cascode source), main gate, cascode drain, cascode gate
 DEVICES = {
-    "mas": ("m", "ng", "ng", "ncas"),
+    "mas": ("m", "ng", "mt", "ncas"),
     "rep": ("repl_src", "ng", "repl", "rgate"),
     "out1": ("src1", "ngf", "out1", "ncas"),
     "out2": ("src2", "ngf", "out2", "ncas"),
