@@ -154,7 +154,7 @@ def gray_index(code):
 
 
 def whole_codes(table):
-    """the sweep's points at whole codes; the half steps before them only lead in"""
+    """the sweep's points at whole codes; the points between them only lead in"""
     if "v-sweep" not in table:
         raise ModelError("a code sweep table has no sweep column")
     keep = np.abs(table["v-sweep"] - np.round(table["v-sweep"])) < 1e-6
@@ -214,7 +214,10 @@ def sweep_figures(corner, constants, search, hold):
 
 # mismatch structures on the bias lines of one real analog path
 
-def copy_instances(corner):
+def copy_instances(corner, master):
+    """copies on the bias lines of the real path; the core copies take the master's current at the
+    model's code from a source of their own, because copies fed through a source controlled by the
+    path's own current followed mreg's loop through source stepping and took over ten minutes"""
     def sizes(subckt, instance, *names):
         _, params = measure.instance_device(corner.netlist_text, subckt, instance)
         found = dict(field.split("=", 1) for field in params.split())
@@ -226,11 +229,9 @@ def copy_instances(corner):
             + sizes("strongarm", "xtail", ("tail_w", "w"), ("tail_l", "l"), ("tail_ng", "ng")))
     lines = []
     for copy in range(CORE_COPIES):
-        lines += [f"xcore{copy} ng{copy} ncas repl core_copy", f"fcore{copy} vdd ng{copy} vitop 1"]
-    for copy in range(FOLD_COPIES):
-        lines += [f"xfold{copy} vdd fin{copy} repl_en repl_enb dg dcas ncas vref fold_copy",
-                  f"ffold{copy} fin{copy} 0 vrepl 1"]
-    lines += [f"xunit{copy} vdd dg dcas m unit_copy {unit}" for copy in range(UNIT_COPIES)]
+        lines += [f"xcore{copy} ng{copy} ncas repl core_copy", f"icore{copy} vdd ng{copy} {master:.6e}"]
+    lines += [f"xfold{copy} vdd repl_en repl_enb dg dcas ncas vref ng fold_copy" for copy in range(FOLD_COPIES)]
+    lines += [f"xunit{copy} vdd dg dcas mt unit_copy {unit}" for copy in range(UNIT_COPIES)]
     lines += [f"xpair{copy} vdd gate_r gate_v pair_copy {pair}" for copy in range(PAIR_COPIES)]
     return lines
 
@@ -326,7 +327,8 @@ def main():
               "pair_copies": PAIR_COPIES, "pair_step": PAIR_STEP, "code": gray_index(code_model)}
     spreads, pair_gm = mismatch_figures(run_deck(corner, "mismatch", deck(
         corner, "mismatch of the replica, outputs, fold, dac units and comparator pair", "mismatch.sp", counts,
-        header=header, levels=levels, netlist=copies + [f".include {DECKS / 'analog.inc'}"] + copy_instances(corner))))
+        header=header, levels=levels,
+        netlist=copies + [f".include {DECKS / 'analog.inc'}"] + copy_instances(corner, swept["master"][code_model]))))
     figures.update(spreads)
     figures["decision_noise_mv"] = decision_noise_mv(corner, measure.require(noise, "decision_noise_v"), pair_gm)
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")

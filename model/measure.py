@@ -281,7 +281,7 @@ def core_roles(netlist_text):
             role = "output_cascode"
         elif gate == "ng" and ends == {"m", "vss"}:
             role = "master_main"
-        elif gate == "ncas" and ends == {"ng", "m"}:
+        elif gate == "ncas" and ends == {"mt", "m"}:
             role = "master_cascode"
         roles[fields[0].lower()] = role
     if "output_main" not in roles.values() or "master_main" not in roles.values():

@@ -414,12 +414,12 @@ def test_sheet_sigma(tmp_path):
         measure.sheet_sigma_pct(header, "rhigh")
 
 
-CORE = """.subckt core vss ng ngf m ncas rgate out1 out2 out3 out4 repl
+CORE = """.subckt core vss ng ngf mt ncas rgate out1 out2 out3 out4 repl
 X0 src1 ngf vss vss sg13_lv_nmos w=6u l=6u
 X1 vss ngf src1 vss sg13_lv_nmos w=6u l=6u
 X2 out1 ncas src1 vss sg13_lv_nmos w=7.5u l=0.5u
 X3 m ng vss vss sg13_lv_nmos w=6u l=6u
-X4 ng ncas m vss sg13_lv_nmos w=7.5u l=0.5u
+X4 mt ncas m vss sg13_lv_nmos w=7.5u l=0.5u
 X5 src2 ngf vss vss sg13_lv_nmos w=6u l=6u
 .ends
 """

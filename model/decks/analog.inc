@@ -11,11 +11,12 @@ rref vrs vref 1k
 cref vref 0 10p
 
 * code and control lines
-* the swept value is taken as a gray code, so each step of a sweep flips one bit: steps that flip
-* several bits at once failed to converge at slow_cold and fell back to source stepping or a
-* power-up transient, about 1.6 s a code
+* the swept value is taken as a gray code, so one bit changes between whole codes, and that bit's
+* level moves linearly between them: with mt held by mreg, a bit switched in one step of the sweep
+* failed newton and fell back to source stepping or a power-up transient, 2 to 20 s a code
 .func codebit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
-.func graybit(code, weight) {abs(codebit(floor(code + 0.5), weight) - codebit(floor(code + 0.5), 2 * weight))}
+.func grayat(code, weight) {abs(codebit(code, weight) - codebit(code, 2 * weight))}
+.func graybit(code, weight) {grayat(floor(code), weight) + (code - floor(code)) * (grayat(floor(code) + 1, weight) - grayat(floor(code), weight))}
 vcode code 0 {code}
 bvb0 b0 0 v = {vdd} * graybit(v(code), 1)
 bvb1 b1 0 v = {vdd} * graybit(v(code), 2)
@@ -37,12 +38,12 @@ vreplen repl_en 0 {vdd}
 vreplenb repl_enb 0 0
 
 * blocks
-xref vdd 0 en vref pg pg pcas ncas itop idac pgood_a refloop
-vitop itop ng 0
+xref vdd 0 en vref pg pg pcas ncas itop ng idac pgood_a refloop
+vitop itop mt 0
 vidac idac dac_in 0
 xdac vdd 0 dac_in dout b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
-vdout dout m 0
-xcore 0 ng ngf m ncas rgate out1 out2 out3 out4 repl_core core
+vdout dout mt 0
+xcore 0 ng ngf mt ncas rgate out1 out2 out3 out4 repl_core core
 xfilter ng ngf 0 filter
 vrepl repl repl_core 0
 xfold vdd 0 repl rext repl_en repl_enb dg dcas ncas rgate vref repl fold

@@ -4,9 +4,10 @@ cpad rext 0 {cpin}
 
 * test structures on the bias lines of one real analog path (analog.inc), each instance its own draw
 
-* a core fed with the master's current, its replica drain held where the fold holds the real one
+* a core fed with the master's current at the model's code, its replica drain held where the fold holds the real one
+* the master is a diode from its cascode's drain here, which sets no ratio of replica to outputs
 .subckt core_copy ng ncas repl_level
-xcore 0 ng ng m ncas ncas out1 out2 out3 out4 repl core
+xcore 0 ng ng ng ncas ncas out1 out2 out3 out4 repl core
 vout1 out1 0 0.6
 vout2 out2 0 0.6
 vout3 out3 0 0.6
@@ -15,14 +16,18 @@ erepl repl_drive 0 repl_level 0 1
 vrepl repl_drive repl 0
 .ends
 
-* a fold sunk by the replica's current, its output held at the reference, where the comparator trips
-.subckt fold_copy vdd fin repl_en repl_enb dg dcas ncas vref
+* a fold sunk by a device of the replica's gate area on the real gate line, its output held at the
+* reference, where the comparator trips; the figure is the fold's ratio, so the sink's own draw cancels
+* a fold sunk by an ideal current source failed source stepping once mreg held the gate line
+.subckt fold_copy vdd repl_en repl_enb dg dcas ncas vref ng
 xfold vdd 0 fin fout repl_en repl_enb dg dcas ncas rgate vref fin fold
 eout out_drive 0 vref 0 1
 vout out_drive fout 0
+vin fin sink 0
+xsink sink ng 0 0 sg13_lv_nmos w=60u l=6u ng=10
 .ends
 
-* a dac unit with its own cascode, the cascode drain held at the master's cascode source
+* a dac unit with its own cascode, the cascode drain held at the master's top
 .subckt unit_copy vdd dg dcas drain_level unit_w=1u unit_l=4u cas_w=2u cas_l=0.5u
 xunit mid dg vdd vdd sg13_lv_pmos w={unit_w} l={unit_l} ng=1
 xcas drain dcas mid mid sg13_lv_pmos w={cas_w} l={cas_l} ng=1
@@ -83,7 +88,7 @@ let k = 0
 while k < @vfolds[dc]
   set source = "v.xfold$&k"
   set name = "fold_$&k"
-  let {$name} = -i({$source}.vout)[1]
+  let {$name} = -i({$source}.vout)[1] / i({$source}.vin)[1]
   print {$name}
   let k = k + 1
 end

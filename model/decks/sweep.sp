@@ -12,15 +12,14 @@ option numdgt=10
 let supply = @vsupply[dc]
 
 * during the search: replica, fold and half-lsb source on, unselected dac units dumped
-* each code is taken twice, at half a step before its own value and at it: a point that fell back
-* to the power-up transient is off by up to 0.5%, and the repeat converges from it by newton alone
-dc vcode -0.5 127 0.5
+* eight points a code, so that newton follows the switching bit from one whole code to the next
+dc vcode 0 127 0.125
 wrdata search.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) i(vitop) i(vidac) i(vdout) i(vrepl) i(vset_sense) v(xref.x) i(vpad) v(vdd)
 
 * with the replica and fold off, as after DONE; the unselected dac units stay steered to their
 * dump, because with every switch of a unit open its nodes float and no code point converges
 alter vreplen dc = 0
 alter vreplenb dc = $&supply
-dc vcode -0.5 127 0.5
+dc vcode 0 127 0.125
 wrdata hold.txt i(vdout) i(vout1) i(vout2) i(vout3) i(vout4) v(vdd)
 .endc
