@@ -41,13 +41,13 @@ GROUP_GAP = 0.6
 TRACK = 0.3
 TRACK_PITCH = 0.6
 MAIN_TRACKS = ["ng", "ngf", "m", "repl_src", "src1", "src2", "src3", "src4"]
-CASCODE_TRACKS = ["m", "repl_src", "src1", "src2", "src3", "src4", "ng", "repl", "out1", "out2", "out3", "out4"]
+CASCODE_TRACKS = ["m", "repl_src", "src1", "src2", "src3", "src4", "mt", "repl", "out1", "out2", "out3", "out4"]
 GATE_TRACKS = ["ncas", "rgate"]
 
 # metal3 columns over the centre of the array, clear of the middle via stack
 COLUMNS = dict(zip(["ng", "ngf", "m", "repl_src", "repl", "rgate", "ncas", "out1"], numpy.arange(-6.0, -1.7, 0.6)))
-COLUMNS |= dict(zip(["out2", "out3", "out4", "src1", "src2", "src3", "src4"], numpy.arange(1.8, 5.5, 0.6)))
-PORTS = ["ng", "ngf", "m", "ncas", "rgate", "out1", "out2", "out3", "out4", "repl"]
+COLUMNS |= dict(zip(["out2", "out3", "out4", "src1", "src2", "src3", "src4", "mt"], numpy.arange(1.8, 6.1, 0.6)))
+PORTS = ["ng", "ngf", "mt", "ncas", "rgate", "out1", "out2", "out3", "out4", "repl"]
 
 FINGER_CURRENT = 10e-6
 
