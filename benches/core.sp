@@ -2,6 +2,7 @@ core alone: output change over 0.4 to 0.9 V
 .include $ROOT/cells/refloop.spice
 .include $ROOT/cells/ota.spice
 .include $ROOT/cells/pmirror.spice
+.include $ROOT/cells/mreg.spice
 .include $ROOT/cells/cbias.spice
 .include $ROOT/cells/startup.spice
 .include $ROOT/cells/pgood.spice
@@ -17,8 +18,8 @@ vref vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 10p
 
-* the master takes the pmirror copy at ng and the dac at m, ncas comes from cbias,
-* and the outputs take ngf through the filter
+* the pmirror copy and the dac feed the master's top mt, which mreg holds at vref through ng;
+* ncas comes from cbias, and the outputs take ngf through the filter
 xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 xdac vdd 0 idac mt b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 done doneb dg dcas dac7
 xfilter ng ngf 0 filter

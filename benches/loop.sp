@@ -1,4 +1,4 @@
-loop: reference loop phase margin by tian's method at pg
+loop: phase margins by tian's method at pg and at ng
 .include $ROOT/cells/refloop.spice
 .include $ROOT/benches/refloop_core.inc
 
@@ -11,11 +11,14 @@ vref vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 10p
 
-* loop under test
-* the probe sits between the op-amp output and the gate line, both sources zero at dc
-xref vdd 0 en vref pgota pg pcas ncas mt ng idac pgood_a refloop
-vprobe pgota pg dc 0 ac 1
+* loops under test
+* each probe sits between an amplifier's output and the gate line it drives, both sources
+* zero at dc: the op-amp's into pg and mreg's into ng
+xref vdd 0 en vref pgota pg pcas ncas mt ngreg idac pgood_a refloop
+vprobe pgota pg dc 0 ac 0
 iprobe 0 pgota dc 0 ac 0
+vprobe_ng ngreg ng dc 0 ac 0
+iprobe_ng 0 ngreg dc 0 ac 0
 
 * operating points by source stepping alone, which powers the loop up from zero as its
 * start-up expects. With dac, core and fold in place, plain newton and gmin stepping fail at
@@ -27,46 +30,64 @@ set num_threads=1
 op
 print v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(mt) v(idac) v(dg) v(dcas) v(repl) v(rext) v(pgood_a)
 
-* voltage injection, then current injection
-ac dec 60 10 1g
-let vv = v(pgota)
-let iv = i(vprobe)
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 60 10 1g
-let vi = v(pgota)
-let ii = i(vprobe)
-let loopgain = -1/(1 - 1/(2*(ac1.iv*vi - ac1.vv*ii) + ac1.vv + ii))
-let gain_db = db(loopgain)
-let phase_deg = 180/pi*cph(loopgain)
+* voltage injection, then current injection, at each probe in turn; the other loop stays closed
+foreach probe 1 2
+  if $probe = 1
+    set vsource = vprobe
+    set isource = iprobe
+    set driver = pgota
+    set figure = pm_deg
+  else
+    set vsource = vprobe_ng
+    set isource = iprobe_ng
+    set driver = ngreg
+    set figure = mreg_pm_deg
+  end
+  alter $vsource ac = 1
+  ac dec 60 10 1g
+  set injected = "$curplot"
+  let vv = v($driver)
+  let iv = i($vsource)
+  alter $vsource ac = 0
+  alter $isource ac = 1
+  ac dec 60 10 1g
+  let vi = v($driver)
+  let ii = i($vsource)
+  alter $isource ac = 0
+  let vv = {$injected}.vv
+  let iv = {$injected}.iv
+  let loopgain = -1/(1 - 1/(2*(iv*vi - vv*ii) + vv + ii))
+  let gain_db = db(loopgain)
+  let phase_deg = 180/pi*cph(loopgain)
 
-* unity crossing and phase there, from the vectors
-* a missing crossing or a loop with no gain at dc reports a margin of -180
-let below = gain_db lt 0
-let freq_hz = real(frequency)
-let mark_f = freq_hz*below + 1e30*(1 - below)
-let ugf_hz = vecmin(mark_f)
-let at_ugf = freq_hz eq ugf_hz
-let phase_ugf = vecmin(phase_deg*at_ugf + 1e30*(1 - at_ugf))
-let dc_gain_db = gain_db[0]
+  * unity crossing and phase there, from the vectors
+  * a missing crossing or a loop with no gain at dc reports a margin of -180
+  let below = gain_db lt 0
+  let freq_hz = real(frequency)
+  let mark_f = freq_hz*below + 1e30*(1 - below)
+  let ugf_hz = vecmin(mark_f)
+  let at_ugf = freq_hz eq ugf_hz
+  let phase_ugf = vecmin(phase_deg*at_ugf + 1e30*(1 - at_ugf))
+  let dc_gain_db = gain_db[0]
 
-* with a pole in the right half plane the unwrapped phase climbs instead of falling, so
-* a phase above zero at the crossing is read 360 degrees lower; a loop whose gain is
-* negative at dc feeds back positively and reports -180
-if phase_ugf gt 0
-  let phase_ugf = phase_ugf - 360
+  * with a pole in the right half plane the unwrapped phase climbs instead of falling, so
+  * a phase above zero at the crossing is read 360 degrees lower; a loop whose gain is
+  * negative at dc feeds back positively and reports -180
+  if phase_ugf gt 0
+    let phase_ugf = phase_ugf - 360
+  end
+  let margin = 180 + phase_ugf
+  if ugf_hz gt 1e29
+    let margin = -180
+  end
+  if dc_gain_db lt 0
+    let margin = -180
+  end
+  if abs(phase_deg[0]) gt 90
+    let margin = -180
+  end
+  echo "$driver: dc_gain_db = $&dc_gain_db, ugf_hz = $&ugf_hz"
+  echo "$figure = $&margin"
 end
-let pm_deg = 180 + phase_ugf
-if ugf_hz gt 1e29
-  let pm_deg = -180
-end
-if dc_gain_db lt 0
-  let pm_deg = -180
-end
-if abs(phase_deg[0]) gt 90
-  let pm_deg = -180
-end
-print dc_gain_db ugf_hz
-print pm_deg
 .endc
 .end

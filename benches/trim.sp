@@ -17,8 +17,15 @@ vc1 c1s 0 pulse(0 {vdd} {start+2*step} 2n 2n {2*step-2n} {4*step})
 vc2 c2s 0 pulse(0 {vdd} {start+4*step} 2n 2n {4*step-2n} {8*step})
 vc3 c3s 0 pulse(0 {vdd} {start+8*step} 2n 2n {8*step-2n} {16*step})
 vc4 c4s 0 pulse(0 {vdd} {start+16*step} 2n 2n {16*step-2n} {32*step})
-vc5 c5s 0 pulse(0 {vdd} {start+32*step} 2n 2n {32*step-2n} {64*step})
-vc6 c6s 0 pulse(0 {vdd} {start+64*step} 2n 2n {64*step-2n} {128*step})
+vc5 c5p 0 pulse(0 {vdd} {start+32*step} 2n 2n {32*step-2n} {64*step})
+vc6 c6p 0 pulse(0 {vdd} {start+64*step} 2n 2n {64*step-2n} {128*step})
+
+* before the sweep, the search's largest step with the replica and fold on: code 64 (its
+* first trial) to 32 at 5 us, held until the sweep starts; the replica turns off at 8 us
+.param jump=5u
+vjump5 c5s c5p pwl(0 0 {jump} 0 {jump+2n} {vdd} {start-2n} {vdd} {start} 0)
+vjump6 c6s c6p pwl(0 {vdd} {jump} {vdd} {jump+2n} 0)
+.csparam jump_time = {jump}
 rc0 c0s c0_l 100
 rc1 c1s c1_l 100
 rc2 c2s c2_l 100
@@ -27,9 +34,10 @@ rc4 c4s c4_l 100
 rc5 c5s c5_l 100
 rc6 c6s c6_l 100
 
-* search state: replica, comparator and dump switches as during the search
+* comparator off and dump switches as during the search; the replica is on for the step alone
 vlow low 0 0
-rrepl low repl_en_l 100
+vrepl repls 0 pwl(0 {vdd} {jump+3u} {vdd} {jump+3u+2n} 0)
+rrepl repls repl_en_l 100
 rcomp low comp_en_l 100
 rdone low done_l 100
 
@@ -43,9 +51,42 @@ xdut vdd 0 en clk vref rext iout1 iout2 iout3 iout4
 .control
 set num_threads=1
 save vout1#branch vout2#branch vout3#branch vout4#branch
+* the replica's current reaches the fold through its input cascode, a net of its own in the
+* extracted core as in the schematic
+save @n.xdut.xfold.xinc.nsg13_lv_pmos[ids]
 * steps over 50 ns stall at a code edge in some slow_cold runs
 let stop = 10u + 129 * 1u
 tran 10n $&stop 0 50n
+let last_time = time[length(time) - 1]
+if last_time lt stop - 1n
+  echo "error: transient stopped at $&last_time s"
+  quit 1
+end
+
+* replica 450 ns after the step against its value 2.9 us after it; the value 0.5 us
+* earlier shows whether it has settled
+let early = jump_time + 450n
+let settled_time = jump_time + 2.9u
+let before_time = jump_time + 2.4u
+let replica_early = 0
+let replica_settled = 0
+let replica_before = 0
+meas tran replica_early find @n.xdut.xfold.xinc.nsg13_lv_pmos[ids] at=$&early
+meas tran replica_settled find @n.xdut.xfold.xinc.nsg13_lv_pmos[ids] at=$&settled_time
+meas tran replica_before find @n.xdut.xfold.xinc.nsg13_lv_pmos[ids] at=$&before_time
+if replica_early = 0 or replica_settled = 0 or replica_before = 0
+  echo "error: replica reading failed"
+  quit 1
+end
+let settle_pct = 100 * abs((replica_early - replica_settled) / replica_settled)
+let drift_pct = 100 * abs((replica_before - replica_settled) / replica_settled)
+let replica_ua = 1e6 * abs(replica_settled)
+echo "replica_ua = $&replica_ua"
+echo "replica_drift_pct = $&drift_pct"
+if drift_pct gt 0.005
+  echo "error: replica still moving 2.4 us after the step"
+  quit 1
+end
 
 * output at the end of every code window
 let codes = 128
@@ -56,10 +97,18 @@ let i4 = vector(codes)
 let code = 0
 while code < codes
   let sample = 10u + (code + 1) * 1u - 0.1u
+  let reading1 = 0
+  let reading2 = 0
+  let reading3 = 0
+  let reading4 = 0
   meas tran reading1 find i(vout1) at=$&sample
   meas tran reading2 find i(vout2) at=$&sample
   meas tran reading3 find i(vout3) at=$&sample
   meas tran reading4 find i(vout4) at=$&sample
+  if reading1 = 0 or reading2 = 0 or reading3 = 0 or reading4 = 0
+    echo "error: output reading failed at code $&code"
+    quit 1
+  end
   let i1[code] = abs(reading1)
   let i2[code] = abs(reading2)
   let i3[code] = abs(reading3)
@@ -98,5 +147,6 @@ echo "min_step_pct = $&step_least"
 echo "margin_lsb = $&margin_least"
 echo "bottom_ua = $&bottom_ua"
 echo "top_ua = $&top_ua"
+echo "settle_pct = $&settle_pct"
 .endc
 .end
