@@ -1,0 +1,68 @@
+# Regulated master amplifier
+
+mreg holds the master's cascode drain MT at VREF by driving the gate line NG. Two loops close through NG. The fast one is the master itself, which acts as a diode through the capacitor from MT to NG and crosses unity near gm/C of the master against the 20 pF of core gates and filter on NG (about 6 MHz at tt). The slow one runs through mreg and returns MT to VREF. The figures below are from the schematic core (hand-written netlists of every block), from the loop bench and from scratch copies of the decks that `signoff sim` wrote for the loop and trim benches, run with ngspice directly.
+
+## Symptom
+
+The first cut of mreg was a five-transistor amplifier (NMOS pair W=10u L=1u at VREF, three ota bias fingers as its tail, PMOS mirror load, 3.8 pF Miller capacitor from MT to NG). Its margins on the loop bench, Tian's method at NG, were 60.8 and 62.8 degrees at tt (rspread 0.8 and 1.25), 64.4 and 66.6 at slow_cold, and 55.96 and 55.60 at fast_hot, against 55.
+
+MT sat below VREF by 10.7 mV at tt, 1.5 mV at slow_cold and 28 mV at fast_hot (operating point of the loop deck, rspread 0.8). At fast_hot the input device on the output side had 67 mV across it against a V_DSAT of 141 mV.
+
+In a copy of the trim deck cut to its code step (tt, rspread 0.8, code 64 to 32 with the replica and fold on), the replica current rang at about 2.9 MHz after the step (-4.1% at 100 ns, +0.40% at 300 ns) and was still 0.066% off its settled value 450 ns after the step, against the 0.05% that a decision allows.
+
+## Cause
+
+The output of a five-transistor amplifier sits at NG, about 0.45 V, while the diode side of its load sits at VDD less V_SG, 0.68 V at tt and 0.87 V at fast_hot. That difference, divided by a gain of only 18 (the input devices are short and the output-side one runs at the edge of saturation, in triode at fast_hot), is the offset at MT.
+
+The replica follows the master's current, and the master's current after a step equals the injected current less the current that returns MT to VREF through the capacitor, because that current leaves MT. The charge involved is fixed by the step (about ΔI × C_NG / gm of the master, 0.44 pC for the 17 uA step at rspread 0.8) whatever the capacitor, so the error at 450 ns depends on how fast and how cleanly mreg returns MT. Lowering mreg's transconductance raised the margin but slowed the return and left a tail of the same sign. Raising it gave a ringing return.
+
+## Fix
+
+mreg is now a current-mirror amplifier: the input pair (W=5u L=2u) works into two PMOS diodes, whose 1:2 copies feed NG directly and through an NMOS mirror. Both pair drains sit on diodes, and the NMOS mirror runs at the master's current density, so both copies end near NG. MT is within 0.4 mV of VREF at every corner and both ends of rspread. One ota bias finger is the tail, so the amplifier draws three times the tail current, 4.5 uA at tt and 3.1 to 6.7 uA over the corners and both ends of rspread.
+
+An rppd of 8.3 kohm in series with the capacitor raises the damping of the return without moving its natural frequency. The capacitor is 47 by 47 um (3.3 pF, 2,209 um2). The input devices were made small (34 fF on MT) because the resistor's own pole falls with the capacitance at MT.
+
+## Attempts
+
+| Version | mreg margin, worst of 6 (deg) | Replica error at 450 ns, worst of 3 corners (%) | MT below VREF, worst (mV) |
+|---|---|---|---|
+| first cut | 55.6 (fast_hot, 1.25) | 0.066 (tt only) | 28 |
+| five-transistor, pair W=4u L=4u, 4.2 kohm, 3.3 pF | 67.1 | 0.037 (fast_hot) | 16 |
+| current mirror 1:2, pair W=4u L=4u, PMOS 2u/2u, 8.3 kohm | 62.1 | 0.046 (slow_cold) | 0.4 |
+| the same with the pair W=10u L=4u | 56.9 | 0.050 (fast_hot) | 0.4 |
+| the same with 1:3 mirrors | 54.1 | 0.007 (fast_hot) | 1.3 |
+| pair W=10u L=4u, PMOS 1u/1u, no resistor | 60.9 | 0.163 (fast_hot) | 0.4 |
+| pair W=10u L=4u, PMOS 1u/1u, 12.5 kohm | 50.7 | 0.051 (slow_cold) | 0.4 |
+| pair W=5u L=2u, PMOS 1u/1u, 8.3 kohm (landed) | 61.3 | 0.029 (fast_hot) | 0.4 |
+
+The step errors of this table were read from the scratch copies at 450 ns and, for the landed version, as the largest error from 450 ns to 1 us. A 2,025 um2 capacitor (3.0 pF) left 59.8 degrees and 0.032%.
+
+## Results
+
+The landed version on the loop bench, `signoff sim signoff/startcal.toml loop --schematic`:
+
+| Corner | mreg margin, rspread 0.8 / 1.25 (deg) | op-amp margin, rspread 0.8 / 1.25 (deg) |
+|---|---|---|
+| tt | 62.32 / 65.14 | 87.79 / 77.41 |
+| slow_cold | 61.87 / 65.59 | 69.94 / 72.02 |
+| fast_hot | 61.27 / 63.11 | 86.51 / 70.56 |
+
+On the extracted core at tt the loop bench gave 62.19 and 65.03 degrees for mreg and 87.79 and 77.41 for the op-amp.
+
+The trim bench (`signoff sim signoff/startcal.toml trim --schematic`) prints settle_pct, the replica's error 450 ns after the step from code 64 to code 32. The project row takes it at rspread 0.8:
+
+| Corner | rspread 0.8 | rspread 1 | rspread 1.25 |
+|---|---|---|---|
+| tt | 0.0003% | 0.0146% | 0.0651% |
+| slow_cold | 0.0210% | 0.0497% | 0.1061% |
+| fast_hot | 0.0290% | 0.0618% | 0.0360% |
+
+On the extracted core at tt the same bench gave 0.0003%, 0.0140% and 0.0653%. The error still rings at 450 ns at tt and rspread 0.8, where the reading falls near a zero crossing; the largest error from 450 ns to 1 us there was 0.0036% in the scratch copy. The whole IP's calibration at tt (cal bench, schematic) ended at code 49 with 0.077% error and 282 uA, and at rspread 0.8 at code 4 with 0.125% and 323 uA.
+
+mreg adds 0.27 pA/rtHz at an output at 100 kHz at tt (noise deck with a per-device breakdown, code 49), against 0.12 pA/rtHz for the first cut; the noise bench gave 10.478 pA/rtHz per output before and 10.485 after.
+
+## Open
+
+The replica's error after a step is relative, and the step is the same fraction of the current at every rspread (32/214 of it for the step to code 32), while every loop slows as the currents fall. The error at 450 ns is therefore larger at rspread 1 and 1.25 than at rspread 0.8, where the step in current is largest and where the project row reads it. Two of the cases above are steps that the search makes: fast_hot at rspread 1 (the search ends at code 27, so it steps from 64 to 32), 0.062%. At rspread 1.25, and at slow_cold with rspread 1, the search steps up from 64 to 96 instead. Scratch copies of the trim deck with that step gave 0.070% at slow_cold and rspread 1.25, 0.035% at slow_cold and rspread 1 and 0.028% at fast_hot and rspread 1.25. The return of MT is slew-limited there (it rose 82 mV and returned at about 0.5 V/us at slow_cold and rspread 1.25), so the cure is more output current in mreg, not more transconductance.
+
+A 1:3 mirror with a pair of W=2u L=2u, which draws 6 uA at tt, brought every one of these cases to 0.049% or less (0.042% at fast_hot and rspread 1, 0.030% up and 0.041% down at slow_cold and rspread 1.25, 0.049% up at fast_hot and rspread 1.25) with margins of 59.7 to 64.0 degrees. Its operating point in the enable-low state, from which the trim bench starts, failed at slow_cold with rspread 0.8 (gmin stepping, source stepping and the transient fallback all failed). A switch that pulls MT low while EN is low let that case converge but made the one at slow_cold with rspread 1 fail. The landed version converged in every trim run above, so it stays until mreg's off state is made robust.
