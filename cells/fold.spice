@@ -21,7 +21,7 @@ xindq in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xindr in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xinds in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xindt in_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
-xinc in dcas in_src in_src sg13_lv_pmos w=200u l=0.5u ng=10 $ shares the dac cascode line, main device keeps 0.16 v cold
+xinc in dcas in_src in_src sg13_lv_pmos w=200u l=0.5u ng=25 $ shares the dac cascode line; 8 um fingers, wider ones lose current in the kit's model
 
 * output side into rext
 xoutda out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
@@ -44,12 +44,12 @@ xoutdq out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xoutdr out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xoutds out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
 xoutdt out_src gate vdd vdd sg13_lv_pmos w=20u l=1.5u ng=1
-xoutc out dcas out_src out_src sg13_lv_pmos w=200u l=0.5u ng=10
+xoutc out dcas out_src out_src sg13_lv_pmos w=200u l=0.5u ng=25
 
 * input node held at vref
 * the amplifier drives the mirror gate in place of a diode connection, which would leave the
 * replica drain at vdd less v_sg (0.57 v at slow_cold and 1.08 v, 0.96 v at fast_hot)
-xbiasa bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ dac unit, 0.43 ua
+xbiasa bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1 $ the dac unit's w/l, 0.43 ua
 xbiasb bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xbiasc bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xbiasd bias_top dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
@@ -64,10 +64,11 @@ xloadd amp_mid amp_mid vdd vdd sg13_lv_pmos w=6u l=1.5u ng=1 $ current density o
 xloado gate amp_mid vdd vdd sg13_lv_pmos w=6u l=1.5u ng=1
 xcomp gate in cap_cmim w=31.6u l=31.6u $ 1.5 pf miller, 70 degrees at 5 mhz
 
-* half-lsb source, two dac units in series
+* half-lsb source, two fingers of the dac unit's w/l in series
+* no cascode: with one, the stack and its switch left under 105 mV for the lower unit and the
+* cascode together at fast_hot and 1.08 V, and the input node is held at vref anyway
 xhalfa half_mid dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
-xhalfb half_src dg half_mid vdd sg13_lv_pmos w=1u l=4u ng=1
-xhalfc half_drain dcas half_src half_src sg13_lv_pmos w=2u l=0.5u ng=1
+xhalfb half_drain dg half_mid vdd sg13_lv_pmos w=1u l=4u ng=1
 xhalfs in repl_enb half_drain vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * off state

@@ -4,20 +4,37 @@
 import pathlib
 
 BITS = 7
-REFERENCE_UNITS = 28
-TURNAROUND_FINGERS = 2
-LEG_UNITS = 14
+TURNAROUND_DIODE = 2
+TURNAROUND_MIRROR = 3
+# each reference unit carries one lsb (I_R / 182), and the reference diode also carries the
+# cascode-line finger, so it holds 28 units for every finger the turnaround mirrors into it
+REFERENCE_UNITS = 28 * (TURNAROUND_MIRROR + 1) // TURNAROUND_DIODE
 
-UNIT = "w=1u l=4u ng=1"
+UNIT = "w=1.5u l=6u ng=1"
 CASCODE_WIDTH_UM = 2
-NMOS_TURN = "w=6u l=16u ng=1"
-LEG_RESISTOR = "w=0.5u l=32u"
+NMOS_TURN = "w=5u l=16u ng=1"
+LEG_RESISTOR = "w=0.5u l=28.3u"
+
+STEERING_WIDTH_UM = 2
+STEERING_LENGTH = "0.35u"
+DUMP_LENGTH = "1u"
+# the kit's pmos model loses current per um on fingers wider than about 14 um
+FINGER_UM = 8
 
 
-def switch(bit):
-    """Steering switch of a bit, wider for the upper bits so its drop stays near 20 mV."""
-    width = max(1, 2 ** bit // 4)
-    return f"w={width}u l=0.13u ng=1"
+def fingers(width):
+    return max(1, -(-width // FINGER_UM))
+
+
+def steering(bit):
+    """Switch into MT: its drop at the bit's full current against its leakage once off."""
+    width = STEERING_WIDTH_UM * 2 ** bit
+    return f"w={width:g}u l={STEERING_LENGTH} ng={fingers(width):g}"
+
+
+def dump_switch(bit):
+    width = 2 ** bit
+    return f"w={width}u l={DUMP_LENGTH} ng={fingers(width)}"
 
 
 def letters(count):
@@ -46,33 +63,35 @@ def netlist():
         "",
         "* nmos turnaround, into the reference diode's own node",
     ]
-    for suffix in letters(TURNAROUND_FINGERS):
+    for suffix in letters(TURNAROUND_DIODE):
         lines.append(f"xnd{suffix} idac idac vss vss sg13_lv_nmos {NMOS_TURN}")
-    lines[-TURNAROUND_FINGERS] += " $ strong inversion, vdsat near 0.3 v hot, low noise gain into the dac"
-    for suffix in letters(TURNAROUND_FINGERS):
+    lines[-TURNAROUND_DIODE] += " $ 6 ua, vdsat 0.36 v hot; v_gs 0.52 v hot is the pmirror dac copy's drain"
+    for suffix in letters(TURNAROUND_MIRROR):
         lines.append(f"xnm{suffix} dg idac vss vss sg13_lv_nmos {NMOS_TURN}")
 
     lines += ["", "* reference diode"]
     for suffix in letters(REFERENCE_UNITS):
         lines.append(f"xrefu{suffix} ref_mid dg vdd vdd sg13_lv_pmos {UNIT}")
-    lines[-REFERENCE_UNITS] += " $ gm/id 9 at 0.43 ua"
-    lines.append(f"xrefcas dg dcas ref_mid ref_mid sg13_lv_pmos {cascode(REFERENCE_UNITS)} $ gm/id above 20")
+    lines[-REFERENCE_UNITS] += " $ gm/id 8 hot, 11 cold; w/l held by the bit stack, area against flicker"
+    lines.append(f"xrefcas dg dcas ref_mid ref_mid sg13_lv_pmos {cascode(REFERENCE_UNITS)} $ gm/id 19 or more")
 
-    lines += ["", "* cascode line, a leg of its own: dac units as a diode, an rppd drop, one turnaround finger"]
-    for suffix in letters(LEG_UNITS):
-        lines.append(f"xlegu{suffix} leg leg vdd vdd sg13_lv_pmos {UNIT}")
-    lines[-LEG_UNITS] += " $ the reference units' density, so leg tracks dg"
-    lines.append(f"xlegr leg dcas vss rppd {LEG_RESISTOR} $ 0.1 v at 6 ua, tracks the set resistor")
+    lines += ["", "* cascode line, an rppd drop below dg carried by one turnaround finger"]
+    lines.append(f"xlegr dg dcas vss rppd {LEG_RESISTOR} $ 0.09 v hot, splits the reference and bit stacks evenly")
     lines.append(f"xlegn dcas idac vss vss sg13_lv_nmos {NMOS_TURN}")
 
+    lines += [
+        "",
+        "* the switches sit in vdd wells: on a well tied to the cascode drain, a selected bit's dump switch",
+        "* forward biased its drain junction once the dump node rose to vdd at DONE",
+    ]
     for bit in range(BITS):
         units = 2 ** bit
         lines += ["", f"* bit {bit}, {units} unit{'s' if units > 1 else ''}"]
         for suffix in letters(units):
             lines.append(f"xu{bit}{suffix} mid{bit} dg vdd vdd sg13_lv_pmos {UNIT}")
         lines.append(f"xc{bit} x{bit} dcas mid{bit} mid{bit} sg13_lv_pmos {cascode(units)}")
-        lines.append(f"xs{bit} dout bb{bit} x{bit} x{bit} sg13_lv_pmos {switch(bit)}")
-        lines.append(f"xd{bit} dump b{bit} x{bit} x{bit} sg13_lv_pmos {switch(bit)}")
+        lines.append(f"xs{bit} dout bb{bit} x{bit} vdd sg13_lv_pmos {steering(bit)}")
+        lines.append(f"xd{bit} dump b{bit} x{bit} vdd sg13_lv_pmos {dump_switch(bit)}")
 
     lines += [
         "",
