@@ -43,25 +43,54 @@ xout4c iout4 xdut.ncas xdut.xcore.src4 probe_cascode
 .include $ROOT/benches/trim_search.inc
 
 .control
-* devices judged, one finger of each; the master's cascode is printed but not judged,
-* because no ncas saturates it at fast_hot (v_gs - v_dsat of main and cascode is below zero)
-set core_on = ( xmasm xout1m xout1c xout2m xout2c xout3m xout3c xout4m xout4c )
+* devices judged, one finger of each, as model paths; the core is read through its probes
+set core_on = ( xmasm xmasc xout1m xout1c xout2m xout2c xout3m xout3c xout4m xout4c )
 set core_search = ( xrepm xrepc )
-set pmos_on = ( xref.xmirror.xpassa xref.xmirror.xpassca xref.xmirror.xmasa xref.xmirror.xmasca )
-set pmos_on = ( $pmos_on xref.xmirror.xdaca xref.xmirror.xdacca xref.xmirror.xotaa xref.xmirror.xotaca )
-set pmos_on = ( $pmos_on xref.xmirror.xcba xref.xmirror.xcbca xdac.xrefua xdac.xrefcas )
-set nmos_on = ( xdac.xnda xdac.xnma xdac.xlegn )
+set pmirror = ( xpassa xpassca xmasa xmasca xdaca xdacca xotaa xotaca xcba xcbca )
+set dac_nmos = ( xnda xnma xlegn )
+set dac_pmos = ( xrefua xrefcas )
+set mreg_nmos = ( xtaila xinmt xinref )
+set mreg_pmos = ( xmirror )
 * the upper unit of the half-lsb source runs in triode under the lower one by design
-set pmos_search = ( xfold.xinda xfold.xinc xfold.xoutda xfold.xoutc xfold.xbiasa xfold.xhalfb xfold.xhalfc )
-set nmos_search = ( xfold.xtaila )
-set bit_units = ( xdac.xu0a xdac.xu1a xdac.xu2a xdac.xu3a xdac.xu4a xdac.xu5a xdac.xu6a )
-set bit_cascodes = ( xdac.xc0 xdac.xc1 xdac.xc2 xdac.xc3 xdac.xc4 xdac.xc5 xdac.xc6 )
+set fold_pmos = ( xinda xinc xoutda xoutc xbiasa xhalfb )
+set fold_nmos = ( xtaila )
+
+set always = ( )
+foreach device $core_on
+  set always = ( $always {$device}.xfinger.nsg13_lv_nmos )
+end
+foreach device $pmirror
+  set always = ( $always xdut.xref.xmirror.{$device}.nsg13_lv_pmos )
+end
+foreach device $dac_nmos
+  set always = ( $always xdut.xdac.{$device}.nsg13_lv_nmos )
+end
+foreach device $dac_pmos
+  set always = ( $always xdut.xdac.{$device}.nsg13_lv_pmos )
+end
+foreach device $mreg_nmos
+  set always = ( $always xdut.xref.xmreg.{$device}.nsg13_lv_nmos )
+end
+foreach device $mreg_pmos
+  set always = ( $always xdut.xref.xmreg.{$device}.nsg13_lv_pmos )
+end
+set search_only = ( )
+foreach device $core_search
+  set search_only = ( $search_only {$device}.xfinger.nsg13_lv_nmos )
+end
+foreach device $fold_pmos
+  set search_only = ( $search_only xdut.xfold.{$device}.nsg13_lv_pmos )
+end
+foreach device $fold_nmos
+  set search_only = ( $search_only xdut.xfold.{$device}.nsg13_lv_nmos )
+end
+set bit_units = ( xu0a xu1a xu2a xu3a xu4a xu5a xu6a )
+set bit_cascodes = ( xc0 xc1 xc2 xc3 xc4 xc5 xc6 )
 
 * accumulators are variables, because each op starts a new plot
 set least = 1000
 set least_name = none
-set worst_offset = 0
-set master_cascode = 1000
+set worst_offset = -1
 set points = 0
 let supply_now = @vsupply[dc]
 set corner_supply = "$&supply_now"
@@ -83,103 +112,69 @@ foreach search 0 1
     let span = $supply - $corner_supply
     if abs(span) lt 1e-6
       op
+      let node_vdd = -1
+      let node_mt = -1
+      let node_m = -1
+      let node_replica = -1
+      let bits = vector(7) - 1
       let node_vdd = v(vdd)
-      let node_ncas = v(xdut.ncas)
-      let node_pcas = v(xdut.pcas)
-      let node_dcas = v(xdut.dcas)
+      let node_mt = v(xdut.mt)
       let node_m = v(xdut.xcore.m)
-      let node_src = v(xdut.xcore.src1)
-      let bits = vector(7)
+      let node_replica = v(xdut.xcore.repl_src)
       foreach bit 0 1 2 3 4 5 6
         let bits[$bit] = v(b$bit)
-      end
-      let offsets = vector(4)
-      foreach out 1 2 3 4
-        let offsets[$out - 1] = (v(xdut.xcore.m) - v(xdut.xcore.src$out)) * 1000
       end
     else
       let step = span / 12
       dc vsupply $corner_supply $supply $&step
       let last = length(v(vdd)) - 1
+      let node_vdd = -1
+      let node_mt = -1
+      let node_m = -1
+      let node_replica = -1
+      let bits = vector(7) - 1
       let node_vdd = v(vdd)[last]
-      let node_ncas = v(xdut.ncas)[last]
-      let node_pcas = v(xdut.pcas)[last]
-      let node_dcas = v(xdut.dcas)[last]
+      let node_mt = v(xdut.mt)[last]
       let node_m = v(xdut.xcore.m)[last]
-      let node_src = v(xdut.xcore.src1)[last]
-      let bits = vector(7)
+      let node_replica = v(xdut.xcore.repl_src)[last]
       foreach bit 0 1 2 3 4 5 6
         let bits[$bit] = v(b$bit)[last]
       end
-      let offsets = vector(4)
-      foreach out 1 2 3 4
-        let offsets[$out - 1] = (v(xdut.xcore.m)[last] - v(xdut.xcore.src$out)[last]) * 1000
-      end
+    end
+
+    * a failed let keeps the value it had, so each reading starts below zero and is checked
+    if node_vdd lt 0 or node_mt lt 0 or node_m lt 0 or node_replica lt 0 or vecmin(bits) lt 0
+      echo "error: node reading missing at $state $supply V"
+      quit 1
     end
     if abs(node_vdd - $supply) gt 0.01
       echo "error: operating point missed $supply V"
       quit 1
     end
-    echo "  nodes $state $supply V: ncas $&node_ncas pcas $&node_pcas dcas $&node_dcas m $&node_m src1 $&node_src"
+    echo "  nodes $state $supply V: mt $&node_mt m $&node_m repl_src $&node_replica"
 
     * devices that conduct in this state
-    set core = ( $core_on )
-    set pmos = ( $pmos_on )
-    set nmos = ( $nmos_on )
+    set devices = ( $always )
     if $search
-      set core = ( $core $core_search )
-      set pmos = ( $pmos $pmos_search $bit_units $bit_cascodes )
-      set nmos = ( $nmos $nmos_search )
+      set devices = ( $devices $search_only )
+      foreach device $bit_units $bit_cascodes
+        set devices = ( $devices xdut.xdac.{$device}.nsg13_lv_pmos )
+      end
     else
       foreach bit 1 2 3 4 5 6 7
         let level = bits[$bit - 1]
         if level gt $supply / 2
-          set pmos = ( $pmos $bit_units[$bit] $bit_cascodes[$bit] )
+          set devices = ( $devices xdut.xdac.$bit_units[$bit].nsg13_lv_pmos )
+          set devices = ( $devices xdut.xdac.$bit_cascodes[$bit].nsg13_lv_pmos )
         end
       end
     end
 
-    foreach device $core
+    foreach device $devices
       let vds = 0
       let vdsat = 0
-      let vds = @n.{$device}.xfinger.nsg13_lv_nmos[vds]
-      let vdsat = @n.{$device}.xfinger.nsg13_lv_nmos[vdss]
-      if vdsat le 0
-        echo "error: no operating point of $device"
-        quit 1
-      end
-      let margin = (vds - vdsat) * 1000
-      echo "  $device $state $supply V: v_ds $&vds v_dsat $&vdsat margin $&margin mV"
-      if margin lt $least
-        set least = "$&margin"
-        set least_name = "$device $state $supply V"
-      end
-      let points = $points + 1
-      set points = "$&points"
-    end
-    foreach device $pmos
-      let vds = 0
-      let vdsat = 0
-      let vds = @n.xdut.{$device}.nsg13_lv_pmos[vds]
-      let vdsat = @n.xdut.{$device}.nsg13_lv_pmos[vdss]
-      if vdsat le 0
-        echo "error: no operating point of $device"
-        quit 1
-      end
-      let margin = (vds - vdsat) * 1000
-      echo "  $device $state $supply V: v_ds $&vds v_dsat $&vdsat margin $&margin mV"
-      if margin lt $least
-        set least = "$&margin"
-        set least_name = "$device $state $supply V"
-      end
-      let points = $points + 1
-      set points = "$&points"
-    end
-    foreach device $nmos
-      let vds = 0
-      let vdsat = 0
-      let vds = @n.xdut.{$device}.nsg13_lv_nmos[vds]
-      let vdsat = @n.xdut.{$device}.nsg13_lv_nmos[vdss]
+      let vds = @n.{$device}[vds]
+      let vdsat = @n.{$device}[vdss]
       if vdsat le 0
         echo "error: no operating point of $device"
         quit 1
@@ -194,35 +189,27 @@ foreach search 0 1
       set points = "$&points"
     end
 
-    * master's cascode, in triode by design
-    let vds = @n.xmasc.xfinger.nsg13_lv_nmos[vds]
-    let vdsat = @n.xmasc.xfinger.nsg13_lv_nmos[vdss]
-    let margin = (vds - vdsat) * 1000
-    echo "  xmasc $state $supply V: v_ds $&vds v_dsat $&vdsat margin $&margin mV, not judged"
-    if margin lt $master_cascode
-      set master_cascode = "$&margin"
-    end
-
-    * master's main drain against each output's
-    if $search = 0
-      foreach out 1 2 3 4
-        let offset = offsets[$out - 1]
-        if abs(offset) gt abs($worst_offset)
-          set worst_offset = "$&offset"
-        end
+    * master's main drain against the replica's, while the replica runs
+    if $search
+      let offset = abs(node_m - node_replica) * 1000
+      if offset gt $worst_offset
+        set worst_offset = "$&offset"
       end
     end
   end
 end
 
-* each state and supply end reads at least 25 devices
-if $points lt 100
+* each state and supply end reads at least 30 devices, and the offset both search points
+if $points lt 120
   echo "error: only $points device readings"
+  quit 1
+end
+if $worst_offset lt 0
+  echo "error: no master offset reading"
   quit 1
 end
 echo "least margin: $least_name"
 echo "margin_mv = $least"
 echo "master_offset_mv = $worst_offset"
-echo "master_cascode_mv = $master_cascode"
 .endc
 .end
