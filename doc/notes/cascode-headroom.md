@@ -68,3 +68,32 @@ The rows that NCAS can move were rerun on the 37 kohm netlist with the 60 ohm fi
 | compliance | slow_cold | change_pct 0.522% | 2% |
 
 At fast_hot the lower NCAS moved the master's operating point enough to change the code from 28 to 29, and the error rose to 0.24%, about half a step, which is what rounding can leave (the steps at fast_hot run from 0.32% to 0.53% in the trim bench of the clean-clone run of commit 49db9fd). The model bench and the mismatch samples were not rerun.
+
+## Regulated master and the DAC into MT
+
+With mreg holding MT at VREF, the master's stack is an output's stack at 0.6 V and its cascode is judged like every other device. The headroom bench now reads every main device and cascode of core (the master's included), dac7, pmirror, fold and mreg (tail, input pair and the mirror's output device) at 1.08 V and 1.32 V, in the search state and after DONE. It prints the least margin with its device (margin_mv) and the master's main-drain offset from the replica's during the search, as a magnitude and the worst of the two supplies (master_offset_mv). Every reading of a node or a device starts from a value that cannot pass, so a missing one stops the bench with no figure.
+
+### DAC stacks at 1.08 V
+
+Every stack of the DAC is tightest at fast_hot, where the unit's V_DSAT is 0.226 V and a cascode's 0.138 V even in weak inversion:
+
+| Stack | Room | V_DSAT sum with 50 mV each | Least margin, fast_hot |
+|---|---|---|---|
+| reference unit and its cascode (the unit's gate is the cascode's drain) | V_SG of a unit, 0.475 V | 0.464 V | 54.0 mV (unit) |
+| bit unit, bit cascode and steering switch into MT | VDD - VREF, 0.48 V | 0.464 V and the switch's 6 mV | 53.7 mV (cascode, MT at 0.6 V) |
+| fold unit and cascode into the input node | VDD - VREF, 0.48 V | 0.405 V | 78 mV (unit) |
+| half-LSB source, two units in series and switch | VDD - VREF, 0.48 V, less 61 mV of the upper unit in triode | 0.413 V with a cascode, 0.237 V without | 227 mV (lower unit, no cascode) |
+
+The unit's W/L (1/4) cannot fall without taking the bit stack below 50 mV, and the rppd drop from dg to dcas (0.089 V at fast_hot) splits the reference stack and the bit stack evenly at fast_hot. The cascode-line finger's drop sits in the reference diode's own path, so dcas follows dg without a diode of its own. The half-LSB source lost its cascode, whose stack could not give both lower devices 50 mV at fast_hot, and its lower unit now has 227 mV. The fold's cascodes on dcas were split into 8 um fingers (doc/notes/pmos-wide-finger.md), which lowered their V_SG by about 20 mV, and the fold's units went from 35 to 61 mV at slow_cold. The steering switches now sit in VDD wells (doc/notes/dac-switch-well.md). The turnaround's V_DSAT is 0.357 V at fast_hot, and its V_GS there (0.52 V) is the drain of the pmirror's DAC copy cascode, which keeps 71 mV.
+
+### Results
+
+From `signoff sim signoff/startcal.toml headroom` at each corner, schematic core, code from the bench's own trim search. MT sat 3 to 57 mV below VREF with the first-cut mreg, which gives the bit cascodes that much extra; the DAC was sized for MT at 0.6 V, where its bit cascodes keep 53.7 mV at fast_hot.
+
+| Corner | Code | margin_mv and its device | Least in dac7 | Least in fold | Least in core | master_offset_mv |
+|---|---|---|---|---|---|---|
+| tt | 50 | -11.4, mreg xinref, run, 1.08 V | 52.6, unit, search, 1.08 V | 67.7 | 79.4 | 0.88 |
+| slow_cold | 76 | 19.6, pmirror xcba, search, 1.08 V | 52.5, unit, search, 1.08 V | 61.0 | 70.7 | 0.42 |
+| fast_hot | 25 | -115.9, mreg xinref, search, 1.08 V | 54.0, reference unit, run, 1.08 V | 78.0 | 26.8 (master cascode, search, 1.32 V, MT at 0.543 V) | 3.43 |
+
+Before these changes the same bench, on the first cut of the regulated master, read dac7's reference cascode at 46.8 mV at fast_hot, its bit cascodes at 44 mV once MT is at 0.6 V, the half-LSB cascode at 27 mV (fast_hot) and the fold's units at 35 mV (slow_cold). What is still short lies outside dac7 and the fold: the pmirror's units and NCAS-leg copy (15.8 mV at tt, 19.6 mV at slow_cold, -32.3 mV at fast_hot), mreg's input device on the NG side, in triode at tt and fast_hot, and with it MT below VREF, which takes the master's cascode to 26.8 mV at fast_hot and 1.32 V. The headroom row stays pending until those blocks are changed.
