@@ -11,7 +11,7 @@ In the first cut of the DAC that steers into MT, every output read high once DON
 | tt | 1.2 | 1 | 49 | 99.92 | 99.94 |
 | slow_cold | 1.08 | 1 | 76 | 100.09 | 100.09 |
 
-The cal bench of that netlist was run at tt only, where the error is 0.03%, so it did not show.
+The cal bench on that netlist (schematic core) gives err_pct 13.27% at fast_hot, code 25; it had been run at tt alone, where the shift is 0.03%.
 
 ## Cause
 
