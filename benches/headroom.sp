@@ -199,7 +199,7 @@ foreach search 0 1
   end
 end
 
-* each state and supply end reads at least 30 devices, and the offset both search points
+* the four points read 160 devices or more together, and the offset comes from both search points
 if $points lt 120
   echo "error: only $points device readings"
   quit 1
