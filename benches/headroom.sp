@@ -200,7 +200,7 @@ foreach search 0 1
 end
 
 * the four points read 160 devices or more together, and the offset comes from both search points
-if $points lt 120
+if $points lt 160
   echo "error: only $points device readings"
   quit 1
 end
