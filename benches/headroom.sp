@@ -49,8 +49,8 @@ set core_search = ( xrepm xrepc )
 set pmirror = ( xpassa xpassca xmasa xmasca xdaca xdacca xotaa xotaca xcba xcbca )
 set dac_nmos = ( xnda xnma xlegn )
 set dac_pmos = ( xrefua xrefcas )
-set mreg_nmos = ( xtaila xinmt xinref )
-set mreg_pmos = ( xmirror )
+set mreg_nmos = ( xtail xinmt xinref xdown )
+set mreg_pmos = ( xupa )
 * the upper unit of the half-lsb source runs in triode under the lower one by design
 set fold_pmos = ( xinda xinc xoutda xoutc xbiasa xhalfb )
 set fold_nmos = ( xtaila )

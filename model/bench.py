@@ -236,6 +236,23 @@ def copy_instances(corner, master):
     return lines
 
 
+def copy_nodesets(path_nodes):
+    """starting points for the mismatch deck, each copy's nodes at the real path's own: from nothing,
+    source stepping through mreg's loop with every copy attached took over ten minutes"""
+    nodes = {name: value for name, value in path_nodes.items() if "#" not in name and not name.startswith("n.")}
+    for name in ("ng", "repl", "mt"):
+        if name not in nodes:
+            raise ModelError(f"the operating point at the model's code has no node {name}")
+    lines = [f".nodeset v({name})={value:.9e}" for name, value in nodes.items()]
+    for copy in range(CORE_COPIES):
+        lines.append(f".nodeset v(ng{copy})={nodes['ng']:.9e}")
+        lines += [f".nodeset v(xcore{copy}.{name})={value:.9e}" for name, value in nodes.items() if name.startswith("xcore.")]
+    for copy in range(FOLD_COPIES):
+        lines += [f".nodeset v(xfold{copy}.{inner})={nodes['repl']:.9e}" for inner in ("fin", "sink")]
+        lines += [f".nodeset v(xfold{copy}.{name})={value:.9e}" for name, value in nodes.items() if name.startswith("xfold.")]
+    return lines
+
+
 def spread_checked(name, samples, limit_pct):
     """a copy far from the others is an operating point gone astray, not mismatch"""
     samples = np.asarray(samples, dtype=float)
@@ -328,7 +345,8 @@ def main():
     spreads, pair_gm = mismatch_figures(run_deck(corner, "mismatch", deck(
         corner, "mismatch of the replica, outputs, fold, dac units and comparator pair", "mismatch.sp", counts,
         header=header, levels=levels,
-        netlist=copies + [f".include {DECKS / 'analog.inc'}"] + copy_instances(corner, swept["master"][code_model]))))
+        netlist=copies + [f".include {DECKS / 'analog.inc'}"] + copy_instances(corner, swept["master"][code_model])
+        + copy_nodesets(measure.parse_values((corner.folder / "search_nodes.txt").read_text())))))
     figures.update(spreads)
     figures["decision_noise_mv"] = decision_noise_mv(corner, measure.require(noise, "decision_noise_v"), pair_gm)
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")

@@ -244,7 +244,12 @@ def design_constants(netlist_text):
     passes = count_units(netlist_text, "pmirror", "pg", "pa")
     dac_copies = count_units(netlist_text, "pmirror", "pg", "da")
     reference_units = count_units(netlist_text, "dac7", "dg", "ref_mid")
-    return {"dac_copy": dac_copies / passes, "lsb_divider": passes * reference_units / dac_copies}
+    # the turnaround's diode against its fingers that draw through the reference, the one under
+    # the cascode line's drop included
+    turnaround = count_units(netlist_text, "dac7", "idac", "idac")
+    into_reference = count_units(netlist_text, "dac7", "idac", "dg") + count_units(netlist_text, "dac7", "idac", "dcas")
+    gain = into_reference / turnaround
+    return {"dac_copy": dac_copies / passes, "lsb_divider": passes * reference_units / (dac_copies * gain)}
 
 
 def set_resistor(refloop_text, top="x", bottom="vss"):

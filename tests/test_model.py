@@ -466,6 +466,9 @@ xdaca da pg dac_a vdd sg13_lv_pmos w=12u l=1.5u ng=1
 xrdaca vdd dac_a vdd rppd w=0.5u l=32u
 .ends
 .subckt dac7 vdd vss idac dout
+xnda idac idac vss vss sg13_lv_nmos w=5u l=16u ng=1
+xnma dg idac vss vss sg13_lv_nmos w=5u l=16u ng=1
+xlegn dcas idac vss vss sg13_lv_nmos w=5u l=16u ng=1
 xrefua ref_mid dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xrefub ref_mid dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xu0a mid0 dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
@@ -476,9 +479,12 @@ xu0a mid0 dg vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 def test_design_constants():
     constants = measure.design_constants(PMIRROR)
     assert constants["dac_copy"] == pytest.approx(1 / 3)
-    assert constants["lsb_divider"] == pytest.approx(3 * 2 / 1)
+    # three passes, two reference units, one copy into a turnaround of gain two
+    assert constants["lsb_divider"] == pytest.approx(3 * 2 / (1 * 2))
     with pytest.raises(ModelError):
         measure.design_constants(PMIRROR.replace("xdaca da", "xdaca db"))
+    with pytest.raises(ModelError):
+        measure.design_constants(PMIRROR.replace("xnda idac idac", "xnda idac idac_off"))
 
 
 def test_design_constants_match_the_cells_and_the_cal_bench():

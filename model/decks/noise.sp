@@ -12,6 +12,7 @@ option numdgt=10
 * at the trip code during the search: the noise of the comparator's input difference
 * up to the clock frequency, where the decisions are taken
 op
+print all > search_nodes.txt
 let search_points = length(v(vdd))
 print search_points
 let clock = @vfclk[dc]
