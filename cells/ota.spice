@@ -50,7 +50,7 @@ xsinks out nb vss vss sg13_lv_nmos w=2u l=2u ng=1
 xsinkt out nb vss vss sg13_lv_nmos w=2u l=2u ng=1
 
 * miller compensation
-xrz o1 cz vss rppd w=0.5u l=16u $ 8.3 kohm, zero near the output pole
-xcc cz out cap_cmim w=75u l=75u $ 8.4 pf
+xrz o1 cz vss rppd w=0.5u l=17u $ 8.8 kohm, zero near the output pole
+xcc cz out cap_cmim w=86u l=86u $ 11.1 pf
 
 .ends ota
