@@ -21,8 +21,9 @@ vref vref_src 0 {vref}
 rref vref_src vref 1k
 cref vref 0 10p
 
-* time origin of the settling figure, read back by the control block
+* time origin of the settling figure and stop time, read back by the control block
 vtref tref 0 {tref}
+vtend tend 0 {tstop}
 
 xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 
@@ -31,7 +32,7 @@ xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 * the loop off, a defined operating point. Without it the initial point fell back to a transient
 * op at slow_cold and ss_cold_high. It adds at most 13 pa, far below the start-up currents.
 .option rshunt=1e11
-.save v(tref) v(vref) v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(vdd) v(en) v(pgood_a) i(vsupply)
+.save v(tref) v(tend) v(vref) v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(mt) v(vdd) v(en) v(pgood_a) i(vsupply) i(vout1)
 
 .tran 10n {tstop} 0 {tmax}
 
@@ -39,20 +40,58 @@ xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 set num_threads=1
 run
 
-* the final value is taken at the end of the run
+* each node settles to 1% of its value at the end of the run: the loop node, both gate
+* lines, both cascode lines, the master's top and one output. The pmos lines are timed by
+* their drop below vdd, which sets the mirror current, so a supply ramp's own tail is not
+* counted as settling.
+let t_ref = v(tref)[0]
 let vx = v(xref.x)
 let n_end = length(vx) - 1
 let final_x = vx[n_end]
-let outside = abs(vx - final_x) gt 0.01*final_x
-let t_out = time*outside
-let t_ref = v(tref)[0]
-let settle_us = 1e6*(vecmax(t_out) - t_ref)
+let settle_us = 0
+foreach node xref.x ncas ng mt
+  let wave = v($node)
+  let final = wave[n_end]
+  let outside = abs(wave - final) gt 0.01*abs(final)
+  let node_us = 1e6*(vecmax(time*outside) - t_ref)
+  echo "settle $node $&node_us us, final $&final V"
+  if node_us gt settle_us
+    let settle_us = node_us
+  end
+end
+foreach node pg pcas
+  let wave = v(vdd) - v($node)
+  let final = wave[n_end]
+  let outside = abs(wave - final) gt 0.01*abs(final)
+  let node_us = 1e6*(vecmax(time*outside) - t_ref)
+  echo "settle vdd-$node $&node_us us, final $&final V"
+  if node_us gt settle_us
+    let settle_us = node_us
+  end
+end
+let iout = -i(vout1)
+let final_out = iout[n_end]
+let outside = abs(iout - final_out) gt 0.01*abs(final_out)
+let out_us = 1e6*(vecmax(time*outside) - t_ref)
+let final_out_ua = 1e6*final_out
+echo "settle iout1 $&out_us us, final $&final_out_ua uA"
+if out_us gt settle_us
+  let settle_us = out_us
+end
 if settle_us lt 0
   let settle_us = 0
 end
+
 * a loop that ends the run away from vref has not started: it reports 1000 us
 let final_vref = v(vref)[n_end]
 if final_x lt 0.9*final_vref
+  let settle_us = 1000
+end
+
+* a run cut short by a failed time step reports 1000 us as well
+let t_end = time[n_end]
+let t_stop = v(tend)[0]
+if t_end lt 0.999*t_stop
   let settle_us = 1000
 end
 print final_x

@@ -23,7 +23,7 @@ xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 * the loop off, a defined operating point. Without it the initial point fell back to a transient
 * op at slow_cold and ss_cold_high. It adds at most 13 pa, far below the start-up currents.
 .option rshunt=1e11
-.save v(vref) v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(vdd) v(en) v(pgood_a) i(vsupply) i(vout1)
+.save v(vref) v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(mt) v(vdd) v(en) v(pgood_a) i(vsupply) i(vout1)
 
 .tran 10n 30u 0 20n
 
@@ -31,29 +31,42 @@ xref vdd 0 en vref pg pg pcas ncas mt ng idac pgood_a refloop
 set num_threads=1
 run
 
-* each part settles to 1% of its value at the end of the run
+* each node settles to 1% of its value at the end of the run: the loop node, both gate
+* lines, both cascode lines, the master's top and one output. The pmos lines are timed by
+* their drop below vdd, which sets the mirror current, so a supply ramp's own tail is not
+* counted as settling.
 let vx = v(xref.x)
 let n_end = length(vx) - 1
 let final_x = vx[n_end]
-let outside = abs(vx - final_x) gt 0.01*final_x
-let settle_x_us = 1e6*vecmax(time*outside)
-
-let vncas = v(ncas)
-let final_ncas = vncas[n_end]
-let outside = abs(vncas - final_ncas) gt 0.01*final_ncas
-let settle_ncas_us = 1e6*vecmax(time*outside)
-
+let settle_us = 0
+foreach node xref.x ncas ng mt
+  let wave = v($node)
+  let final = wave[n_end]
+  let outside = abs(wave - final) gt 0.01*abs(final)
+  let node_us = 1e6*(vecmax(time*outside))
+  echo "settle $node $&node_us us, final $&final V"
+  if node_us gt settle_us
+    let settle_us = node_us
+  end
+end
+foreach node pg pcas
+  let wave = v(vdd) - v($node)
+  let final = wave[n_end]
+  let outside = abs(wave - final) gt 0.01*abs(final)
+  let node_us = 1e6*(vecmax(time*outside))
+  echo "settle vdd-$node $&node_us us, final $&final V"
+  if node_us gt settle_us
+    let settle_us = node_us
+  end
+end
 let iout = -i(vout1)
 let final_out = iout[n_end]
 let outside = abs(iout - final_out) gt 0.01*abs(final_out)
-let settle_out_us = 1e6*vecmax(time*outside)
-
-let settle_us = settle_x_us
-if settle_ncas_us gt settle_us
-  let settle_us = settle_ncas_us
-end
-if settle_out_us gt settle_us
-  let settle_us = settle_out_us
+let out_us = 1e6*vecmax(time*outside)
+let final_out_ua = 1e6*final_out
+echo "settle iout1 $&out_us us, final $&final_out_ua uA"
+if out_us gt settle_us
+  let settle_us = out_us
 end
 
 * a loop that ends the run away from vref has not started: it reports 1000 us
@@ -68,9 +81,13 @@ let initial_x = vx[0]
 if initial_x gt 0.1*final_vref
   let settle_us = 1000
 end
-let final_out_ua = 1e6*final_out
-print initial_x final_x final_ncas final_out_ua
-print settle_x_us settle_ncas_us settle_out_us
+
+* a run cut short by a failed time step reports 1000 us as well
+let t_end = time[n_end]
+if t_end lt 29.97e-6
+  let settle_us = 1000
+end
+print initial_x final_x
 print settle_us
 .endc
 .end
