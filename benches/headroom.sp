@@ -46,7 +46,7 @@ xout4c iout4 xdut.ncas xdut.xcore.src4 probe_cascode
 * devices judged, one finger of each, as model paths; the core is read through its probes
 set core_on = ( xmasm xmasc xout1m xout1c xout2m xout2c xout3m xout3c xout4m xout4c )
 set core_search = ( xrepm xrepc )
-set pmirror = ( xpassa xpassca xmasa xmasca xdaca xdacca xotaa xotaca xcba xcbca )
+set pmirror = ( xpassa xpassca xmasa xmasca xdaca xdacca xotaa xotaca xcba )
 set dac_nmos = ( xnda xnma xlegn )
 set dac_pmos = ( xrefua xrefcas )
 set mreg_nmos = ( xtail xinmt xinref xdown )
