@@ -4,9 +4,10 @@
 * at ss, 1.32 V, -40 C (doc/notes/trim-search-operating-point.md)
 .control
 set num_threads=1
-* where source stepping fails, the fallback is a 30 us transient at full supply from a cold
-* start with a 10 ns step; the default (100 ns, 10 us) failed at slow_cold with rspread 1.25
-optran 1 0 1 10n 30u 0
+* where source stepping fails, the fallback is a 10 us transient at full supply from a cold
+* start with a 20 ns step; the default (100 ns, 10 us) failed at slow_cold with rspread 1.25,
+* and 10 ns over 30 us made most of the bench's time there
+optran 1 0 1 20n 10u 0
 let supply_top = @vsupply[dc]
 foreach bit 6 5 4 3 2 1 0
   alterparam b$bit=1

@@ -236,3 +236,40 @@ The landed IP was reviewed once more as its users would meet it: over temperatur
      - low
      - The deep-dip run checks that DONE is low and the fallback code is held, then restarts CLK and requires the outputs within 3% 50 us later. The datasheet tells a host that stops CLK to restart it when DONE falls.
      - ``brownout`` bench, second run (0 V dip at fast_hot): project rows ``brownout_reset_done``, ``brownout_reset_code`` and ``brownout_restart_error``
+
+The plan's answer to rows D3 and E2 of the last round, a regulated master, was reviewed before it was built, and rows E1, E2 and Q1 to Q3 are the findings that the build had to meet. Row P1 above no longer holds: the master's cascode is at NCAS like an output's and its drain is held at VREF, so the headroom row judges it with every other device.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At 1.08 V the DAC's NMOS turnaround drained into the PMOS cascode line, 0.1 V below the reference diode's node: with 50 mV on each device its output side was 46, 84 and 110 mV short at slow_cold, tt and fast_hot. Its self-biased diode-side cascode sat in triode at fast_hot, and the pmirror's pass stack had 0.38 V against 0.43 V needed there.
+     - high
+     - The turnaround drains into the reference diode's node and has no cascodes. The PMOS cascode line comes from a leg of its own, an rppd drop below the diode's node carried by one turnaround finger (doc/notes/dac-reference-chain.md). The pmirror units are shorter and wider at the same gate area, each on a source resistor of rppd and rhigh whose drop falls as V_DSAT rises with temperature, and the copy that biases NCAS has no cascode (doc/notes/pmirror-headroom.md). NMOS cascodes on NCAS in the turnaround were tried against its supply change and taken out, because they left no headroom (doc/notes/dac-turnaround-supply.md).
+     - ``headroom`` bench: project row ``headroom`` (at least 50 mV on every main device and cascode, master included, in the search state and after DONE, at every corner); ``supply``
+   * - E2
+     - The master's cascode in triode left its main drain 20 mV from the outputs' at fast_hot, and that offset moving with temperature was most of the circuit's own drift, so no rhigh length met both opposite-sheet drift rows.
+     - high
+     - The master is no longer diode-connected. mreg (``cells/mreg.spice``) holds the cascode's drain MT at VREF by driving NG, and the master's cascode is at NCAS, so its stack equals an output's at 0.6 V (doc/notes/mreg-loop.md, doc/notes/core-master-top.md). The rhigh segment keeps its size.
+     - ``drift``, ``drift_rhigh_spread``, ``drift_rhigh_low_cold`` and ``drift_rhigh_high_hot``; ``headroom`` and ``master_offset``; ``mreg_loop`` (loop bench, Tian's method at NG, at least 55 degrees at both ends of the resistor spread)
+   * - Q1
+     - Widening the pmirror units at constant length to fit 0.48 V would triple PG's gate capacitance (4.3 to 13 pF) and take the op-amp loop's worst phase margin from 69.8 degrees to 45 to 50 against 55.
+     - high
+     - The units are 24 by 0.75 um in two fingers, which keeps the gate area of the landed unit, and the op-amp's Miller network was resized to 11.1 pF with 8.8 kohm (doc/notes/pmirror-headroom.md).
+     - ``loop`` at every corner and both ends of the resistor spread; ``noise`` and ``noise_high_spread``
+   * - Q2
+     - With NG (about 22 pF of core gates and filter) driven by mreg alone, a 32-LSB step at rspread 0.8 slews for 80 to 160 ns, and the replica reaches 0.05% only 450 to 560 ns after the step, at the edge of a 500 ns decision.
+     - high
+     - A cap_cmim from MT to NG, with an rppd in series that damps mreg's return, makes the master a diode for the step (doc/notes/trim-replica-step.md, doc/notes/mreg-loop.md).
+     - trim bench: project rows ``trim_settle`` (rspread 0.8 and 1.25) and ``trim_settle_typical_resistor``, the replica's worst error from 450 ns to 1 us after the search's steps from code 64 to 32 and to 96, at most 0.05%
+   * - Q3
+     - With the DAC adding at the cascode's source, the master's cascode would carry I_R alone while the outputs' carry the whole current, which leaves the master's main drain 12 to 24 mV from the outputs' over the code range.
+     - medium-high
+     - The DAC adds into MT through PMOS steering switches, whose wells are on VDD, because a well on the cascode drain forward biased a selected bit's dump switch once DONE rose (doc/notes/dac-switch-well.md).
+     - ``headroom`` prints ``master_offset_mv``, the master's main drain against the replica's: project row ``master_offset`` (at most 5 mV); ``drift``

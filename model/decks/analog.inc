@@ -32,10 +32,12 @@ bvbb3 bb3 0 v = {vdd} - v(b3)
 bvbb4 bb4 0 v = {vdd} - v(b4)
 bvbb5 bb5 0 v = {vdd} - v(b5)
 bvbb6 bb6 0 v = {vdd} - v(b6)
-vdone done 0 0
-vdoneb doneb 0 {vdd}
-vreplen repl_en 0 {vdd}
-vreplenb repl_enb 0 0
+.param done_on=0
+vdone done 0 {vdd * done_on}
+vdoneb doneb 0 {vdd * (1 - done_on)}
+.param replica_on=1
+vreplen repl_en 0 {vdd * replica_on}
+vreplenb repl_enb 0 {vdd * (1 - replica_on)}
 
 * blocks
 xref vdd 0 en vref pg pg pcas ncas itop ng idac pgood_a refloop

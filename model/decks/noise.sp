@@ -15,6 +15,8 @@ op
 print all > search_nodes.txt
 let search_points = length(v(vdd))
 print search_points
+* an analysis right after an op fails to start at slow_cold unless the circuit is reloaded
+reset
 let clock = @vfclk[dc]
 noise v(rext, vref) vrefsrc dec 20 1k $&clock
 let decision_noise_v = onoise_total
@@ -22,11 +24,9 @@ print decision_noise_v
 destroy all
 
 * after DONE, output 1 at 100 kHz, every device listed
-let supply = @vsupply[dc]
-alter vdone dc = $&supply
-alter vdoneb dc = 0
-alter vreplen dc = 0
-alter vreplenb dc = $&supply
+alterparam done_on=1
+alterparam replica_on=0
+reset
 noise v(n1) vrefsrc lin 1 100k 100k 1
 print all > output_noise.txt
 .endc

@@ -9,7 +9,6 @@ optran 1 0 1 50n 10u 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-let supply = @vsupply[dc]
 
 * during the search: replica, fold and half-lsb source on, unselected dac units dumped
 * eight points a code, so that newton follows the switching bit from one whole code to the next
@@ -18,8 +17,10 @@ wrdata search.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) i(vitop) i(vidac) i(
 
 * with the replica and fold off, as after DONE; the unselected dac units stay steered to their
 * dump, because with every switch of a unit open its nodes float and no code point converges
-alter vreplen dc = 0
-alter vreplenb dc = $&supply
+* a parameter and a reload, since the operating point after an alter started from the first
+* sweep's last point and failed at slow_cold
+alterparam replica_on=0
+reset
 dc vcode 0 127 0.125
 wrdata hold.txt i(vdout) i(vout1) i(vout2) i(vout3) i(vout4) v(vdd)
 .endc

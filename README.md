@@ -3,20 +3,20 @@
 sabbias-startcal is a self-calibrating bias-current IP for a 2.4 GHz receiver on IHP SG13G2, built from sg13_lv devices only. At power-up it trims its master current against one precision 6 kohm resistor off chip, then sinks four 100 uA currents for the LNA and LO buffers. Every current ratio is a count of one identical transistor finger, so the only absolute quantity on chip is the set resistor, and the calibration removes its spread. The set resistor is rppd with a short rhigh segment in series that cancels its temperature coefficient, so the code found at power-up holds over temperature, and a code once found survives a supply dip with the clock stopped. It runs from 1.08 to 1.32 V and from -40 to 85 C.
 
 ```
-VREF ──┬────────────────────────────────────────────────────┐
-       │                                                    │
-    [ota]──PG──[pmirror]── I_R copy ──────▶ master (top)  [strongarm]── CMP ──┐
-       │         └─ 2/13 I_R ─ NMOS 1:1 ─▶ [dac7] ─▶ master (cascode source)  │
-       X                                                    ▲                 │
-       │     [cbias] [startup] [pgood] [por]                REXT (6k + Cpin)  │
-   R_set (rppd+rhigh)            [core]                     ▲                 │
-       │                NG ─┬─────────────▶ replica ──▶ [fold] ◀── half LSB    │
-      VSS                   └─[filter]────▶ IOUT1..4                           │
-CLK, EN, PGOOD ──▶ [iface] ──▶ [sar: sequencer and 7-bit SAR] ◀───────────────┘
+VREF ──┬───────────────────────────────────────────────────────┐
+       │                                                       │
+    [ota]──PG──[pmirror]── I_R ──────────────────▶ MT         [strongarm]── CMP ──┐
+       │         └─ 2/13 I_R ─ NMOS 2:4 ─▶ [dac7] ─▶ MT        ▲                  │
+       X                          MT, VREF ─▶ [mreg] ─▶ NG     REXT (6k + Cpin)   │
+       │     [cbias] [startup] [pgood] [por]                   ▲                  │
+   R_set (rppd+rhigh)            [core: master at MT]          │                  │
+       │                NG ─┬─────────────▶ replica ──▶ [fold] ◀── half LSB        │
+      VSS                   └─[filter]────▶ IOUT1..4                               │
+CLK, EN, PGOOD ──▶ [iface] ──▶ [sar: sequencer and 7-bit SAR] ◀───────────────────┘
                                    └─▶ CODE[6:0], REPL_EN, COMP_EN, DONE
 ```
 
-The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 uA. A 7-bit DAC of PMOS unit fingers adds code x I_R / 182 at the source of the master cascode. The replica output is folded into REXT, and a StrongARM latch compares that node with VREF while the SAR searches. A half-LSB source at the fold input makes the search round rather than truncate. After seven decisions the code is held, DONE rises and the replica path switches off. Because VREF sets both I_R and the target, its error cancels, and the calibrated output is VREF / R_ext to within the matching of replica, fold and outputs.
+The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 uA. A cascoded PMOS mirror copies I_R into MT, the drain of the master's cascode, and 2/13 of I_R into the DAC. An NMOS turnaround doubles that into a reference diode of 56 PMOS unit fingers, so each unit carries I_R / 182, and every selected unit adds its current into MT through a PMOS steering switch. A small amplifier, mreg, holds MT at VREF by driving the master's gate line NG, so the master carries I_R (1 + code / 182) with its drain at the outputs' 0.6 V, and every transistor in the signal path stays saturated at 1.08 V. The outputs copy NG through a gate filter, and a fifth unit output, the replica, copies it without the filter. The replica is folded into REXT, and a StrongARM latch compares that node with VREF while the SAR searches. A half-LSB source at the fold input makes the search round rather than truncate. After seven decisions the code is held, DONE rises and the replica path switches off. The calibration removes the spread of the on-chip resistor and of every mirror ratio, and the calibrated output is VREF / R_ext to within the matching of replica, fold and outputs, so the accuracy of VREF and of the external resistor passes to the outputs unchanged.
 
 ## Results
 

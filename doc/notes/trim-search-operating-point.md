@@ -17,3 +17,7 @@ Each trial is now the last point of a DC sweep of the supply from 0 V to the cor
 The first clean-clone run with the supply sweep lost the noise figure at slow_cold with rspread 1.25. There the trim range is used up (every trial leaves REXT below VREF, 0.584 V with code 127), and the operating point of the frozen code failed in source stepping and then in ngspice's transient fallback, for the frozen state and for each of the four noise analyses, which find their own operating point. The op-based search of the commit before had failed at slow_cold too once the core was extracted (code 98 at rspread 1, no figure at 1.25), so this was not new with the sweep. On a copy of the deck, the fallback run with a 10 ns step for 30 us (`optran 1 0 1 10n 30u 0`, a power-up at full supply from a cold start, about twenty times the 1.4 us that the reference loop takes to start in bias_start at slow_cold) converged every time and gave 14.20 pA/rtHz at code 127; with 50 ns for 100 us it failed. trim_search.inc now sets that fallback. signoff notes each run in which an operating point came from the fallback.
 
 Every run in this note simulated the core extracted from the drawn GDS, with the other blocks as schematics; the copies were run with ngspice directly from the decks that `signoff sim` wrote.
+
+## A shorter fallback with the regulated master
+
+With mreg in the circuit, most trials of the search at slow_cold fail source stepping and take the transient fallback, and each 30 us fallback at 10 ns cost about 30 s. The supply bench at slow_cold took 322 to 389 s and the drift bench at slow_cold with rhspread 0.6 took 563 s (schematic netlists, `signoff sim`). On copies of the supply deck at slow_cold, a fallback of 10 us at a 20 ns step found the same code (78) and the same supply change (0.0879%) in 186 s where the 30 us fallback took 322 s alone on the machine; on a copy of the noise deck at slow_cold with rspread 1.25 it found code 127 and 12.087 pA/rtHz in 313 s where the 30 us fallback had not finished its frozen-code operating point after 570 s, both on a loaded machine. The two copies that kept source stepping off (`optran 1 0 0 ...`) were no faster. 10 us is still seven times the reference loop's start-up at slow_cold, and trim_search.inc now sets that fallback.
