@@ -214,7 +214,7 @@ The landed IP was reviewed once more as its users would meet it: over temperatur
    * - P1
      - In the master V_DS(main) + V_DS(cascode) = V_GS(main), and V_GS - V_DSAT(main) - V_DSAT(cascode) is -6 mV at fast_hot, so no NCAS saturates the master's cascode without pushing the outputs into triode.
      - high
-     - The master's cascode stays in triode by design: its offset is common to every code and the calibration removes it through the replica. The headroom row excludes it.
+     - The master's cascode stayed in triode by design, its offset common to every code and removed through the replica, and the headroom row excluded it. That exception is gone: the regulated master of rows E2 and Q3 below puts the master's cascode at NCAS with its drain at VREF, and the headroom row judges it like every other device.
      - ``headroom`` prints ``master_cascode_mv`` and ``master_offset_mv`` beside the least margin; ``drift`` and ``supply`` show what is left over temperature and supply
    * - P2
      - Quarter units would take the core to about 580 devices, and brownout, rext_fault, drift and the model's own transient added at every corner would take CI to about 40 minutes.
