@@ -5,10 +5,10 @@
 .control
 set num_threads=1
 * where source stepping fails, the fallback is a 10 us transient at full supply from a cold
-* start with a 20 ns step; the default (100 ns, 10 us) failed at slow_cold with rspread 1.25,
-* and 10 ns over 30 us made most of the bench's time there
-optran 1 0 1 20n 10u 0
+* start with a 10 ns step; the default (100 ns, 10 us) failed at slow_cold with rspread 1.25
+optran 1 0 1 10n 10u 0
 let supply_top = @vsupply[dc]
+set code = 0
 foreach bit 6 5 4 3 2 1 0
   alterparam b$bit=1
   reset
@@ -16,24 +16,18 @@ foreach bit 6 5 4 3 2 1 0
   let last = length(v(rext)) - 1
   if v(rext)[last] ge v(vref)[last]
     alterparam b$bit=0
+  else
+    let code_now = $code + 2 ^ $bit
+    set code = "$&code_now"
   end
 end
+echo "code = $code"
 
-* frozen code, replica and fold off
+* frozen code, replica and fold off; the circuit is reloaded, since an analysis right after
+* another fails to start at slow_cold. In this state the 10 us fallback failed at tt and at
+* fast_hot, so the bench's own analyses get the 30 us one.
 alterparam done=1
 alterparam repl=0
 reset
-op
-let code = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6
-  if v(b$bit) gt v(vdd)/2
-    let code = code + weight
-  end
-  let weight = weight * 2
-end
-echo "code = $&code"
-
-* an analysis right after an op fails to start at slow_cold unless the circuit is reloaded
-reset
+optran 1 0 1 10n 30u 0
 .endc

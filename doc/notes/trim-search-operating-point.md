@@ -20,4 +20,12 @@ Every run in this note simulated the core extracted from the drawn GDS, with the
 
 ## A shorter fallback with the regulated master
 
-With mreg in the circuit, most trials of the search at slow_cold fail source stepping and take the transient fallback, and each 30 us fallback at 10 ns cost about 30 s. The supply bench at slow_cold took 322 to 389 s and the drift bench at slow_cold with rhspread 0.6 took 563 s (schematic netlists, `signoff sim`). On copies of the supply deck at slow_cold, a fallback of 10 us at a 20 ns step found the same code (78) and the same supply change (0.0879%) in 186 s where the 30 us fallback took 322 s alone on the machine; on a copy of the noise deck at slow_cold with rspread 1.25 it found code 127 and 12.087 pA/rtHz in 313 s where the 30 us fallback had not finished its frozen-code operating point after 570 s, both on a loaded machine. The two copies that kept source stepping off (`optran 1 0 0 ...`) were no faster. 10 us is still seven times the reference loop's start-up at slow_cold, and trim_search.inc now sets that fallback.
+With mreg in the circuit, most trials of the search at slow_cold fail source stepping and take the transient fallback, and each 30 us fallback at 10 ns cost about 30 s. The supply bench at slow_cold took 322 to 389 s and the drift bench at slow_cold with rhspread 0.6 took 563 s (schematic netlists, `signoff sim`). Copies of the decks were run with other fallbacks:
+
+| Fallback | Supply deck, slow_cold | Noise deck, slow_cold, rspread 1.25 | Drift deck with an ideal set resistor |
+|---|---|---|---|
+| 30 us at 10 ns | code 78, 0.0879%, 322 s | not finished after 570 s | tt: code 49 in 362 s |
+| 10 us at 10 ns | code 78, 0.0879%, 238 s | not run | tt: code 49 in 164 s; the frozen-code operating point failed at fast_hot |
+| 10 us at 20 ns | code 78, 0.0879%, 186 s | code 127, 12.087 pA/rtHz, 313 s | the frozen-code operating point failed at tt and slow_cold |
+
+The times of the last two columns are from a loaded machine. Every failure was at the frozen code, with the replica and fold off, never in a trial. The trials now use the 10 us fallback at 10 ns. The code is summed from the trials' decisions instead of being read from an operating point at the frozen code, which only served to print it, and the bench's own analyses in the frozen state keep the 30 us fallback. With that, the drift deck with an ideal resistor ran at fast_hot too (code 24 cold, 25 hot).
