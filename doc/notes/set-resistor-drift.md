@@ -72,6 +72,28 @@ The two cases together span 1.6%, more than the 1.4% that two limits of 0.7% all
 
 In the clean-clone run of commit 384a6aa, after NCAS was lowered by 20 mV (doc/notes/cascode-headroom.md) and the trim search took 20 mV supply steps, the drift bench gave 0.045% at tt, 0.110% at slow_cold and 0.053% at fast_hot, 0.371% and 0.448% at tt with rhspread 0.75 and 1.25, 0.666% at slow_cold with rhspread 0.6 and 0.916% at fast_hot with rhspread 1.6667, so the last row stays missed.
 
+## With the regulated master
+
+The circuit's own drift was measured with the set resistor replaced by a plain resistor of no coefficient, at the composite's value at 27 C for the corner's sheets (7,657.6 ohm at tt, 8,480.9 at slow_cold, 6,834.3 at fast_hot), on scratch copies of the drift bench's decks (schematic netlists, not kept). The figure is the signed change from calibrating at -40 C to reading at 85 C.
+
+| Corner | Diode-connected master, commit ace9f1e | Regulated master |
+|---|---|---|
+| tt | +0.052% (code 50) | -0.076% (codes 49 and 50) |
+| slow_cold | -0.089% (code 76) | +0.032% (codes 76 and 75) |
+| fast_hot | +0.39% (7,049 ohm, the run above; the two runs at 6,834.3 ohm failed their operating point) | -0.030% (codes 24 and 25) |
+
+With the master's drain held at VREF, the circuit's own drift at fast_hot fell from +0.39% to -0.03%, and the rhigh segment was left as it was. `signoff sim` of the drift bench on the schematic then gave every row met:
+
+| Row | Corner | rhspread | Change |
+|---|---|---|---|
+| drift | tt | 1 | 0.083% |
+| drift | slow_cold | 1 | 0.229% |
+| drift | fast_hot | 1 | 0.291% |
+| drift_rhigh_spread | tt | 0.75 | 0.500% |
+| drift_rhigh_spread | tt | 1.25 | 0.320% |
+| drift_rhigh_low_cold | slow_cold | 0.6 | 0.538% |
+| drift_rhigh_high_hot | fast_hot | 1.6667 | 0.589% |
+
 ## Run time
 
 The bench takes 232 s of CPU at tt, 160 s at slow_cold and 69 s at fast_hot. The trim search dominates. At tt the search at -40 C takes about 180 s, because each of its seven trials fails source stepping at zero supply and falls back to the search's 30 us transient operating point. The search at 85 C takes about 20 s. The two readings take about 5 s each.
