@@ -267,7 +267,7 @@ The plan's answer to rows D3 and E2 of the last round, a regulated master, was r
      - With NG (about 22 pF of core gates and filter) driven by mreg alone, a 32-LSB step at rspread 0.8 slews for 80 to 160 ns, and the replica reaches 0.05% only 450 to 560 ns after the step, at the edge of a 500 ns decision.
      - high
      - A cap_cmim from MT to NG, with an rppd in series that damps mreg's return, makes the master a diode for the step (doc/notes/trim-replica-step.md, doc/notes/mreg-loop.md).
-     - trim bench: project rows ``trim_settle`` (rspread 0.8 and 1.25) and ``trim_settle_typical_resistor``, the replica's worst error from 450 ns to 1 us after the search's steps from code 64 to 32 and to 96, at most 0.05%
+     - ``settle`` bench: project row ``trim_settle`` (rspread 0.8, 1 and 1.25 at every corner), the replica's worst error from 450 ns to 1 us after the search's steps from code 64 to 32 and to 96, at most 0.05%
    * - Q3
      - With the DAC adding at the cascode's source, the master's cascode would carry I_R alone while the outputs' carry the whole current, which leaves the master's main drain 12 to 24 mV from the outputs' over the code range.
      - medium-high
