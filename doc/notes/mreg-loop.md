@@ -66,3 +66,15 @@ mreg adds 0.27 pA/rtHz at an output at 100 kHz at tt (noise deck with a per-devi
 The replica's error after a step is relative, and the step is the same fraction of the current at every rspread (32/214 of it for the step to code 32), while every loop slows as the currents fall. The error at 450 ns is therefore larger at rspread 1 and 1.25 than at rspread 0.8, where the step in current is largest and where the project row reads it. Two of the cases above are steps that the search makes: fast_hot at rspread 1 (the search ends at code 27, so it steps from 64 to 32), 0.062%. At rspread 1.25, and at slow_cold with rspread 1, the search steps up from 64 to 96 instead. Scratch copies of the trim deck with that step gave 0.070% at slow_cold and rspread 1.25, 0.035% at slow_cold and rspread 1 and 0.028% at fast_hot and rspread 1.25. The return of MT is slew-limited there (it rose 82 mV and returned at about 0.5 V/us at slow_cold and rspread 1.25), so the cure is more output current in mreg, not more transconductance.
 
 A 1:3 mirror with a pair of W=2u L=2u, which draws 6 uA at tt, brought every one of these cases to 0.049% or less (0.042% at fast_hot and rspread 1, 0.030% up and 0.041% down at slow_cold and rspread 1.25, 0.049% up at fast_hot and rspread 1.25) with margins of 59.7 to 64.0 degrees. Its operating point in the enable-low state, from which the trim bench starts, failed at slow_cold with rspread 0.8 (gmin stepping, source stepping and the transient fallback all failed). A switch that pulls MT low while EN is low let that case converge but made the one at slow_cold with rspread 1 fail. The landed version converged in every trim run above, so it stays until mreg's off state is made robust.
+
+## On the merged netlists
+
+Once the DAC's steering switches and the rebuilt PMOS mirror were merged, the landed version above lost margin and speed. At commit b6ae357 (`signoff sim` on the schematic) the loop bench gave these mreg margins, and the settle bench the replica's worst error from 450 ns to 1 us after the search's largest steps:
+
+| Corner | mreg margin, rspread 0.8 / 1.25 (deg) | Replica error, rspread 0.8 / 1 / 1.25 (%) |
+|---|---|---|
+| tt | 54.09 / 58.12 | 0.021 / 0.040 / 0.104 |
+| slow_cold | 52.46 / 57.77 | 0.039 / 0.071 / 0.138 |
+| fast_hot | 53.64 / 56.57 | 0.023 / 0.038 / 0.046 |
+
+Both rows are missed and listed in signoff/pending. A redesign of mreg for the merged netlists (a smaller mirror, a damping output into MT and a tail boost while a step holds MT away from VREF) was tried on scratch copies but is not finished, and its first version raised the noise at tt and rspread 1.25 to 12.99 pA/rtHz, over the 12.9 of noise_high_spread. The margins and errors above are the current ones.
