@@ -123,7 +123,7 @@ The project needs these tools on the PATH: ngspice 45 with XSPICE and `vlnggen`,
 
 Two longer runs stay outside CI: `make crossings` (the block benches and the whole calibration with its noise, compliance and supply benches at the four crossing corners, about 10 minutes on 8 cores, doc/crossings.md) and `make ramp` (a calibration through a 1 ms supply ramp at each corner; its last results, 26 to 31 minutes a corner on one thread with the 20 ns step limit of commit 67328f4, are in doc/design_review.rst row S2 and the datasheet, and it has not been run with the 15 ns limit of the current deck).
 
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet. It holds two items: the second output range and the 25 uA tap, which the specification defers, and the noise stretch row, which is missed and gates nothing.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which holds every limit not yet met with its best figure and every part of the specification not built yet. It holds four items: the second output range and the 25 uA tap, which the specification defers; the noise stretch row, which is missed and gates nothing; and two rows of the regulated master that are missed on the merged netlists, mreg's loop margin at rspread 0.8 and the replica's settling after the search's largest code steps at rspread 1 and 1.25 (doc/notes/mreg-loop.md).
 
 ## Layout of the project
 
