@@ -48,7 +48,8 @@ let steps_stop = up_time + 3u
 
 * a step limit of 5 ns: at the trim sweep's 50 ns the error read 450 ns after
 * a step at fast_hot came out 0.083% against 0.012% at 5 ns
-tran 1n $&steps_stop 0 5n
+* from zero node voltages, as in the trim bench
+tran 1n $&steps_stop 0 5n uic
 let last_time = time[length(time) - 1]
 if last_time lt steps_stop - 1n
   echo "error: step transient stopped at $&last_time s"

@@ -48,7 +48,9 @@ let stop = start_time + 129 * 1u
 
 * the sweep; steps over 50 ns stall at a code edge in some slow_cold runs
 save vout1#branch vout2#branch vout3#branch vout4#branch
-tran 10n $&stop 0 50n
+* from zero node voltages: with the extracted core the operating point of the enable-low
+* state failed at slow_cold
+tran 10n $&stop 0 50n uic
 let last_time = time[length(time) - 1]
 if last_time lt stop - 1n
   echo "error: transient stopped at $&last_time s"

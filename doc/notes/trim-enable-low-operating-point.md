@@ -11,3 +11,7 @@ The bench held the replica and the fold on from time zero, because the search's 
 ## Fix
 
 The steps moved to a bench of their own, benches/settle.sp, which enables the replica at 1.5 us, after EN, and gives the trim_settle row at rspread 0.8, 1 and 1.25. The trim bench sweeps the codes with the replica off from time zero and starts the sweep at 8 us. The settle bench at slow_cold and rspread 1.25 then ran to its end in 53 s, and at tt in 113 s with 0.0396% (0.0384% when the steps were part of the trim bench), both in `signoff sim` on the schematic.
+
+## Again on the extracted core
+
+In the clean-clone CI run of commit 0f0c2e3 the trim bench at slow_cold failed its first operating point once more, on the extracted core, with the replica off: source stepping and the transient fallback both failed. A copy of that deck whose transient starts from zero node voltages (`uic`), with the supply already up and EN low, ran through the enable edge and the start-up. The trim and settle benches now start that way, since their figures are read from 5 us on, after a start-up that the bias_start and dead_start rows hold under 4.3 us. The settle bench at slow_cold and rspread 1.25 on the extracted core then gave 0.140% (`signoff sim`), against 0.138% on the schematic.
