@@ -2,8 +2,8 @@ settle: replica after the search's largest code steps
 .include $ROOT/cells/startcal_analog.spice
 .include $ROOT/cells/refloop.spice
 
-* supply, enable at 1 us, clock stopped
-vsupply vsup 0 {vdd}
+* supply ramped up from zero in 0.5 us, enable at 1 us, clock stopped
+vsupply vsup 0 pwl(0 0 0.5u {vdd})
 rsupply vsup vdd 1
 ven ens 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 ren ens en 50
