@@ -66,3 +66,59 @@ mreg adds 0.27 pA/rtHz at an output at 100 kHz at tt (noise deck with a per-devi
 The replica's error after a step is relative, and the step is the same fraction of the current at every rspread (32/214 of it for the step to code 32), while every loop slows as the currents fall. The error at 450 ns is therefore larger at rspread 1 and 1.25 than at rspread 0.8, where the step in current is largest and where the project row reads it. Two of the cases above are steps that the search makes: fast_hot at rspread 1 (the search ends at code 27, so it steps from 64 to 32), 0.062%. At rspread 1.25, and at slow_cold with rspread 1, the search steps up from 64 to 96 instead. Scratch copies of the trim deck with that step gave 0.070% at slow_cold and rspread 1.25, 0.035% at slow_cold and rspread 1 and 0.028% at fast_hot and rspread 1.25. The return of MT is slew-limited there (it rose 82 mV and returned at about 0.5 V/us at slow_cold and rspread 1.25), so the cure is more output current in mreg, not more transconductance.
 
 A 1:3 mirror with a pair of W=2u L=2u, which draws 6 uA at tt, brought every one of these cases to 0.049% or less (0.042% at fast_hot and rspread 1, 0.030% up and 0.041% down at slow_cold and rspread 1.25, 0.049% up at fast_hot and rspread 1.25) with margins of 59.7 to 64.0 degrees. Its operating point in the enable-low state, from which the trim bench starts, failed at slow_cold with rspread 0.8 (gmin stepping, source stepping and the transient fallback all failed). A switch that pulls MT low while EN is low let that case converge but made the one at slow_cold with rspread 1 fail. The landed version converged in every trim run above, so it stays until mreg's off state is made robust.
+
+## Second version: damping into MT and a tail boost
+
+### Symptom
+
+Once the DAC's PMOS switches and the PMOS copy's cascodes sat on MT, the loop bench (`signoff sim signoff/startcal.toml loop --schematic`, main at commit 0e82f4c) gave mreg 54.09, 52.46 and 53.64 degrees at tt, slow_cold and fast_hot with rspread 0.8, against 55. The trim bench gave a worst replica error of 0.0715% at slow_cold with rspread 1 and could not start at slow_cold with rspread 1.25 (mreg-off-state.md). Scratch step decks, made from the loop deck with code 64 stepped to 32 or 96 and read as the trim bench reads the replica, agree with the trim bench within 0.003% and gave 0.102% at tt and 0.133% at slow_cold with rspread 1.25.
+
+### Cause
+
+MT now carries 1.22 pF (read from the admittance at MT between 20 and 100 MHz in the loop deck at tt). With the series resistor this puts a pole at 1/(Rz · C_MT in series with C) near 20 MHz, about 20 degrees below the crossover's phase at rspread 0.8. The step response has two limits of its own. Its speed is set by the master through the capacitor, gm/C of the master against the 22 pF on NG, so the slow part of the return cannot be much faster than 60 to 80 ns at rspread 1.25 whatever mreg's gain. Its first 100 to 300 ns were slew-limited, with the replica held 3% off while mreg's whole output, twice the tail, returned MT from 60 to 110 mV away. The resistor value also pulls the corners apart. At slow_cold the return is overdamped and wants less resistance, at fast_hot it rings and wants more, and rppd is 20% higher at slow_cold than at fast_hot.
+
+### Attempts
+
+Figures from the scratch step decks (worst of 18 steps) and the loop bench, schematic core.
+
+| Version | mreg margin, worst of 6 (deg) | Replica error, worst (%) | mreg supply at tt (uA) |
+|---|---|---|---|
+| main (1:2, 8.3 kohm, 3.3 pF) | 52.5 | 0.133 | 4.7 |
+| 4 kohm | 56.8 | 0.136 (fast_hot, 1.25) | 4.7 |
+| no resistor | 57.8 | 0.285 (fast_hot) | 4.7 |
+| tail doubled | 45.6 | 0.040 | 9 |
+| 1:3 mirror, pair W=2u L=2u | 53.2 | 0.068 | 6 |
+| 1 pF of the capacitor moved to the VREF-side diode | 50.3 | not run | 4.7 |
+| 1:4 and 1:2 mirrors of 0.5u/0.5u, damping and boost, 7 kohm | 56.7 | 0.024 | 5.3 |
+| the same with 1u/1u mirrors and the damping copy 1:1 (landed) | 56.9 | 0.037 | 5.0 |
+
+A behavioural tail source of 0.5 to 0.7 times the pair's current difference was tried in scratch decks before the transistor boost was drawn. It halved the errors at slow_cold and tt but, without damping, left 0.07 to 0.09% at fast_hot with rspread 1.25, where MT overshot after the slew. The version with 0.5u/0.5u mirrors gave 12.99 pA/rtHz in the noise bench at tt and rspread 1.25 (code 106), over the 12.9 of noise_high_spread. A per-device noise run of that deck put 2.7 pA/rtHz on mreg. Most of it was flicker of the small PMOS devices and the NMOS copy of the MT side, which was mirrored 1:4 into MT. Damping taken only from a PMOS copy into MT left 50.5 degrees (1.6 times the pair's current) or 12.95 pA/rtHz (3.2 times).
+
+### Fix
+
+mreg keeps its current-mirror amplifier with two additions.
+
+- A second output of the pair drives MT itself, 1.6 times the pair's current each way (xmp from the VREF-side diode, xmn from an NMOS diode that carries the MT side's current 1:1). MT then has a resistance of its own, near 60 kohm at tt. This adds about 5 degrees at the crossover and returns MT after a step without moving NG. At DC the output into NG still forces the pair to balance, so MT stays at VREF, and the second output's mismatch only adds to the master's current.
+- A tail boost compares 0.3 of each pair current with a copy of the other 5 to 10% larger and feeds the excess into the tail 2.4 times over. It draws some tens of nA at balance, and during a step it lifts mreg's output to several times its quiescent value.
+
+With the damping in place the outputs go to 1:4 into NG and 1:2 into an NMOS mirror of 1:2, and the tail drops to 0.55 of an ota bias finger. The series resistor is 8 kohm and the capacitor stays at 3.3 pF.
+
+### Results
+
+| Corner | mreg margin, rspread 0.8 / 1.25 (deg) | op-amp margin, rspread 0.8 / 1.25 (deg) |
+|---|---|---|
+| tt | 58.85 / 62.44 | 92.56 / 85.77 |
+| slow_cold | 57.45 / 61.99 | 86.83 / 86.45 |
+| fast_hot | 56.87 / 59.49 | 89.14 / 76.75 |
+
+Trim bench, settle_pct (worst of both steps):
+
+| Corner | rspread 0.8 | rspread 1 | rspread 1.25 |
+|---|---|---|---|
+| tt | 0.0050 | 0.0070 | 0.0203 |
+| slow_cold | 0.0089 | 0.0187 | 0.0388 |
+| fast_hot | 0.0022 | 0.0106 | 0.0359 |
+
+The same runs gave a largest step of 0.544 to 0.571%, a smallest step of 0.323 to 0.331% and a trim margin at tt of 4.53 LSB (rspread 0.8) and 21.19 LSB (rspread 1.25). The noise bench at rspread 1.25 gave 12.818 pA/rtHz at tt (code 106) and 12.164 at slow_cold (code 127), against 12.668 (code 105) and 12.086 (code 127) before. The headroom bench keeps every mreg device 155 mV or more above V_DSAT at 1.08 V and reads a master offset of 0.048 to 0.058 mV. mreg draws 5.03 uA at tt and 6.16 uA at rspread 0.8 (loop deck, code 50), against 4.69 and 5.76 uA before. The calibration at tt ended at code 50 with 0.058% and 289.8 uA, and at rspread 0.8 at code 5 with 0.254% and 332.9 uA. At slow_cold it ended at code 77 with 0.166%, and at rspread 0.8 at code 26 with 0.235%. DONE rose at 27.5 us in each run. All these figures are from the schematic core.
+
+The capacitor is 47 by 47 um. The 36 transistors have 50 um2 of gate, and the resistor is 0.5 by 15.6 um. Beside the capacitor they should fit within the 2,500 um2 budget, but no layout has been drawn.
