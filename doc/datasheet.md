@@ -4,7 +4,7 @@ sabbias-startcal sinks four 100 uA bias currents for the LNA and LO buffers of a
 
 ## Operation
 
-The op-amp forces VREF across the set resistor, which sets I_R = VREF / R_set, about 78 uA. The set resistor is rppd (2 by 55.15 um) in series with a short rhigh segment (3 by 0.95 um, 6.5% of the total at tt), whose -2300 ppm/K cancels the rppd's +170 ppm/K at the typical sheets, so the code found at power-up holds the outputs while the die warms or cools. A cascoded PMOS mirror copies I_R into MT, the drain of the master's cascode, and 2/13 of I_R into the DAC. The DAC's NMOS turnaround doubles its input into a reference diode of 56 PMOS unit fingers, so a unit carries I_R / 182, and each selected unit adds its current into MT through a PMOS steering switch. The regulation amplifier mreg holds MT at VREF by driving the master's gate line NG, so the master carries I_R (1 + code / 182) at the outputs' drain voltage, and every transistor in the signal path stays saturated down to 1.08 V. A 3.3 pF capacitor from MT to NG, with 8.3 kohm in series, lets the master follow a DAC step as a diode would while mreg restores MT. The four outputs copy NG through a gate filter of rppd and cap_cmim, and a fifth unit output, the replica, copies it without the filter.
+The op-amp forces VREF across the set resistor, which sets I_R = VREF / R_set, about 78 uA. The set resistor is rppd (2 by 55.15 um) in series with a short rhigh segment (3 by 0.95 um, 6.5% of the total at tt), whose -2300 ppm/K cancels the rppd's +170 ppm/K at the typical sheets, so the code found at power-up holds the outputs while the die warms or cools. A cascoded PMOS mirror copies I_R into MT, the drain of the master's cascode, and 2/13 of I_R into the DAC. The DAC's NMOS turnaround doubles its input into a reference diode of 56 PMOS unit fingers, so a unit carries I_R / 182, and each selected unit adds its current into MT through a PMOS steering switch. The regulation amplifier mreg holds MT at VREF by driving the master's gate line NG, so the master carries I_R (1 + code / 182) at the outputs' drain voltage, and every transistor in the signal path stays saturated down to 1.08 V. A 3.3 pF capacitor from MT to NG, with 8 kohm in series, lets the master follow a DAC step as a diode would while mreg restores MT through a second output of its input pair, and mreg's tail current rises while a step holds MT away from VREF. The four outputs copy NG through a gate filter of rppd and cap_cmim, and a fifth unit output, the replica, copies it without the filter.
 
 During calibration the replica current is folded by a cascoded PMOS mirror into REXT, less half an LSB from two DAC units in series. The fold's input, which is the replica's drain, is held at VREF by a small switched amplifier that drives the mirror gate, so the replica works at the outputs' 0.6 V. The amplifier's tail comes from four DAC units and adds about 5 uA to the supply current during calibration; VREF meets only a MOS gate. A StrongARM latch compares REXT with VREF on every falling clock edge, and the SAR keeps the bit under test while REXT is below VREF. After the seventh decision the code is held, DONE rises, and the replica, fold, amplifier, comparator clock and unselected DAC units are switched off on the same edge. The calibration removes the spread of the set resistor and of every mirror ratio. The calibrated output is VREF / R_ext, so any error of VREF or of the external resistor reaches the outputs in full.
 

@@ -123,7 +123,7 @@ With the damping in place the outputs go to 1:4 into NG and 1:2 into an NMOS mir
 | slow_cold | 57.45 / 61.99 | 86.83 / 86.45 |
 | fast_hot | 56.87 / 59.49 | 89.14 / 76.75 |
 
-Trim bench, settle_pct (worst of both steps):
+Trim bench of commit 0e82f4c, which then held the search's steps, settle_pct (worst of both steps):
 
 | Corner | rspread 0.8 | rspread 1 | rspread 1.25 |
 |---|---|---|---|
@@ -134,3 +134,5 @@ Trim bench, settle_pct (worst of both steps):
 The same runs gave a largest step of 0.544 to 0.571%, a smallest step of 0.323 to 0.331% and a trim margin at tt of 4.53 LSB (rspread 0.8) and 21.19 LSB (rspread 1.25). The noise bench at rspread 1.25 gave 12.818 pA/rtHz at tt (code 106) and 12.164 at slow_cold (code 127), against 12.668 (code 105) and 12.086 (code 127) before. The headroom bench keeps every mreg device 155 mV or more above V_DSAT at 1.08 V and reads a master offset of 0.048 to 0.058 mV. mreg draws 5.03 uA at tt and 6.16 uA at rspread 0.8 (loop deck, code 50), against 4.69 and 5.76 uA before. The calibration at tt ended at code 50 with 0.058% and 289.8 uA, and at rspread 0.8 at code 5 with 0.254% and 332.9 uA. At slow_cold it ended at code 77 with 0.166%, and at rspread 0.8 at code 26 with 0.235%. DONE rose at 27.5 us in each run. All these figures are from the schematic core.
 
 The capacitor is 47 by 47 um. The 36 transistors have 50 um2 of gate, and the resistor is 0.5 by 15.6 um. Beside the capacitor they should fit within the 2,500 um2 budget, but no layout has been drawn.
+
+On the extracted core of commit 219109f (`signoff sim` without --schematic) the loop bench gave mreg 58.75 / 62.47 degrees at tt, 57.35 / 61.90 at slow_cold and 56.79 / 59.41 at fast_hot (rspread 0.8 / 1.25), and the settle bench, which now holds the steps, gave 0.0050 / 0.0068 / 0.0198% at tt, 0.0089 / 0.0185 / 0.0390% at slow_cold and 0.0023 / 0.0114 / 0.0379% at fast_hot (rspread 0.8 / 1 / 1.25).
