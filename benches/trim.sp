@@ -2,8 +2,8 @@ trim: output current at every code
 .include $ROOT/cells/startcal_analog.spice
 .include $ROOT/cells/refloop.spice
 
-* supply ramped up from zero in 0.5 us, enable at 1 us, clock stopped
-vsupply vsup 0 pwl(0 0 0.5u {vdd})
+* supply, enable at 1 us, clock stopped
+vsupply vsup 0 {vdd}
 rsupply vsup vdd 1
 ven ens 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 ren ens en 50
@@ -48,9 +48,7 @@ let stop = start_time + 129 * 1u
 
 * the sweep; steps over 50 ns stall at a code edge in some slow_cold runs
 save vout1#branch vout2#branch vout3#branch vout4#branch
-* from zero node voltages and a supply at zero: with the extracted core the operating point
-* of the enable-low state failed at slow_cold
-tran 10n $&stop 0 50n uic
+tran 10n $&stop 0 50n
 let last_time = time[length(time) - 1]
 if last_time lt stop - 1n
   echo "error: transient stopped at $&last_time s"

@@ -24,7 +24,7 @@ The table is typed out by `tools/results_table.py signoff/core.toml signoff/star
 
 Run: `.ci/run` on a clean clone of commit 384a6aa, 2026-12-26, with an empty HOME. The whole of `.ci/run` took 1,470 s (24.5 minutes) on 8 cores: the virtual environment, pytest (175 tests), the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 1,176 s, its planted faults 239 s). signoff/core.toml ends in SIGNOFF PASS: the drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault (tests/faults/layout_column_sign.patch) is caught by LVS. signoff/startcal.toml ends in SIGNOFF OPEN: all 20 rows that gate in the locked limits are met, and 25 of the 27 rows of the project's own. The two that are not, the headroom row and the drift row with the two resistor sheets at opposite corners at fast_hot, are listed in `signoff/pending` with their figures. Its three planted faults are caught: a Miller network on the wrong node of the op-amp (tests/faults/ota_miller_node.patch) by the loop row, a DAC bit drawn with one unit missing (tests/faults/dac_bit4_unit.patch) by trim_step, and a SAR that keeps the bit under test on the wrong comparator level (tests/faults/sar_compare_sense.patch) by logic_codes. Of the stretch rows, the calibrated error of 1.5% and the calibration yield of 99.7% are met, and the noise of 8 pA/rtHz is missed (11.21 pA/rtHz at slow_cold). signoff noted that in the noise, compliance, supply, cal_ramp and headroom benches an operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md). Two clean-clone runs came before it: on commit 0eb2fdb the 1 us ramp calibration stalled at tt (doc/notes/ramp-step-limit.md), and on commit e3d087d the run was green but took 1,808 s, which the changes of doc/notes/bench-reload-runtime.md brought down. A last clean-clone run on commit f6a25c5, which changes only the documents, the plots, the pending list and one line of the results-table script, was green in 1,611 s with the same verdicts and the same table.
 
-The table is still that of the diode-connected master. The regulated master, the rebuilt DAC reference chain and PMOS mirror have not yet had a green whole run: a clean-clone run of commit 0f0c2e3 passed signoff/core.toml (DRC 0, LVS match, both core rows met) but lost the trim bench at slow_cold to its first operating point on the extracted core, which the benches of commit 8d48c63 avoid by starting from zero node voltages with the supply ramped (doc/notes/trim-enable-low-operating-point.md). The figures of the current design are in the notes that name their runs: doc/notes/set-resistor-drift.md (drift), doc/notes/mreg-loop.md (mreg's margin and the settling), doc/notes/dac-turnaround-supply.md (supply change) and doc/notes/trim-search-operating-point.md, all from `signoff sim` on the schematic.
+The table is still that of the diode-connected master. The regulated master, the rebuilt DAC reference chain and PMOS mirror have not yet had a green whole run: a clean-clone run of commit 0f0c2e3 passed signoff/core.toml (DRC 0, LVS match, both core rows met) but lost the trim bench at slow_cold to its first operating point on the extracted core, which mreg's held internal nodes have since mended (doc/notes/trim-enable-low-operating-point.md, doc/notes/mreg-off-state.md). The figures of the current design are in the notes that name their runs: doc/notes/set-resistor-drift.md (drift), doc/notes/mreg-loop.md (mreg's margin and the settling), doc/notes/dac-turnaround-supply.md (supply change) and doc/notes/trim-search-operating-point.md, each from `signoff sim` and each saying whether the core was the schematic or extracted.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|

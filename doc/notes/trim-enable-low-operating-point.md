@@ -14,4 +14,4 @@ The steps moved to a bench of their own, benches/settle.sp, which enables the re
 
 ## Again on the extracted core
 
-In the clean-clone CI run of commit 0f0c2e3 the trim bench at slow_cold failed its first operating point once more, on the extracted core, with the replica off: source stepping and the transient fallback both failed. A copy of that deck whose transient starts from zero node voltages (`uic`), with the supply already up and EN low, ran through the enable edge and the start-up, but at fast_hot the same start stopped at its first time point ("Timestep too small", trouble with node vdd), where the full supply met the uncharged chip through the bench's 1 ohm. With the supply ramped from zero over 0.5 us as well, copies of the deck ran through the start-up at fast_hot and slow_cold. The trim and settle benches now start that way, since their figures are read from 5 us on, after a start-up that the bias_start and dead_start rows hold under 4.3 us. The settle bench at slow_cold and rspread 1.25 on the extracted core then gave 0.140% (`signoff sim`), against 0.138% on the schematic.
+In the clean-clone CI run of commit 0f0c2e3 the trim bench at slow_cold failed its first operating point once more, on the extracted core, with the replica off: source stepping and the transient fallback both failed. For a while the trim and settle benches started from zero node voltages (`uic`) with the supply ramped from zero over 0.5 us, which ran at every corner; without the ramp the same start stopped at its first time point at fast_hot. The cause lay in mreg, whose internal nodes floated with EN low (doc/notes/mreg-off-state.md). Once mreg held them, the benches' plain enable-low operating point converged by dynamic gmin stepping on the extracted core at tt, slow_cold and fast_hot (trim, plain) and at slow_cold and fast_hot with rspread 1.25 (settle), in `signoff sim` at commit 03d28fb with the zero start taken out, so the benches start from the operating point again.
