@@ -7,7 +7,11 @@ vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
 ven en_src 0 {vdd}
 ren en_src en 1k
-vref vref_src 0 {vref}
+* the reference follows the supply below its level, as a reference on the same rail does;
+* with the supply above 0.6 V, as at every corner, it is vref exactly. Source stepping scales
+* the reference with the supply, and with vref as a plain source it fails on the regulated
+* master, leaving the transient fallback, which a loop that does not settle defeats.
+bvref vref_src 0 v = min({vref}, v(vdd_src))
 rref vref_src vref 1k
 cref vref 0 10p
 
@@ -23,6 +27,8 @@ iprobe_ng 0 ngreg dc 0 ac 0
 * operating points by source stepping alone, which powers the loop up from zero as its
 * start-up expects. With dac, core and fold in place, plain newton and gmin stepping fail at
 * slow_cold from any partial nodeset, and reltol=1e-4 makes the stepping itself fail there.
+* The stepping solves the dc circuit alone, so an amplifier left without its compensation
+* still gets its true operating point and shows its margin.
 .option gminsteps=0
 
 .control

@@ -29,3 +29,11 @@ The 1 ms ramp of bias_start stopped with "timestep too small" at xdac.turn_src n
 | dead_start settling, worst of x, ncas and iout1 (us) | 1.53 | 2.32 | 2.20 | 2.72 (ff_passives_wcs) |
 
 Codes 0 and 127 moved the phase margin by less than 0.05 degree and the settling figures by less than 0.25 us. The supply ramps of 1 us and 1 ms settle by the time VDD reaches 99% at every corner. In dead_start the ncas line and iout1 settle last, within 0.25 us of each other, and x settles 0.1 to 1.3 us before them.
+
+## Loop bench with the regulated master
+
+With mreg in the loop, source stepping of the loop deck failed at every corner and ngspice fell back to its transient operating point, which runs the loops' own dynamics. That passed for the design, but it voided the planted fault ota_miller_node: with the Miller network on the wrong node the op-amp loop does not settle, and the fallback at fast_hot with rspread 1.25 stopped with "timestep too small", so the loop row had no value there and the fault was reported as not caught in the clean-clone CI run of commit 7c3a577. A 10 ns fallback step gave a value, but from a state that was not the operating point (1.9 dB of loop gain at DC) and after 385 s.
+
+Source stepping scales every independent source together, the 0.6 V reference with the supply. A DC sweep of the supply alone, with the reference held at 0.6 V, converged at every point from zero to 1.32 V in an op-only copy of the deck. The reference source of the loop bench is now `min(vref, supply)`, as a reference on the same rail behaves; with the supply above 0.6 V, as at every corner, it is VREF exactly. Source stepping then completed at all six corner and spread cases, for the design and for the fault alike, since it solves the DC circuit, in which the Miller network's node plays no part.
+
+`signoff sim signoff/startcal.toml loop --corner tt,slow_cold,fast_hot` on the extracted core gave the same margins as the transient fallback had: 76.76 to 92.57 degrees for the op-amp loop and 56.79 to 62.47 for mreg. A copy of the project with tests/faults/ota_miller_node.patch applied gave -71.82 to -64.90 degrees for the op-amp loop at all six cases, so the loop row fails there. A run takes about 30 s against about 180 s with the fallback.
