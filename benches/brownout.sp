@@ -21,8 +21,11 @@ rsupply vsup_dip vdd 1
 * EN at 1 us; the clock stops after 28 cycles, past DONE, and after a deep dip runs again
 ven ens 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 ren ens en 50
+* the two clocks are summed by a b source: as two pulse sources in series they took ngspice
+* several times the newton iterations a step from the start of the run, about 1500 s a run
 vclk clka 0 pulse(0 {vdd} {0.5/fclk} 2n 2n {0.5/fclk-2n} {1/fclk} 28)
-vclk_restart clks clka pulse(0 {deep*vdd} {trestart} 2n 2n {0.5/fclk-2n} {1/fclk})
+vclk_restart clkr 0 pulse(0 {deep*vdd} {trestart} 2n 2n {0.5/fclk-2n} {1/fclk})
+bclk clks 0 v = v(clka) + v(clkr)
 rclk clks clk 50
 
 .include $ROOT/benches/pins.inc

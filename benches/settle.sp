@@ -2,8 +2,8 @@ settle: replica after the search's largest code steps
 .include $ROOT/cells/startcal_analog.spice
 .include $ROOT/cells/refloop.spice
 
-* supply, enable at 1 us, clock stopped
-vsupply vsup 0 {vdd}
+* supply ramped up from zero in 0.5 us, enable at 1 us, clock stopped
+vsupply vsup 0 pwl(0 0 0.5u {vdd})
 rsupply vsup vdd 1
 ven ens 0 pulse(0 {vdd} 1u 2n 2n 1 2)
 ren ens en 50
@@ -48,7 +48,9 @@ let steps_stop = up_time + 3u
 
 * a step limit of 5 ns: at the trim sweep's 50 ns the error read 450 ns after
 * a step at fast_hot came out 0.083% against 0.012% at 5 ns
-tran 1n $&steps_stop 0 5n
+* from zero node voltages with the supply ramped: from the enable-low operating point the run at
+* slow_cold with rspread 0.8 was still in its first 2 us after 30 minutes (doc/notes/trim-enable-low-operating-point.md)
+tran 1n $&steps_stop 0 5n uic
 let last_time = time[length(time) - 1]
 if last_time lt steps_stop - 1n
   echo "error: step transient stopped at $&last_time s"

@@ -6,7 +6,12 @@
 vsupply vsup 0 {vdd}
 rsupply vsup vdd 1
 ven en 0 {vdd}
-vrefsrc vrs 0 {vref} ac 1
+* the reference and the logic levels follow the supply, as on one rail; at the analysed supply
+* the reference is vref exactly. Source stepping scales independent sources only, so with a fixed
+* reference and logic levels from the parameter vdd it started from gates and a reference above a
+* supply near zero, and failed at slow_cold (doc/notes/model-slow-cold-operating-point.md)
+bvref vrc 0 v = min({vref}, v(vsup))
+vrefsrc vrs vrc 0 ac 1
 rref vrs vref 1k
 cref vref 0 10p
 
@@ -18,20 +23,20 @@ cref vref 0 10p
 .func grayat(code, weight) {abs(codebit(code, weight) - codebit(code, 2 * weight))}
 .func graybit(code, weight) {grayat(floor(code), weight) + (code - floor(code)) * (grayat(floor(code) + 1, weight) - grayat(floor(code), weight))}
 vcode code 0 {code}
-bvb0 b0 0 v = {vdd} * graybit(v(code), 1)
-bvb1 b1 0 v = {vdd} * graybit(v(code), 2)
-bvb2 b2 0 v = {vdd} * graybit(v(code), 4)
-bvb3 b3 0 v = {vdd} * graybit(v(code), 8)
-bvb4 b4 0 v = {vdd} * graybit(v(code), 16)
-bvb5 b5 0 v = {vdd} * graybit(v(code), 32)
-bvb6 b6 0 v = {vdd} * graybit(v(code), 64)
-bvbb0 bb0 0 v = {vdd} - v(b0)
-bvbb1 bb1 0 v = {vdd} - v(b1)
-bvbb2 bb2 0 v = {vdd} - v(b2)
-bvbb3 bb3 0 v = {vdd} - v(b3)
-bvbb4 bb4 0 v = {vdd} - v(b4)
-bvbb5 bb5 0 v = {vdd} - v(b5)
-bvbb6 bb6 0 v = {vdd} - v(b6)
+bvb0 b0 0 v = v(vsup) * graybit(v(code), 1)
+bvb1 b1 0 v = v(vsup) * graybit(v(code), 2)
+bvb2 b2 0 v = v(vsup) * graybit(v(code), 4)
+bvb3 b3 0 v = v(vsup) * graybit(v(code), 8)
+bvb4 b4 0 v = v(vsup) * graybit(v(code), 16)
+bvb5 b5 0 v = v(vsup) * graybit(v(code), 32)
+bvb6 b6 0 v = v(vsup) * graybit(v(code), 64)
+bvbb0 bb0 0 v = v(vsup) - v(b0)
+bvbb1 bb1 0 v = v(vsup) - v(b1)
+bvbb2 bb2 0 v = v(vsup) - v(b2)
+bvbb3 bb3 0 v = v(vsup) - v(b3)
+bvbb4 bb4 0 v = v(vsup) - v(b4)
+bvbb5 bb5 0 v = v(vsup) - v(b5)
+bvbb6 bb6 0 v = v(vsup) - v(b6)
 .param done_on=0
 vdone done 0 {vdd * done_on}
 vdoneb doneb 0 {vdd * (1 - done_on)}

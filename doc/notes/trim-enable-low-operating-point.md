@@ -15,3 +15,9 @@ The steps moved to a bench of their own, benches/settle.sp, which enables the re
 ## Again on the extracted core
 
 In the clean-clone CI run of commit 0f0c2e3 the trim bench at slow_cold failed its first operating point once more, on the extracted core, with the replica off: source stepping and the transient fallback both failed. For a while the trim and settle benches started from zero node voltages (`uic`) with the supply ramped from zero over 0.5 us, which ran at every corner; without the ramp the same start stopped at its first time point at fast_hot. The cause lay in mreg, whose internal nodes floated with EN low (doc/notes/mreg-off-state.md). Once mreg held them, the benches' plain enable-low operating point converged by dynamic gmin stepping on the extracted core at tt, slow_cold and fast_hot (trim, plain) and at slow_cold and fast_hot with rspread 1.25 (settle), in `signoff sim` at commit 03d28fb with the zero start taken out, so the benches start from the operating point again.
+
+## The settle bench back on the zero start
+
+In the spec run of a clean clone of commit 7c3a577 (`signoff run signoff/startcal.toml --only spec`), the settle bench at slow_cold with rspread 0.8 did not finish in signoff's 30 minutes, and trim_settle had no value there; at slow_cold with rspread 1 it took 398 s against 114 to 128 s for the tt and fast_hot cases. A copy of the slow_cold deck at rspread 0.8, stopped at 2 us, was still running after 12 minutes: the time went into the first 2 us, before the first code step, not into the steps. Its enable-low operating point had converged by dynamic gmin stepping, so the trouble lies in the transient that starts from it; it was not traced further. The trim bench at slow_cold, which starts from the same state with a 50 ns step limit in place of 5 ns, ran in 490 s as at the other corners.
+
+The settle bench starts from zero node voltages with the supply ramped from zero again, as at commit 03d28fb, whose runs at all nine cases had given trim_settle 0.0023 to 0.0390%. `signoff sim signoff/startcal.toml settle --corner slow_cold` on the extracted core then ran rspread 0.8, 1 and 1.25 in 87 to 89 s each, with 0.0089%, 0.0185% and 0.0390%.
