@@ -10,12 +10,9 @@ import re
 import gdstk
 import numpy
 
+from layers import ACTIV, CONT, GATPOLY, METAL, PIN, PSD, SUBSTRATE, TEXT, VIA
 from placement import CASCODE_GROUP, DEVICES, cascode_rows, main_array
 
-ACTIV, GATPOLY, CONT, PSD, SUBSTRATE = (1, 0), (5, 0), (6, 0), (14, 0), (40, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
-PIN, TEXT = 2, 25
 
 GRID = 0.005
 CUT, CUT_SPACE = 0.16, 0.18

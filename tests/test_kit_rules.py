@@ -9,9 +9,10 @@ import kit_rule_cases as cases
 
 SCRIPT = Path(__file__).resolve().parents[1] / "tools" / "kit_rules.py"
 
-METAL1 = (8, 0)
-METAL3 = (30, 0)
-TOPMETAL2 = (134, 0)
+from layers import METAL, TOPMETAL2
+
+METAL1 = METAL[1]
+METAL3 = METAL[3]
 
 
 def run(path, *extra):

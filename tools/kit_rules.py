@@ -3,8 +3,8 @@
 
 LU.b: every part of an N+ area outside a well lies within 20 um of a substrate tie.
 Wide-line spacing: beside a line wider than a width, over a parallel run longer than a
-run, the space to another shape is at least a limit. Layer numbers, derived layers and
-values are the kit's (libs.tech/klayout/tech/drc, sg13g2_tech_default.json).
+run, the space to another shape is at least a limit. Derived layers and values are the
+kit's (libs.tech/klayout/tech/drc, sg13g2_tech_default.json).
 
 Prints figures as "name = number" and exits 0 once the measurement is complete, or 1 with
 --strict where it found a violation; a file, cell or shape it cannot read exits 2.
@@ -12,31 +12,28 @@ Prints figures as "name = number" and exits 0 once the measurement is complete, 
 
 import argparse
 import sys
+from pathlib import Path
 
 import gdstk
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-NSD_BLOCK = (7, 21)
-PSD = (14, 0)
-NWELL = (31, 0)
-PWELL_BLOCK = (46, 21)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+from layers import ACTIV, CONT, METAL, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, TOPMETAL2
 
 LU_B_UM = 20.0
 
 # name, layer, width above which a line is wide, run above which the rule holds, space
 SPACING_RULES = [
-    ("M1.e", (8, 0), 0.3, 1.0, 0.22),
-    ("M1.f", (8, 0), 10.0, 10.0, 0.6),
-    ("M2.e", (10, 0), 0.39, 1.0, 0.24),
-    ("M2.f", (10, 0), 10.0, 10.0, 0.6),
-    ("M3.e", (30, 0), 0.39, 1.0, 0.24),
-    ("M3.f", (30, 0), 10.0, 10.0, 0.6),
-    ("M4.e", (50, 0), 0.39, 1.0, 0.24),
-    ("M4.f", (50, 0), 10.0, 10.0, 0.6),
-    ("M5.e", (67, 0), 0.39, 1.0, 0.24),
-    ("M5.f", (67, 0), 10.0, 10.0, 0.6),
-    ("TM2.bR", (134, 0), 5.0, 50.0, 5.0),
+    ("M1.e", METAL[1], 0.3, 1.0, 0.22),
+    ("M1.f", METAL[1], 10.0, 10.0, 0.6),
+    ("M2.e", METAL[2], 0.39, 1.0, 0.24),
+    ("M2.f", METAL[2], 10.0, 10.0, 0.6),
+    ("M3.e", METAL[3], 0.39, 1.0, 0.24),
+    ("M3.f", METAL[3], 10.0, 10.0, 0.6),
+    ("M4.e", METAL[4], 0.39, 1.0, 0.24),
+    ("M4.f", METAL[4], 10.0, 10.0, 0.6),
+    ("M5.e", METAL[5], 0.39, 1.0, 0.24),
+    ("M5.f", METAL[5], 10.0, 10.0, 0.6),
+    ("TM2.bR", TOPMETAL2, 5.0, 50.0, 5.0),
 ]
 
 PRECISION = 1e-3

@@ -1,11 +1,12 @@
 """Small layouts for the kit-rule tests, drawn with gdstk when the tests run."""
 
+import sys
+from pathlib import Path
+
 import gdstk
 
-ACTIV = (1, 0)
-CONT = (6, 0)
-PSD = (14, 0)
-NWELL = (31, 0)
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "layout"))
+from layers import ACTIV, CONT, NWELL, PSD
 
 
 def box(cell, key, x0, y0, x1, y1):
