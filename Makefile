@@ -41,8 +41,13 @@ kit-rules: layout
 	$(PYTHON) tools/kit_rules.py build/gds/core.gds --cell core --strict
 
 # the main job: one calibration of the whole IP at the typical corner
+# the full log goes to build/cal.log, and a short summary to the terminal
 cal: all
-	signoff sim signoff/startcal.toml cal --corner tt --samples 0
+	@mkdir -p build
+	@echo "calibrating at tt, log in build/cal.log"
+	@signoff sim signoff/startcal.toml cal --corner tt --samples 0 --at rspread=1 --out build/cal -j 1 \
+	  > build/cal.log 2>&1 || { tail -n 20 build/cal.log; exit 1; }
+	@$(PYTHON) tools/cal_summary.py build/cal
 
 signoff: all
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
