@@ -112,7 +112,7 @@ Every run is one ngspice thread. The table is typed out by `tools/bench_times.py
 
 ## Use
 
-Two commands do all the set-up. The first runs one calibration of the whole IP at the typical corner and prints the code and the four output currents (i1 to i4, in uA). The second runs the tests: pytest, the kit-rule script on the drawn core, then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core alone, `signoff/startcal.toml` for the whole IP with the model, the logic testbench and the flow), then it prints `signoff/pending`.
+Two commands do all the set-up. The first runs one calibration of the whole IP at the typical corner, about 5 minutes on one core, and ends with a short summary: the corner, the code, each output in uA with its error from 100 uA, DONE's time and the supply current. signoff's full output goes to `build/cal.log`, and the deck and ngspice log of the run to `build/cal/`. The second runs the tests: pytest, the kit-rule script on the drawn core, then `signoff run` on each configuration in `signoff/` (`signoff/core.toml` for the drawn core alone, `signoff/startcal.toml` for the whole IP with the model, the logic testbench and the flow), then it prints `signoff/pending`.
 
 ```
 make cal
