@@ -20,10 +20,10 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -clock_fall -max 100.0 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0.0 [get_ports cmp]
 
-# en and pgood reach only the asynchronous clear. Every register holds its
-# reset value until the two-stage synchroniser passes the release, so the
-# release may come at any time. They are still timed from the rising edge, with
-# zero minimum, so that recovery and removal are checked.
+# en reaches only the asynchronous clear and pgood only the first stage of the
+# two-stage synchroniser, so both may change at any time. They are still timed
+# from the rising edge, with zero minimum, so that recovery and removal of the
+# clear and the synchroniser's first stage are checked.
 set_input_delay -clock clk -max [expr 0.2 * $clk_period] [get_ports {en pgood}]
 set_input_delay -clock clk -min 0.0 [get_ports {en pgood}]
 

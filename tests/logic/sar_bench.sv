@@ -6,13 +6,27 @@ module sar_bench;
     // rising edges counted from the first one after EN and PGOOD are both high
     localparam int REPLICA_ON_CLOCK = 3;
     localparam int FIRST_TRIAL_CLOCK = 19;
-    localparam int DONE_CLOCK = 26;
+    localparam int LAST_DECISION_CLOCK = 26;
+    localparam int DONE_CLOCK = 29;
     localparam int LAST_CLOCK = 32;
+
+    // edges that the synchroniser passes before the sequencer sees a PGOOD fall
+    localparam int SYNC_CLOCKS = 2;
+
+    // supply dips: PGOOD falls a deglitch after the decisions go wrong, and the falls are
+    // swept from the start of the search's last four clock periods to the end of the guard
+    localparam int PGOOD_LAG = 500;
+    localparam int DIP_LENGTH = 2000;
+    localparam int DIP_STEP = 50;
+    localparam int DIP_FIRST_CLOCK = LAST_DECISION_CLOCK - 4;
+    localparam int DIP_POINTS = (DONE_CLOCK - DIP_FIRST_CLOCK) * PERIOD / DIP_STEP;
+    localparam int DIP_RUN_CLOCKS = 40;
 
     logic       clk;
     logic       clock_running;
     logic       en;
     logic       pgood;
+    logic       supply_low;
     logic       cmp;
     logic [6:0] code;
     logic       repl_en;
@@ -22,10 +36,17 @@ module sar_bench;
     int target;
     int fallback;
     int clocks;
+    int sync_left;
     int errors;
     int failed_checks;
     int calibrations;
     int codes_found;
+    int dip_runs;
+    int disturbed_done;
+    int dip_done_low;
+
+    // complementary codes, so every bit is decided both ways
+    int dip_targets[2] = '{42, 85};
 
     sar dut (
         .clk     (clk),
@@ -48,15 +69,16 @@ module sar_bench;
 
     // comparator model
     // The latch is clocked by CLK gated with COMP_EN and holds between evaluations. With the
-    // half-LSB source, REXT reads below VREF for every trial code up to the target.
+    // half-LSB source, REXT reads below VREF for every trial code up to the target. Below the
+    // PGOOD trip every decision is taken wrong.
     always @(negedge clk)
-        if (comp_en) cmp <= (int'(code) <= target);
+        if (comp_en) cmp <= (int'(code) <= target) ^ supply_low;
 
     // code after rising edge number clocks, the fallback code in reset
     function automatic logic [6:0] expected_code();
         int under_test;
         if (clocks < FIRST_TRIAL_CLOCK) return 7'(fallback);
-        if (clocks >= DONE_CLOCK) return 7'(target);
+        if (clocks >= LAST_DECISION_CLOCK) return 7'(target);
         under_test = 6 - (clocks - FIRST_TRIAL_CLOCK);
         return 7'(((target >> (under_test + 1)) << (under_test + 1)) | (1 << under_test));
     endfunction
@@ -80,9 +102,20 @@ module sar_bench;
     endfunction
 
     // one clock, checked after its rising edge
+    // After a PGOOD fall the sequence runs on for the edges that the synchroniser takes, and
+    // then returns to its start unless DONE is high.
     task automatic cycle(string phase);
         @(posedge clk);
-        if (en && pgood) clocks++;
+        if (en && pgood) begin
+            clocks++;
+        end else if (en && clocks >= DONE_CLOCK) begin
+            clocks++;
+        end else if (en && sync_left > 0) begin
+            sync_left--;
+            if (clocks > 0) clocks++;
+        end else begin
+            clocks = 0;
+        end
         @(negedge clk);
         check(phase);
     endtask
@@ -118,11 +151,16 @@ module sar_bench;
         calibrations++;
     endtask
 
+    // EN clears at once, PGOOD only through the synchroniser
     task automatic drop(bit drop_en, string phase);
         wait_phase();
-        if (drop_en) en = 1'b0;
-        else         pgood = 1'b0;
-        clocks = 0;
+        if (drop_en) begin
+            en = 1'b0;
+            clocks = 0;
+        end else begin
+            pgood = 1'b0;
+            sync_left = SYNC_CLOCKS;
+        end
         hold_reset(phase);
     endtask
 
@@ -170,9 +208,43 @@ module sar_bench;
         clocks = 0;
     endtask
 
+    // one calibration with a supply dip whose PGOOD fall lands at delay ns after the rising
+    // edge DIP_FIRST_CLOCK; the run ends DIP_RUN_CLOCKS clocks after PGOOD returns
+    task automatic dip_during_search(int delay);
+        en = 1'b0;
+        pgood = 1'b0;
+        #(PERIOD / 4);
+        en = 1'b1;
+        pgood = 1'b1;
+        repeat (DIP_FIRST_CLOCK - 2) @(posedge clk);
+        fork
+            begin
+                #(2 * PERIOD + delay - PGOOD_LAG);
+                supply_low = 1'b1;
+                #(DIP_LENGTH);
+                supply_low = 1'b0;
+            end
+            begin
+                #(2 * PERIOD + delay);
+                pgood = 1'b0;
+                #(DIP_LENGTH);
+                pgood = 1'b1;
+            end
+        join
+        repeat (DIP_RUN_CLOCKS) @(posedge clk);
+        #(PERIOD / 2);
+        dip_runs++;
+        if (done && int'(code) != target) begin
+            disturbed_done++;
+            $display("target %0d, PGOOD fall %0d ns after clock %0d: DONE on code %0d",
+                     target, delay, DIP_FIRST_CLOCK, code);
+        end
+        if (!done) dip_done_low++;
+    endtask
+
     // limit by simulated time, so that a hang fails
     initial begin
-        #(64'd100_000_000);
+        #(64'd200_000_000);
         $fatal(1, "simulation limit reached at target %0d", target);
     end
 
@@ -181,6 +253,7 @@ module sar_bench;
     initial begin
         en = 1'b1;
         pgood = 1'b1;
+        supply_low = 1'b0;
         fallback = int'(dut.FALLBACK_CODE);
         #1;
         en = 1'b0;
@@ -192,6 +265,7 @@ module sar_bench;
             int abort_clock;
 
             errors = 0;
+            sync_left = 0;
             kind = target % 4;
             en_last = 1'((target / 4) % 2);
             abort_clock = FIRST_TRIAL_CLOCK + (target / 4) % 7;
@@ -236,9 +310,20 @@ module sar_bench;
             clocks = 0;
         end
 
+        // the falls sit half a step off the clock edges, so no fall races an edge
+        @(negedge clk);
+        foreach (dip_targets[i]) begin
+            target = dip_targets[i];
+            for (int point = 0; point < DIP_POINTS; point++)
+                dip_during_search(DIP_STEP / 2 + point * DIP_STEP);
+        end
+
         $display("codes_found = %0d", codes_found);
         $display("failed_checks = %0d", failed_checks);
         $display("calibrations = %0d", calibrations);
+        $display("dip_runs = %0d", dip_runs);
+        $display("disturbed_done = %0d", disturbed_done);
+        $display("dip_done_low = %0d", dip_done_low);
         $finish;
     end
 

@@ -110,7 +110,7 @@ module sar_reset;
         $fatal(1, "simulation limit reached");
     end
 
-    // search decisions fall on clocks 20 to 26, DONE on clock 26
+    // decisions on clocks 20 to 26, guard on 27 to 29, DONE on clock 29
     initial begin
         $timeformat(-9, 0, " ns", 0);
         hold_reset("power-on reset");
@@ -127,19 +127,19 @@ module sar_reset;
         drop(1'b1, "EN low mid-search");
 
         release_reset(1'b1);
-        run_to("calibration after EN fell", 30);
+        run_to("calibration after EN fell", 32);
         drop(1'b0, "PGOOD low after DONE");
 
         release_reset(1'b0);
-        run_to("code held after PGOOD fell after DONE", 30);
+        run_to("code held after PGOOD fell after DONE", 32);
         drop(1'b1, "EN low after DONE");
 
         release_reset(1'b1);
-        run_to("calibration after EN fell after DONE", 30);
+        run_to("calibration after EN fell after DONE", 32);
         power_on_reset("power-on reset after DONE");
 
         release_reset(1'b0);
-        run_to("last calibration", 30);
+        run_to("last calibration", 32);
 
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("reset_checks = %0d", checks);
