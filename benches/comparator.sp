@@ -28,6 +28,7 @@ xiface vdd vss clk tie_high cmp tie_high tie_high clk_d en_d cmp_d pgood_d
 + vss vss vss vss vss vss vss vss tie_high vss
 + b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6
 + repl_en repl_enb done doneb cmpclk cmp_idle
++ code0 code1 code2 code3 code4 code5 code6 done_pin
 + iface
 xcomp vdd vss rext vref cmpclk cmp_idle cmp strongarm
 

@@ -38,5 +38,5 @@ rdone dones done_l 100
 
 xdut vdd 0 en clk vref rext iout1 iout2 iout3 iout4
 + clk_d en_d cmp_d pgood_d c0_l c1_l c2_l c3_l c4_l c5_l c6_l repl_en_l comp_en_l done_l
-+ b0 b1 b2 b3 b4 b5 b6 done_pin startcal_analog
++ code0 code1 code2 code3 code4 code5 code6 done_pin startcal_analog
 

@@ -34,6 +34,7 @@ xiface vdd vss clk vss cmp vss tie_high clk_d en_d cmp_d pgood_d
 + c0_l c1_l c2_l c3_l c4_l c5_l c6_l repl_en_l comp_en_l done_l
 + b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6
 + repl_en repl_enb done doneb cmpclk cmp_idle
++ code0 code1 code2 code3 code4 code5 code6 done_pin
 + iface
 xcomp vdd vss rext vref cmpclk cmp_idle cmp strongarm
 

@@ -2,6 +2,7 @@
 + c0_l c1_l c2_l c3_l c4_l c5_l c6_l repl_en_l comp_en_l done_l
 + b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6
 + repl_en repl_enb done doneb cmpclk cmp_idle
++ code0 code1 code2 code3 code4 code5 code6 done_pin
 
 * receivers
 xclk clk_d clk vdd vss sg13g2_buf_2 $ feeds the gate and the logic
@@ -37,5 +38,17 @@ xrepl repl_en repl_en_l vdd vss sg13g2_buf_1 $ a few switch gates in core and fo
 xrepln repl_enb repl_en_l vdd vss sg13g2_inv_1
 xdone done done_l vdd vss sg13g2_buf_1 $ dump switches in dac7
 xdonen doneb done_l vdd vss sg13g2_inv_1
+
+* observation pins
+* each pin has its own buffer from the logic side, so a load or a tester on a pin never
+* reaches the switch gates in dac7
+xpin0 code0 c0_l vdd vss sg13g2_buf_1
+xpin1 code1 c1_l vdd vss sg13g2_buf_1
+xpin2 code2 c2_l vdd vss sg13g2_buf_1
+xpin3 code3 c3_l vdd vss sg13g2_buf_1
+xpin4 code4 c4_l vdd vss sg13g2_buf_1
+xpin5 code5 c5_l vdd vss sg13g2_buf_1
+xpin6 code6 c6_l vdd vss sg13g2_buf_1
+xpindone done_pin done_l vdd vss sg13g2_buf_1
 
 .ends

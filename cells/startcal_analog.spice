@@ -1,6 +1,6 @@
 .subckt startcal_analog vdd vss en clk vref rext iout1 iout2 iout3 iout4
 + clk_d en_d cmp_d pgood_d c0_l c1_l c2_l c3_l c4_l c5_l c6_l repl_en_l comp_en_l done_l
-+ b0 b1 b2 b3 b4 b5 b6 done
++ code0 code1 code2 code3 code4 code5 code6 done_pin
 
 * reference loop, the op-amp output tied to the gate line
 xref vdd vss en vref pg pg pcas ncas mt ng idac pgood_a refloop
@@ -22,7 +22,8 @@ xpor vdd vss en supply_good por
 * logic interface
 xif vdd vss clk en cmp_a pgood_a supply_good clk_d en_d cmp_d pgood_d
 + c0_l c1_l c2_l c3_l c4_l c5_l c6_l repl_en_l comp_en_l done_l
-+ b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 repl_en repl_enb done doneb cmpclk cmp_idle iface
++ b0 b1 b2 b3 b4 b5 b6 bb0 bb1 bb2 bb3 bb4 bb5 bb6 repl_en repl_enb done doneb cmpclk cmp_idle
++ code0 code1 code2 code3 code4 code5 code6 done_pin iface
 
 * wire estimates between blocks, about 0.1 fF/um
 cw_ng ng vss 40f
@@ -53,4 +54,12 @@ cw_doneb doneb vss 20f
 cw_repl_en repl_en vss 20f
 cw_repl_enb repl_enb vss 20f
 cw_rgate rgate vss 20f
+cw_code0 code0 vss 20f
+cw_code1 code1 vss 20f
+cw_code2 code2 vss 20f
+cw_code3 code3 vss 20f
+cw_code4 code4 vss 20f
+cw_code5 code5 vss 20f
+cw_code6 code6 vss 20f
+cw_done_pin done_pin vss 20f
 .ends
