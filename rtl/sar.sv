@@ -22,6 +22,10 @@ module sar (
     localparam int SETTLE_CLOCKS = 16;
     localparam int GUARD_CLOCKS = 3;
 
+    // the comparator is clocked from two settle clocks before the first trial, so its latch
+    // has been flushed twice by then, and it stops after the last decision
+    localparam int FLUSH_CLOCKS = 2;
+
     logic       clear_n;
     logic [1:0] sync;
     logic       good;
@@ -46,8 +50,8 @@ module sar (
 
     // sequencer and successive approximation
     // Clocks count rising edges from the first one after en and pgood are both high: good by
-    // clock 2, replica and comparator on at 3, bit 6 set at 19, decisions taken on 20 to 26,
-    // guard on 27 to 29 and done on clock 29. Until done, good low returns the sequencer to
+    // clock 2, replica on at 3, comparator on at 17, bit 6 set at 19, decisions taken on 20
+    // to 26, comparator off at 26, guard on 27 to 29 and done on clock 29. Until done, good low returns the sequencer to
     // idle with the fallback code, and the search starts again from settle once good is back.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
@@ -71,11 +75,11 @@ module sar (
                         state   <= SETTLE;
                         count   <= '0;
                         repl_en <= 1'b1;
-                        comp_en <= 1'b1;
                     end
                 end
 
                 SETTLE: begin
+                    if (count == 4'(SETTLE_CLOCKS - 1 - FLUSH_CLOCKS)) comp_en <= 1'b1;
                     if (count == 4'(SETTLE_CLOCKS - 1)) begin
                         state <= SEARCH;
                         trial <= 7'b100_0000;
@@ -90,8 +94,9 @@ module sar (
                     code <= (cmp ? code : (code & ~trial)) | (trial >> 1);
                     trial <= trial >> 1;
                     if (trial[0]) begin
-                        state <= GUARD;
-                        count <= '0;
+                        state   <= GUARD;
+                        count   <= '0;
+                        comp_en <= 1'b0;
                     end
                 end
 
@@ -99,7 +104,6 @@ module sar (
                     if (count == 4'(GUARD_CLOCKS - 1)) begin
                         state   <= HOLD;
                         repl_en <= 1'b0;
-                        comp_en <= 1'b0;
                     end else begin
                         count <= count + 4'd1;
                     end

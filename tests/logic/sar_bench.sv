@@ -5,6 +5,7 @@ module sar_bench;
 
     // rising edges counted from the first one after EN and PGOOD are both high
     localparam int REPLICA_ON_CLOCK = 3;
+    localparam int COMPARATOR_ON_CLOCK = 17;
     localparam int FIRST_TRIAL_CLOCK = 19;
     localparam int LAST_DECISION_CLOCK = 26;
     localparam int DONE_CLOCK = 29;
@@ -94,10 +95,12 @@ module sar_bench;
 
     function automatic void check(string phase);
         logic running;
+        logic comparing;
         running = clocks >= REPLICA_ON_CLOCK && clocks < DONE_CLOCK;
+        comparing = clocks >= COMPARATOR_ON_CLOCK && clocks < LAST_DECISION_CLOCK;
         compare(phase, "CODE", int'(code), int'(expected_code()));
         compare(phase, "REPL_EN", int'(repl_en), int'(running));
-        compare(phase, "COMP_EN", int'(comp_en), int'(running));
+        compare(phase, "COMP_EN", int'(comp_en), int'(comparing));
         compare(phase, "DONE", int'(done), int'(clocks >= DONE_CLOCK));
     endfunction
 
