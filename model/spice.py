@@ -27,19 +27,34 @@ def expand_includes(path):
     return "\n".join(lines)
 
 
-def write_spiceinit(folder):
+def deck(title, includes=(), lines=(), body=None):
+    """title line, include lines, typed-out lines, then a body file with its own includes inlined"""
+    text = [title] + [f".include {path}" for path in includes] + list(lines)
+    if body is not None:
+        text.append(expand_includes(body))
+    return "\n".join(text + [".end", ""])
+
+
+def spiceinit():
     osdi = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     for name in OSDI:
         if not (osdi / name).is_file():
             raise SpiceError(f"missing kit model {osdi / name}")
         lines.append(f"osdi {osdi / name}")
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    (Path(folder) / ".spiceinit").write_text(spiceinit())
 
 
 def run(folder, name, text):
-    """one deck in batch mode, its log beside it; the output, or an error on a non-zero exit"""
+    """one deck in batch mode beside its log and the shared .spiceinit; the output, or an error on a
+    non-zero exit"""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     # line-buffered, so that the solver's notes stay in order with the printed values

@@ -72,12 +72,32 @@ def test_cell_units_and_sign():
         devtables.cell_table(rows)
 
 
+def test_cell_grid_must_match():
+    rows = [{"load": load, "edge": edge} for load in devtables.LOADS_FF for edge in devtables.INPUT_EDGES_NS]
+    devtables.check_grid(list(reversed(rows)))
+    rows[1]["edge"] = 2.0
+    with pytest.raises(devtables.SweepError, match="covers"):
+        devtables.check_grid(rows)
+    with pytest.raises(devtables.SweepError):
+        devtables.check_grid(rows[:-1])
+
+
+def test_decks_take_the_device_and_corner():
+    deck = devtables.device_deck("pmos", "ss", -40.0, 2.0, vgs_points=(0.3, 0.1, 4))
+    assert "xm d g 0 0 sg13_lv_pmos w=10.0u l=2.0u ng=1" in deck.splitlines()
+    assert "mos_ss" in deck and ".temp -40.0" in deck
+    assert ".param sign=-1" in deck and "vgs_count=4" in deck
+    deck = devtables.cell_deck("sg13g2_buf_2", "ff", 85.0, 1.32)
+    assert "xdut yb a vdd 0 sg13g2_buf_2" in deck and ".param vdd=1.32" in deck
+
+
 def test_live_nmos_sweep():
-    points = [0.35, 0.40, 0.45, 0.50, 0.55]
+    points = (0.35, 0.05, 5)
     deck = devtables.device_deck("nmos", "tt", 27.0, 1.0, vgs_points=points)
     with tempfile.TemporaryDirectory() as folder:
         log = devtables.run_ngspice(deck, folder)
-    rows = devtables.parse_points(log, devtables.DEVICE_KEYS, len(points))
+    rows = devtables.parse_points(log, devtables.DEVICE_KEYS, points[2])
+    assert [row["vgs"] for row in rows] == pytest.approx([0.35, 0.40, 0.45, 0.50, 0.55])
     table = devtables.device_table(rows, devtables.WIDTH_UM, 1.0, 27.0)
     gm_id = [row["gm_id"] for row in table]
     assert all(b < a for a, b in zip(gm_id, gm_id[1:]))

@@ -9,10 +9,13 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+
+import spice  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -26,7 +29,8 @@ LENGTHS_UM = (0.5, 1.0, 2.0, 4.0, 6.0)
 WIDTH_UM = 10.0
 VDS = 0.6
 VDS_STEP = 0.01
-VGS_POINTS = [round(0.15 + 0.025 * k, 4) for k in range(33)]
+# first gate voltage, step and count
+VGS_POINTS = (0.15, 0.025, 33)
 NOISE_FREQUENCY = 1e5
 AC_FREQUENCY = 1e6
 
@@ -36,6 +40,9 @@ INPUT_EDGES_NS = (0.1, 1.0)
 
 DEVICE_KEYS = ("vgs", "id", "id2", "ig", "igac", "sid")
 CELL_KEYS = ("load", "edge", "tphl", "tplh", "tfall", "trise")
+
+DEVICE_DECK = Path(__file__).with_name("device_sweep.sp")
+CELL_DECK = Path(__file__).with_name("cell_delay.sp")
 
 POINT_LINE = re.compile(r"^point(\s+\S+=\S+)+\s*$")
 
@@ -54,103 +61,39 @@ def kit_root():
     return kit
 
 
-def model_lines(process):
-    models = kit_root() / "libs.tech" / "ngspice" / "models"
-    return f".lib {models}/cornerMOSlv.lib mos_{process}\n"
+def model_line(process):
+    return f".lib {kit_root() / 'libs.tech/ngspice/models/cornerMOSlv.lib'} mos_{process}"
 
 
 def device_deck(kind, process, temp, length_um, width_um=WIDTH_UM, vgs_points=VGS_POINTS):
-    sign = 1.0 if kind == "nmos" else -1.0
-    points = " ".join(f"{sign * v:.4f}" for v in vgs_points)
-    return f"""device sweep {kind} {process} {temp} C L={length_um}u
-{model_lines(process)}.temp {temp}
-vd d 0 {sign * VDS}
-vg g 0 0 ac 1
-xm d g 0 0 sg13_lv_{kind} w={width_um}u l={length_um}u ng=1
-hsense sense 0 vd 1
-.control
-set num_threads=1
-foreach vgate {points}
-  alter vg dc=$vgate
-  alter vd dc={sign * VDS}
-  op
-  let idrain = i(vd)
-  let igate = i(vg)
-  set idrain = "$&idrain"
-  set igate = "$&igate"
-  alter vd dc={sign * (VDS + VDS_STEP)}
-  op
-  let idrain2 = i(vd)
-  set idrain2 = "$&idrain2"
-  alter vd dc={sign * VDS}
-  ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
-  let igac = imag(i(vg))
-  set igac = "$&igac"
-  noise v(sense) vg lin 1 {NOISE_FREQUENCY} {NOISE_FREQUENCY}
-  let sid = onoise_spectrum * onoise_spectrum
-  set sid = "$&sid"
-  echo point vgs=$vgate id=$idrain id2=$idrain2 ig=$igate igac=$igac sid=$sid
-  destroy all
-end
-.endc
-.end
-"""
+    start, step, count = vgs_points
+    sign = 1 if kind == "nmos" else -1
+    lines = [
+        model_line(process),
+        f".temp {temp}",
+        f".param sign={sign} vds={VDS} vds_step={VDS_STEP} vgs_start={start} vgs_step={step} vgs_count={count}",
+        f".param ac_frequency={AC_FREQUENCY} noise_frequency={NOISE_FREQUENCY}",
+        f"xm d g 0 0 sg13_lv_{kind} w={width_um}u l={length_um}u ng=1",
+    ]
+    return spice.deck(f"device sweep {kind} {process} {temp} C L={length_um}u", lines=lines, body=DEVICE_DECK)
 
 
-def cell_deck(cell, process, temp, vdd, loads_ff=LOADS_FF, edges_ns=INPUT_EDGES_NS):
-    cells = kit_root().parent / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    lines = []
-    for load in loads_ff:
-        for edge in edges_ns:
-            lines.append(
-                f"""  alter cload c={load}f
-  alter @vin[pulse] = [ 0 {vdd} 1n {edge}n {edge}n 5n 12n ]
-  tran 5p 14n
-  meas tran tphl trig v(a) val={vdd / 2} rise=1 targ v(y) val={vdd / 2} fall=1
-  meas tran tplh trig v(a) val={vdd / 2} fall=1 targ v(y) val={vdd / 2} rise=1
-  meas tran tfall trig v(y) val={0.8 * vdd} fall=1 targ v(y) val={0.2 * vdd} fall=1
-  meas tran trise trig v(y) val={0.2 * vdd} rise=1 targ v(y) val={0.8 * vdd} rise=1
-  echo point load={load} edge={edge} tphl=$&tphl tplh=$&tplh tfall=$&tfall trise=$&trise
-  destroy all"""
-            )
-    inverting = cell.startswith("sg13g2_inv")
+def cell_deck(cell, process, temp, vdd):
+    cells = kit_root() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     # buffers are measured through an inverter so that y falls on a rising input either way
-    stage = (
-        f"xdut y a vdd 0 {cell}\n"
-        if inverting
-        else f"xdut yb a vdd 0 {cell}\nxinv y yb vdd 0 sg13g2_inv_1\n"
-    )
-    body = "\n".join(lines)
-    return f"""cell delay {cell} {process} {temp} C
-{model_lines(process)}.include {cells}
-.temp {temp}
-vdd vdd 0 {vdd}
-vin a 0 pulse(0 {vdd} 1n 0.1n 0.1n 5n 12n)
-{stage}cload y 0 5f
-.control
-set num_threads=1
-{body}
-.endc
-.end
-"""
+    if cell.startswith("sg13g2_inv"):
+        stage = [f"xdut y a vdd 0 {cell}"]
+    else:
+        stage = [f"xdut yb a vdd 0 {cell}", "xinv y yb vdd 0 sg13g2_inv_1"]
+    lines = [model_line(process), f".temp {temp}", f".param vdd={vdd}"] + stage
+    return spice.deck(f"cell delay {cell} {process} {temp} C", includes=[cells], lines=lines, body=CELL_DECK)
 
 
 def run_ngspice(deck, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text(
-        f"osdi '{osdi}/psp103.osdi'\nosdi '{osdi}/psp103_nqs.osdi'\nosdi '{osdi}/r3_cmc.osdi'\n"
-    )
-    (folder / "sweep.sp").write_text(deck)
-    result = subprocess.run(
-        ["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True
-    )
-    log = result.stdout + result.stderr
-    (folder / "sweep.log").write_text(log)
-    if result.returncode != 0:
-        raise SweepError(f"ngspice exited with {result.returncode} in {folder}")
-    return log
+    try:
+        return spice.run(folder, "sweep", deck)
+    except spice.SpiceError as error:
+        raise SweepError(str(error)) from None
 
 
 def parse_points(log, keys, expected):
@@ -232,11 +175,19 @@ def device_tables(outdir, corner):
         for length in LENGTHS_UM:
             with tempfile.TemporaryDirectory() as folder:
                 log = run_ngspice(device_deck(kind, process, temp, length), folder)
-            rows = parse_points(log, DEVICE_KEYS, len(VGS_POINTS))
+            rows = parse_points(log, DEVICE_KEYS, VGS_POINTS[2])
             for row in device_table(rows, WIDTH_UM, length, temp):
                 table.append({"l_um": length, **row})
         path = Path(outdir) / f"{kind}_{corner}.csv"
         write_csv(path, table, {"corner": corner})
+
+
+def check_grid(rows):
+    """the deck's loads and edges against the grid that the tables are written for"""
+    found = sorted((row["load"], row["edge"]) for row in rows)
+    wanted = sorted((load, edge) for load in LOADS_FF for edge in INPUT_EDGES_NS)
+    if found != wanted:
+        raise SweepError(f"cell sweep covers {found}, not {wanted}")
 
 
 def cell_table(rows):
@@ -265,6 +216,7 @@ def cell_tables(outdir, corner, vdd):
         with tempfile.TemporaryDirectory() as folder:
             log = run_ngspice(cell_deck(cell, process, temp, vdd), folder)
         rows = parse_points(log, CELL_KEYS, len(LOADS_FF) * len(INPUT_EDGES_NS))
+        check_grid(rows)
         for row in cell_table(rows):
             table.append({"cell": cell, **row})
     write_csv(Path(outdir) / f"cells_{corner}.csv", table, {"corner": corner})
