@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -7,16 +6,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 
 import measure
 import spice
+from startcal import ModelError
 
 ROOT = spice.ROOT
+BODY = ROOT / "benches/drift_search.sp"
 
-COLD = -40
-HOT = 85
+TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 85.0}
+BITS = 7
 OUTPUTS = (1, 2, 3, 4)
+SWEEP_POINTS = 126
 SUPPLY_TOLERANCE = 0.02
+TEMPERATURE_TOLERANCE = 0.01
 
-VALUE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)\s*$")
-TEMPERATURE_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)")
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_REXT")
 
 
@@ -24,116 +25,91 @@ class DriftError(Exception):
     pass
 
 
-def readings(prefix):
-    lines = [
-        "let supply_top = @vsupply[dc]",
-        "dc vsupply 0 $&supply_top 0.02",
-        "let last = length(v(vdd)) - 1",
-        f"let {prefix}_vdd = v(vdd)[last]",
-        f'echo "{prefix}_vdd = $&{prefix}_vdd"',
-    ]
-    for out in OUTPUTS:
-        lines += [
-            f"let {prefix}_i{out} = abs(i(vout{out})[last])",
-            f'echo "{prefix}_i{out} = $&{prefix}_i{out}"',
-        ]
-    return lines
-
-
-def deck(header, netlist, calibrate, read, rhspread=None):
-    """trim search at one temperature, outputs at the frozen code at both"""
-    lines = [
-        f"drift: code found at {calibrate} C, outputs read at {read} C",
-        f".include {header}",
-        # a later .temp overrides the header's and, unlike an option set in .control,
-        # survives the reset before every trial of the search
-        f".temp {calibrate}",
-        f".include {netlist}",
-        f".include {ROOT}/cells/startcal_analog.spice",
-        f".include {ROOT}/cells/refloop.spice",
-    ]
+def deck(header, netlist, rhspread=None):
+    lines = []
     if rhspread is not None:
         # after the level file, whose own default would otherwise stand
         lines.append(f".param rhspread={rhspread}")
-    lines += [
-        spice.expand_includes(ROOT / "benches/frozen.inc"),
-        spice.expand_includes(ROOT / "benches/trim_search.inc"),
-        "",
-        ".control",
-        "set num_threads=1",
-        *readings("calibrated"),
-        "",
-        "* no reset here, since a reset would restore the deck's temperature",
-        f"option temp = {read}",
-        *readings("read"),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return spice.deck("drift: trim search at -40, 27 and 85 C, outputs read at all three",
+                      [header, netlist, ROOT / "cells/startcal_analog.spice", ROOT / "cells/refloop.spice"],
+                      lines, BODY)
 
 
-def parse(log, calibrate, read, vdd):
-    """code and the four outputs at both temperatures from one run's log"""
+def require(values, name):
+    if name not in values:
+        raise DriftError(f"simulation printed no {name}")
+    return values[name]
+
+
+def check_temperature(values, name, wanted):
+    sensed = require(values, name)
+    if abs(sensed - wanted) > TEMPERATURE_TOLERANCE:
+        raise DriftError(f"{name} is {sensed} C, not {wanted} C")
+
+
+def parse(log, vdd):
+    """codes found at each temperature, and the four outputs of each code at every temperature"""
     found = measure.failures(log)
     if found:
         raise DriftError(f"simulation failed: {found[0]}")
+    try:
+        values = measure.parse_values(log)
+    except ModelError as error:
+        raise DriftError(str(error)) from None
 
-    values = {}
-    temperatures = []
-    for line in log.splitlines():
-        line = line.strip()
-        match = TEMPERATURE_LINE.match(line)
-        if match:
-            temperatures.append(float(match.group(1)))
-            continue
-        match = VALUE_LINE.match(line)
-        if match:
-            name, raw = match.groups()
-            try:
-                values[name] = float(raw)
-            except ValueError:
-                raise DriftError(f"garbled value for {name}: {raw!r}") from None
+    results = {}
+    for name, temperature in TEMPERATURES.items():
+        code = require(values, f"code_{name}")
+        # the code again from the trials' own margins, a bit kept where the pad was below the reference
+        decided = 0
+        for bit in range(BITS):
+            check_temperature(values, f"temp_{name}_{bit}", temperature)
+            if require(values, f"margin_{name}_{bit}") < 0:
+                decided |= 1 << bit
+        if code != decided:
+            raise DriftError(f"code {code} at {name} does not follow from its trials ({decided})")
+        code = int(code)
 
-    # the last two analyses are the readings, at the calibration and the other temperature
-    if len(temperatures) < 2 or temperatures[-2] != calibrate or temperatures[-1] != read:
-        raise DriftError(f"readings not at {calibrate} and {read} C: analyses at {temperatures[-2:]}")
-
-    names = ["code", "calibrated_vdd", "read_vdd"]
-    names += [f"{prefix}_i{out}" for prefix in ("calibrated", "read") for out in OUTPUTS]
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise DriftError("simulation printed no " + ", ".join(missing))
-    for name in ("calibrated_vdd", "read_vdd"):
-        if abs(values[name] - vdd) > SUPPLY_TOLERANCE * vdd:
-            raise DriftError(f"supply sweep stopped at {values[name]} V, short of {vdd} V")
-    for name in names[3:]:
-        if not values[name] > 0:
-            raise DriftError(f"{name} is {values[name]}, no output current")
-
-    return {
-        "code": int(round(values["code"])),
-        "calibrated": [values[f"calibrated_i{out}"] for out in OUTPUTS],
-        "read": [values[f"read_i{out}"] for out in OUTPUTS],
-    }
+        if require(values, f"read_{code}_points") != SWEEP_POINTS:
+            raise DriftError(f"the readings of code {code} stopped short")
+        reads = {}
+        for end, wanted in TEMPERATURES.items():
+            check_temperature(values, f"read_{code}_{end}_temp", wanted)
+            supply = require(values, f"read_{code}_{end}_vdd")
+            if abs(supply - vdd) > SUPPLY_TOLERANCE * vdd:
+                raise DriftError(f"supply at {supply} V in the reading of code {code} at {end}, not {vdd} V")
+            currents = [require(values, f"read_{code}_{end}_i{out}") for out in OUTPUTS]
+            if not all(current > 0 for current in currents):
+                raise DriftError(f"code {code} at {end}: an output carries no current")
+            reads[end] = currents
+        results[name] = {"code": code, "reads": reads}
+    return results
 
 
-def change(result, target):
+def change(calibrated, read, target):
     """signed change of the output that moves most, in % of the target"""
-    shifts = [100 * (read - calibrated) / target for calibrated, read in zip(result["calibrated"], result["read"])]
-    if len(shifts) != len(OUTPUTS):
-        raise DriftError(f"{len(shifts)} outputs read, not {len(OUTPUTS)}")
+    if len(calibrated) != len(OUTPUTS) or len(read) != len(OUTPUTS):
+        raise DriftError(f"{len(read)} outputs read, not {len(OUTPUTS)}")
+    shifts = [100 * (after - before) / target for before, after in zip(calibrated, read)]
     return max(shifts, key=abs)
 
 
-def summarise(cold_to_hot, hot_to_cold, target):
+def summarise(results, target):
+    """every change from a calibration temperature to each other one, and the worst of them"""
     figures = {}
-    for name, result in (("cold_to_hot", cold_to_hot), ("hot_to_cold", hot_to_cold)):
-        figures[f"{name}_signed_pct"] = change(result, target)
-        figures[f"{name}_pct"] = abs(figures[f"{name}_signed_pct"])
-    figures["code_cold"] = cold_to_hot["code"]
-    figures["code_hot"] = hot_to_cold["code"]
-    figures["change_pct"] = max(figures["cold_to_hot_pct"], figures["hot_to_cold_pct"])
+    changes = []
+    for name in TEMPERATURES:
+        reads = results[name]["reads"]
+        for end in TEMPERATURES:
+            if end != name:
+                shift = change(reads[name], reads[end], target)
+                figures[f"{name}_to_{end}_pct"] = shift
+                changes.append(shift)
+    worst = max(changes, key=abs)
+    figures["change_pct"] = abs(worst)
+    figures["change_signed_pct"] = worst
+    for name in TEMPERATURES:
+        figures[f"code_{name}"] = results[name]["code"]
     return figures
 
 
@@ -155,14 +131,10 @@ def main(environ):
         raise DriftError(f"corner parameter garbled: {error}") from None
 
     try:
-        spice.write_spiceinit(folder)
-        results = []
-        for calibrate, read, name in ((COLD, HOT, "cold_to_hot"), (HOT, COLD, "hot_to_cold")):
-            log = spice.run(folder, name, deck(header, netlist, calibrate, read, rhspread))
-            results.append(parse(log, calibrate, read, vdd))
+        log = spice.run(folder, "drift", deck(header, netlist, rhspread))
     except spice.SpiceError as error:
         raise DriftError(str(error)) from None
-    return summarise(results[0], results[1], target)
+    return summarise(parse(log, vdd), target)
 
 
 if __name__ == "__main__":
