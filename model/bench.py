@@ -18,17 +18,13 @@ ROOT = spice.ROOT
 DECKS = ROOT / "model/decks"
 
 # mismatch draws: copies of each test structure in one operating point
-CORE_COPIES = 25
-FOLD_COPIES = 30
-UNIT_COPIES = 200
-PAIR_COPIES = 100
+COPIES = {"core": 25, "fold": 30, "unit": 200, "pair": 100}
 STATISTICAL_SEED = 4021
 PAIR_STEP = 1e-3
 # about seven sigma of the widest spread, the dac unit's 1%
 COPY_LIMIT_PCT = 7.0
 
-# the replica and output ratios are read at mid-scale; codes 0 and 127 then test the composition
-RATIO_CODE = 64
+# the output before trim is checked against the whole analog part at these codes
 UNTRIMMED_CODES = (0, 64, 127)
 # the fold's line, read with the pad held at the reference, is fitted over the codes that bring the
 # replica this close to the target
@@ -36,8 +32,8 @@ FOLD_WINDOW = 0.1
 DRAWS = 20000
 MODEL_SEED = 7
 
-# the whole ip's calibration runs to this long after the enable edge at 2 us; DONE comes near 28 us
-CALIBRATION_STOP = 36e-6
+# temperature sweeps of the hold state run from 85 to -40 C in steps of 1 C
+SWEEP_TEMPERATURES = np.arange(85.0, -41.0, -1.0)
 
 # the clocked pair's thermal noise is an estimate (ngspice has no periodic noise): both devices
 # at their evaluation gm, over a bandwidth of the clock frequency, with an excess factor of one
@@ -88,14 +84,11 @@ def run_deck(corner, name, text):
 
 def deck(corner, title, body, params=None, header=None, levels=(), netlist=()):
     """a deck of the model's own: the corner's models and cells, level files, typed-out lines, a body file"""
-    lines = [f"model: {title}", f".include {header or corner.header}", f".include {corner.netlist}"]
-    lines += [spice.expand_includes(ROOT / "cells" / f"{level}.spice") for level in levels]
+    includes = [header or corner.header, corner.netlist] + [ROOT / "cells" / f"{level}.spice" for level in levels]
     # after refloop's own default, as signoff places a row's parameters
-    lines.append(f".param rhspread={corner.rhspread}")
-    lines += list(netlist)
+    lines = [f".param rhspread={corner.rhspread}"] + list(netlist)
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
-    lines += [spice.expand_includes(DECKS / body), ".end", ""]
-    return "\n".join(lines)
+    return spice.deck(f"model: {title}", includes, lines, DECKS / body)
 
 
 # set resistor, typed out of refloop as it is drawn there
@@ -119,9 +112,9 @@ def set_resistor_copies(segments):
 
 
 def resistor_figures(corner, values):
-    """rppd and rhigh parts of R_set at the corner's temperature and at both ends, and at the typical sheets"""
+    """rppd and rhigh parts of R_set at the corner's temperature and at each read temperature, and at the typical sheets"""
     figures = {}
-    for end in ("cal", "cold", "hot"):
+    for end in ("cal", "cold", "room", "hot"):
         full = measure.require(values, f"full_{end}")
         ppd = measure.require(values, f"ppd_{end}")
         if not 0 < ppd <= full * (1 + 1e-9):
@@ -186,6 +179,13 @@ def sweep_figures(corner, constants, search, hold):
     rext_current = search["i(vpad)"]
     outputs = -np.stack([hold[f"i(vout{out})"] for out in range(1, 5)])
 
+    # the replica and the outputs against the master at every code
+    replica_ratio = replica / master
+    output_ratio = outputs.mean(axis=0) / master
+    for name, ratio in (("replica", replica_ratio), ("output", output_ratio)):
+        if not np.all(np.abs(ratio - 1) < 0.05):
+            raise ModelError(f"the {name} ratio leaves 1 by more than 5% at some code")
+
     # fold line near the trip point
     near = np.abs(replica * corner.rext / corner.vref - 1) < FOLD_WINDOW
     if near.sum() < 4:
@@ -204,17 +204,42 @@ def sweep_figures(corner, constants, search, hold):
             "dac_copy": constants["dac_copy"],
             "dac_copy_ratio": float(np.mean(search["i(vidac)"] / (constants["dac_copy"] * i_r))),
             "dac_gain": (dac / (constants["dac_copy"] * i_r)).tolist(),
-            "replica_ratio": float(replica[RATIO_CODE] / master[RATIO_CODE]),
-            "output_ratio": float(np.mean(outputs[:, RATIO_CODE]) / master[RATIO_CODE]),
+            "replica_ratio": replica_ratio.tolist(),
+            "output_ratio": output_ratio.tolist(),
             "fold_ratio": float(slope),
             "half_fraction": float(-intercept / slope / np.mean(i_r[near])),
         },
     }
 
 
+# the hold state over temperature at the lowest and highest code
+
+def hold_figures(corner, tables):
+    """mean output at the calibration temperature and at each of the model's read temperatures"""
+    figures = {}
+    for code, table in tables.items():
+        if "temp-sweep" not in table:
+            raise ModelError(f"the hold sweep at code {code} has no temperature column")
+        temps = table["temp-sweep"]
+        if len(temps) != len(SWEEP_TEMPERATURES) or np.any(np.abs(temps - SWEEP_TEMPERATURES) > 1e-6):
+            raise ModelError(f"the hold sweep at code {code} does not run from 85 to -40 C at 1 C")
+        if np.any(np.abs(table["v(vdd)"] - corner.vdd) > 0.02 * corner.vdd):
+            raise ModelError(f"the hold sweep at code {code} ran off the supply")
+        outputs = -np.stack([table[f"i(vout{out})"] for out in range(1, 5)])
+        if np.any(outputs <= 0):
+            raise ModelError(f"an output carries no current in the hold sweep at code {code}")
+        mean = outputs.mean(axis=0)
+        for end, temp in [("cal", corner.temp)] + list(startcal.TEMPERATURES.items()):
+            index = np.flatnonzero(np.abs(temps - temp) < 1e-6)
+            if index.size != 1:
+                raise ModelError(f"the hold sweep has no point at {temp} C")
+            figures[f"hold_code{code}_{end}_a"] = float(mean[index[0]])
+    return figures
+
+
 # mismatch structures on the bias lines of one real analog path
 
-def copy_instances(corner, master):
+def copy_instances(corner, master, counts):
     """copies on the bias lines of the real path; the core copies take the master's current at the
     model's code from a source of their own, because copies fed through a source controlled by the
     path's own current followed mreg's loop through source stepping and took over ten minutes"""
@@ -228,15 +253,15 @@ def copy_instances(corner, master):
     pair = (sizes("strongarm", "xinr", ("pair_w", "w"), ("pair_l", "l"), ("pair_ng", "ng")) + " "
             + sizes("strongarm", "xtail", ("tail_w", "w"), ("tail_l", "l"), ("tail_ng", "ng")))
     lines = []
-    for copy in range(CORE_COPIES):
+    for copy in range(counts["core_copies"]):
         lines += [f"xcore{copy} ng{copy} ncas repl core_copy", f"icore{copy} vdd ng{copy} {master:.6e}"]
-    lines += [f"xfold{copy} vdd repl_en repl_enb dg dcas ncas vref ng fold_copy" for copy in range(FOLD_COPIES)]
-    lines += [f"xunit{copy} vdd dg dcas mt unit_copy {unit}" for copy in range(UNIT_COPIES)]
-    lines += [f"xpair{copy} vdd gate_r gate_v pair_copy {pair}" for copy in range(PAIR_COPIES)]
+    lines += [f"xfold{copy} vdd repl_en repl_enb dg dcas ncas vref ng fold_copy" for copy in range(counts["fold_copies"])]
+    lines += [f"xunit{copy} vdd dg dcas mt unit_copy {unit}" for copy in range(counts["unit_copies"])]
+    lines += [f"xpair{copy} vdd gate_r gate_v pair_copy {pair}" for copy in range(counts["pair_copies"])]
     return lines
 
 
-def copy_nodesets(path_nodes):
+def copy_nodesets(path_nodes, counts):
     """starting points for the mismatch deck, each copy's nodes at the real path's own: from nothing,
     source stepping through mreg's loop with every copy attached took over ten minutes"""
     nodes = {name: value for name, value in path_nodes.items() if "#" not in name and not name.startswith("n.")}
@@ -244,10 +269,10 @@ def copy_nodesets(path_nodes):
         if name not in nodes:
             raise ModelError(f"the operating point at the model's code has no node {name}")
     lines = [f".nodeset v({name})={value:.9e}" for name, value in nodes.items()]
-    for copy in range(CORE_COPIES):
+    for copy in range(counts["core_copies"]):
         lines.append(f".nodeset v(ng{copy})={nodes['ng']:.9e}")
         lines += [f".nodeset v(xcore{copy}.{name})={value:.9e}" for name, value in nodes.items() if name.startswith("xcore.")]
-    for copy in range(FOLD_COPIES):
+    for copy in range(counts["fold_copies"]):
         lines += [f".nodeset v(xfold{copy}.{inner})={nodes['repl']:.9e}" for inner in ("fin", "sink")]
         lines += [f".nodeset v(xfold{copy}.{name})={value:.9e}" for name, value in nodes.items() if name.startswith("xfold.")]
     return lines
@@ -264,13 +289,13 @@ def spread_checked(name, samples, limit_pct):
 
 def mismatch_figures(values):
     ratios = []
-    for copy in range(CORE_COPIES):
+    for copy in range(COPIES["core"]):
         replica = measure.require(values, f"core_r_{copy}")
         ratios += [measure.require(values, f"core_o{out}_{copy}") / replica for out in range(1, 5)]
-    fold = [measure.require(values, f"fold_{copy}") for copy in range(FOLD_COPIES)]
-    unit = [measure.require(values, f"unit_{copy}") for copy in range(UNIT_COPIES)]
-    zero = [measure.require(values, f"pair_zero_{copy}") for copy in range(PAIR_COPIES)]
-    step = [measure.require(values, f"pair_step_{copy}") for copy in range(PAIR_COPIES)]
+    fold = [measure.require(values, f"fold_{copy}") for copy in range(COPIES["fold"])]
+    unit = [measure.require(values, f"unit_{copy}") for copy in range(COPIES["unit"])]
+    zero = [measure.require(values, f"pair_zero_{copy}") for copy in range(COPIES["pair"])]
+    step = [measure.require(values, f"pair_step_{copy}") for copy in range(COPIES["pair"])]
     offsets = measure.pair_offset(zero, step, PAIR_STEP)
     gm = float(np.mean(np.abs(np.asarray(step) - np.asarray(zero)))) / PAIR_STEP
     return {
@@ -279,6 +304,25 @@ def mismatch_figures(values):
         "dac_unit_sigma_pct": spread_checked("dac unit", unit, COPY_LIMIT_PCT),
         "offset_sigma_mv": 1e3 * measure.sigma(offsets),
     }, gm
+
+
+def whole_figures(corner, values, offset_mv):
+    """code of the trim search, checked against its own trials, and the four outputs at each frozen code"""
+    code = int(measure.require(values, "code"))
+    decided = sum(1 << bit for bit in range(startcal.BITS)
+                  if 1e3 * measure.require(values, f"margin_{bit}") < offset_mv)
+    if code != decided:
+        raise ModelError(f"the whole part's code {code} does not follow from its trials ({decided})")
+    frozen = {}
+    for fixed in (code,) + UNTRIMMED_CODES:
+        supply = measure.require(values, f"frozen_{fixed}_vdd")
+        if abs(supply - corner.vdd) > 0.02 * corner.vdd:
+            raise ModelError(f"supply at {supply} V at the frozen code {fixed}")
+        currents = [measure.require(values, f"frozen_{fixed}_i{out}") for out in range(1, 5)]
+        if min(currents) <= 0:
+            raise ModelError(f"an output carries no current at the frozen code {fixed}")
+        frozen[fixed] = currents
+    return code, frozen
 
 
 def comparator_deck(corner):
@@ -325,44 +369,48 @@ def main():
     comparator = run_deck(corner, "comparator", comparator_deck(corner))
     figures["offset_mean_mv"] = measure.require(comparator, "offset_mv")
     provisional = dict(figures, offset_sigma_mv=1.0, replica_sigma_pct=1.0, fold_sigma_pct=1.0,
-                       dac_unit_sigma_pct=1.0, decision_noise_mv=0.0, noise_pa={"none": 0.0})
+                       dac_unit_sigma_pct=1.0, decision_noise_mv=0.0, noise_pa={"none": 0.0},
+                       **{name: 1.0 for name in startcal.SCALARS if name.startswith("hold_")})
     code_model = startcal.calibrate(startcal.check_figures(provisional))["code"]
 
     # noise at that code
-    noise = run_deck(corner, "noise", deck(corner, "noise at the model's code", "noise.sp", {"code": gray_index(code_model)},
+    # noise at that code, then the hold state over temperature
+    noise = run_deck(corner, "noise", deck(corner, "noise at the model's code, hold state over temperature", "noise.sp",
+                                           {"code": gray_index(code_model), "code_top": gray_index(startcal.CODES - 1)},
                                            levels=levels, netlist=copies + [f".include {DECKS / 'analog.inc'}"]))
     if measure.require(noise, "search_points") != 1:
         raise ModelError("the operating point at the model's code failed")
     blocks, noise_total = measure.noise_blocks((corner.folder / "output_noise.txt").read_text(),
                                                measure.core_roles(corner.netlist_text))
     figures["noise_pa"] = blocks
+    figures.update(hold_figures(corner, {code: measure.read_columns(corner.folder / f"hold_code{code}.txt")
+                                         for code in (0, startcal.CODES - 1)}))
 
     # mismatch under the model's own statistical header
     header = corner.folder / "statistical.spice"
     header.write_text(measure.statistical_header(corner.header_text, STATISTICAL_SEED))
-    counts = {"core_copies": CORE_COPIES, "fold_copies": FOLD_COPIES, "unit_copies": UNIT_COPIES,
-              "pair_copies": PAIR_COPIES, "pair_step": PAIR_STEP, "code": gray_index(code_model)}
-    spreads, pair_gm = mismatch_figures(run_deck(corner, "mismatch", deck(
-        corner, "mismatch of the replica, outputs, fold, dac units and comparator pair", "mismatch.sp", counts,
-        header=header, levels=levels,
-        netlist=copies + [f".include {DECKS / 'analog.inc'}"] + copy_instances(corner, swept["master"][code_model])
-        + copy_nodesets(measure.parse_values((corner.folder / "search_nodes.txt").read_text())))))
+    path_nodes = measure.parse_values((corner.folder / "search_nodes.txt").read_text())
+    # the cores in a deck of their own: solved in one matrix with the other copies, the shared gate
+    # lines took the sparse solver's fill-in from 2 s to 40 s at tt
+    values = {}
+    for name, groups in (("mismatch_core", ("core",)), ("mismatch", ("fold", "unit", "pair"))):
+        counts = {f"{group}_copies": COPIES[group] if group in groups else 0 for group in COPIES}
+        values.update(run_deck(corner, name, deck(
+            corner, "mismatch of the " + ", ".join(groups) + " copies", "mismatch.sp",
+            dict(counts, pair_step=PAIR_STEP, code=gray_index(code_model)), header=header, levels=levels,
+            netlist=copies + [f".include {DECKS / 'analog.inc'}"] + copy_instances(corner, swept["master"][code_model], counts)
+            + copy_nodesets(path_nodes, counts))))
+    spreads, pair_gm = mismatch_figures(values)
     figures.update(spreads)
     figures["decision_noise_mv"] = decision_noise_mv(corner, measure.require(noise, "decision_noise_v"), pair_gm)
     (corner.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
 
-    # the whole ip's own calibration, with its comparator and logic
-    calibration = run_deck(corner, "calibration", deck(
-        corner, "whole ip calibration to just past DONE", "calibration.sp", {"stop": CALIBRATION_STOP},
-        levels=("startcal", "startcal_analog", "refloop"),
-        netlist=[spice.expand_includes(ROOT / "benches/powerup.inc")]))
-    if measure.require(calibration, "calibration_stop") < CALIBRATION_STOP * (1 - 1e-6):
-        raise ModelError("the calibration transient stopped short")
-    done_time = measure.require(calibration, "done_time")
-    if not 0 < done_time < CALIBRATION_STOP - 2e-6:
-        raise ModelError(f"DONE rose at {done_time * 1e6:.2f} us, too late to read the outputs after it")
-    code_transistors = int(measure.require(calibration, "code"))
-    out_transistors = float(np.mean([measure.require(calibration, f"calibrated_{out}") for out in range(1, 5)]))
+    # the whole analog part at dc, which the model is not built from
+    whole = run_deck(corner, "whole", deck(
+        corner, "whole analog part at dc: trim search at the comparator's offset, outputs at fixed codes",
+        "whole.sp", {"offset": 1e-3 * figures["offset_mean_mv"]}, levels=("startcal_analog", "refloop")))
+    code_transistors, frozen = whole_figures(corner, whole, figures["offset_mean_mv"])
+    out_transistors = float(np.mean(frozen[code_transistors]))
 
     checked = startcal.check_figures(figures)
     result = startcal.summary(checked, DRAWS, MODEL_SEED)
@@ -371,8 +419,8 @@ def main():
     if abs(result["noise_pa"] - noise_total) > 1e-3 * noise_total:
         raise ModelError(f"block noise adds to {result['noise_pa']:.4f} pA/rtHz, .noise gave {noise_total:.4f}")
 
-    held = swept["outputs"].mean(axis=0)
-    untrimmed = max(abs(startcal.untrimmed_output(checked, code) - held[code]) / held[code] for code in UNTRIMMED_CODES)
+    untrimmed = max(abs(startcal.untrimmed_output(checked, code) - np.mean(frozen[code])) / np.mean(frozen[code])
+                    for code in UNTRIMMED_CODES)
     i_out_model = result["i_out_model_ua"] * 1e-6
     figures_out = {
         "agreement_pct": 100 * abs(i_out_model - out_transistors) / out_transistors,
@@ -381,14 +429,13 @@ def main():
         "untrimmed_pct": 100 * untrimmed,
         "error_3sigma_pct": result["error_3sigma_pct"],
         "error_3sigma_calibration_pct": result["error_3sigma_calibration_pct"],
-        "drift_cold_pct": result["drift_cold_pct"],
-        "drift_hot_pct": result["drift_hot_pct"],
+        **{f"{kind}_{end}_pct": result[f"{kind}_{end}_pct"] for kind in ("drift", "circuit_drift")
+           for end in startcal.TEMPERATURES},
         "error_before_pct": result["error_before_pct"],
         "error_after_pct": result["error_after_pct"],
         "code_model": result["code_model"],
         "code_transistors": code_transistors,
         "code_untrimmed": result["untrimmed_code"],
-        "done_us": 1e6 * done_time,
         "i_out_model_ua": result["i_out_model_ua"],
         "i_out_transistors_ua": 1e6 * out_transistors,
         "i_r_model_ua": result["i_r_model_ua"],
@@ -400,8 +447,8 @@ def main():
         "master_copy_ratio": checked["master_copy_ratio"],
         "dac_copy_ratio": checked["dac_copy_ratio"],
         "lsb_divider": constants["lsb_divider"],
-        "replica_ratio": checked["replica_ratio"],
-        "output_ratio": checked["output_ratio"],
+        "replica_ratio_code": float(checked["replica_ratio"][result["code_model"]]),
+        "output_ratio_code": float(checked["output_ratio"][result["code_model"]]),
         "fold_ratio": checked["fold_ratio"],
         "half_lsb": checked["half_fraction"] / (result["lsb_pct"] / 100),
         "offset_mean_mv": checked["offset_mean_mv"],
@@ -415,7 +462,7 @@ def main():
     }
     for code in UNTRIMMED_CODES:
         figures_out[f"untrimmed{code}_model_ua"] = 1e6 * startcal.untrimmed_output(checked, code)
-        figures_out[f"untrimmed{code}_transistors_ua"] = 1e6 * held[code]
+        figures_out[f"untrimmed{code}_transistors_ua"] = 1e6 * float(np.mean(frozen[code]))
     for block, value in sorted(blocks.items()):
         figures_out[f"noise_{block}_pa"] = value
     figures_out["runtime_s"] = time.monotonic() - started

@@ -12,9 +12,11 @@ SPREAD_LOW = 0.8
 SPREAD_HIGH = 1.25
 THREE_SIGMA_SHARE = 99.73
 
-# the temperature range; the code is frozen where the part was calibrated and read at both ends
-TEMP_COLD = -40.0
-TEMP_HOT = 85.0
+# the code is frozen where the part was calibrated and read at each of these temperatures; room
+# temperature is among them because the composite set resistor bows above both ends
+TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 85.0}
+TEMP_COLD = TEMPERATURES["cold"]
+TEMP_HOT = TEMPERATURES["hot"]
 
 SCALARS = (
     "vref",
@@ -26,8 +28,6 @@ SCALARS = (
     "master_copy_ratio",
     "dac_copy",
     "dac_copy_ratio",
-    "replica_ratio",
-    "output_ratio",
     "fold_ratio",
     "half_fraction",
     "offset_mean_mv",
@@ -39,19 +39,35 @@ SCALARS = (
     "temp_cal",
     "r_ppd_cal_ohm",
     "r_ppd_cold_ohm",
+    "r_ppd_room_ohm",
     "r_ppd_hot_ohm",
     "r_high_cal_ohm",
     "r_high_cold_ohm",
+    "r_high_room_ohm",
     "r_high_hot_ohm",
     "rppd_sheet_sigma_pct",
     "rhigh_sheet_sigma_pct",
+    "hold_code0_cal_a",
+    "hold_code0_cold_a",
+    "hold_code0_room_a",
+    "hold_code0_hot_a",
+    "hold_code127_cal_a",
+    "hold_code127_cold_a",
+    "hold_code127_room_a",
+    "hold_code127_hot_a",
 )
 SPREADS = ("offset_sigma_mv", "replica_sigma_pct", "fold_sigma_pct", "dac_unit_sigma_pct")
 POSITIVE = ("vref", "rext", "rspread", "r_set_ohm", "r_set_typical_ohm", "master_copy_ratio", "dac_copy",
-            "dac_copy_ratio", "replica_ratio", "output_ratio", "fold_ratio", "half_fraction", "r_ppd_cal_ohm",
-            "r_ppd_cold_ohm", "r_ppd_hot_ohm", "rppd_sheet_sigma_pct")
-NOT_NEGATIVE = ("decision_noise_mv", "r_high_cal_ohm", "r_high_cold_ohm", "r_high_hot_ohm", "rhigh_sheet_sigma_pct")
-TABLES = ("dac_gain",)
+            "dac_copy_ratio", "fold_ratio", "half_fraction", "r_ppd_cal_ohm", "r_ppd_cold_ohm", "r_ppd_room_ohm",
+            "r_ppd_hot_ohm", "rppd_sheet_sigma_pct", "hold_code0_cal_a", "hold_code0_cold_a", "hold_code0_room_a",
+            "hold_code0_hot_a", "hold_code127_cal_a", "hold_code127_cold_a", "hold_code127_room_a",
+            "hold_code127_hot_a")
+NOT_NEGATIVE = ("decision_noise_mv", "r_high_cal_ohm", "r_high_cold_ohm", "r_high_room_ohm", "r_high_hot_ohm",
+                "rhigh_sheet_sigma_pct")
+# per code: the dac's gain, and the replica and an output against the master, since the master and
+# an output carry their currents through different paths
+TABLES = ("dac_gain", "replica_ratio", "output_ratio")
+POSITIVE_TABLES = ("replica_ratio", "output_ratio")
 
 
 class ModelError(ValueError):
@@ -92,6 +108,9 @@ def check_figures(figures):
         if not isinstance(table, (list, tuple, np.ndarray)) or len(table) != CODES:
             raise ModelError(f"block figure {name} must hold {CODES} codes")
         checked[name] = np.array([_number(f"{name}[{code}]", value) for code, value in enumerate(table)])
+    for name in POSITIVE_TABLES:
+        if checked[name].min() <= 0:
+            raise ModelError(f"block figure {name} must be positive at every code")
     if bit_weights(checked["dac_gain"]).min() <= 0:
         raise ModelError("block figure dac_gain has a bit that adds no current")
 
@@ -153,12 +172,12 @@ def code_bits(codes):
 # replica, fold and comparator
 
 def replica_current(i_master, replica_ratio):
-    """I_repl = k_rm I_master"""
+    """I_repl(c) = k_rm(c) I_master(c)"""
     return replica_ratio * i_master
 
 
 def output_current(i_master, output_ratio):
-    """I_out = k_om I_master, the master read during the search and the output after DONE"""
+    """I_out(c) = k_om(c) I_master(c), the master read during the search and the output after DONE"""
     return output_ratio * i_master
 
 
@@ -202,16 +221,38 @@ def noise_rss(block_noise):
     return math.sqrt(sum(value**2 for value in block_noise.values()))
 
 
-# temperature drift of the set resistor with the code frozen
+# temperature drift with the code frozen
+
+def read_ends(figures):
+    """the temperatures read besides the calibration temperature itself"""
+    return [end for end, temp in TEMPERATURES.items() if temp != figures["temp_cal"]]
+
 
 def set_resistance_at(figures, end, relative_high=1.0):
     """R_set(T) = R_ppd(T) + x_h R_high(T), x_h the rhigh sheet against the rppd sheet"""
     return figures[f"r_ppd_{end}_ohm"] + relative_high * figures[f"r_high_{end}_ohm"]
 
 
-def drift_factor(figures, end, relative_high=1.0):
-    """I(T_read) / I(T_cal) = R_set(T_cal) / R_set(T_read)"""
+def resistor_drift(figures, end, relative_high=1.0):
+    """R_set(T_cal) / R_set(T_read)"""
     return set_resistance_at(figures, "cal", relative_high) / set_resistance_at(figures, end, relative_high)
+
+
+def held_output(figures, end, code):
+    """I_out(c, T) = I_0(T) + (I_127(T) - I_0(T)) c / 127, the dac linear in code"""
+    low = figures[f"hold_code0_{end}_a"]
+    high = figures[f"hold_code127_{end}_a"]
+    return low + (high - low) * np.asarray(code) / (CODES - 1)
+
+
+def circuit_drift(figures, end, code):
+    """the circuit's own share of the output's drift: the set resistor's drift divided out"""
+    return held_output(figures, end, code) / held_output(figures, "cal", code) / resistor_drift(figures, end)
+
+
+def drift_factor(figures, end, code, relative_high=1.0):
+    """I(T_read) / I(T_cal) = C(c, T) R_set(T_cal) / R_set(T_read)"""
+    return circuit_drift(figures, end, code) * resistor_drift(figures, end, relative_high)
 
 
 def relative_sheet_sigma(figures):
@@ -245,12 +286,12 @@ def calibrate(figures, rspread=None, typical=False):
     replica = replica_current(master, figures["replica_ratio"])
     v_rext = rext_voltage(fold_current(replica, i_r, figures["fold_ratio"], figures["half_fraction"]), figures["rext"])
     code = int(sar_search(v_rext, comparator_threshold(figures["vref"], figures["offset_mean_mv"]))[0])
-    return {"code": code, "i_r": i_r, "i_out": output_current(master[code], figures["output_ratio"])}
+    return {"code": code, "i_r": i_r, "i_out": output_current(master[code], figures["output_ratio"][code])}
 
 
 def untrimmed_output(figures, code, rspread=None, typical=False):
     master = master_by_code(figures, reference_at(figures, rspread, typical))
-    return output_current(master[code], figures["output_ratio"])
+    return output_current(master[code], figures["output_ratio"][code])
 
 
 def spread_grid(points=451):
@@ -278,7 +319,7 @@ def error_after_trim(figures):
 # mismatch, decision noise and temperature
 
 def monte_carlo(figures, draws=20000, seed=7):
-    """calibrated error of every output, read where it was calibrated and at both ends of the range:
+    """calibrated error of every output, read where it was calibrated and at the other temperatures:
     resistor spread uniform, mismatch, decision noise and the relative sheet of rhigh gaussian"""
     if draws < 1:
         raise ModelError("monte carlo needs at least one draw")
@@ -309,8 +350,8 @@ def monte_carlo(figures, draws=20000, seed=7):
     code = sar_search(v_rext, comparator_threshold(figures["vref"], offset[:, None] + noise))
 
     master_found = master[np.arange(draws), code]
-    outputs = output_current(master_found, figures["output_ratio"])[:, None] * (1 + output_error)
-    reads = [outputs] + [outputs * drift_factor(figures, end, relative_high)[:, None] for end in ("cold", "hot")]
+    outputs = output_current(master_found, figures["output_ratio"][code])[:, None] * (1 + output_error)
+    reads = [outputs] + [outputs * drift_factor(figures, end, code, relative_high)[:, None] for end in read_ends(figures)]
     return error_pct(np.stack(reads, axis=2), target_current(figures)), code
 
 
@@ -331,7 +372,10 @@ def summary(figures, draws=20000, seed=7):
     nominal = calibrate(figures)
     errors, _ = monte_carlo(figures, draws, seed)
     before, untrimmed_code = error_before_trim(figures)
-    drift = [100 * (drift_factor(figures, end) - 1) for end in ("cold", "hot")]
+    drift = {}
+    for end in TEMPERATURES:
+        drift[f"drift_{end}_pct"] = 100 * (float(drift_factor(figures, end, nominal["code"])) - 1)
+        drift[f"circuit_drift_{end}_pct"] = 100 * (float(circuit_drift(figures, end, nominal["code"])) - 1)
     return {
         "code_model": nominal["code"],
         "i_out_model_ua": 1e6 * nominal["i_out"],
@@ -340,8 +384,7 @@ def summary(figures, draws=20000, seed=7):
         "yield_pct": yield_pct(errors),
         "error_3sigma_pct": error_3sigma_pct(errors),
         "error_3sigma_calibration_pct": error_3sigma_pct(errors[:, :, 0]),
-        "drift_cold_pct": drift[0],
-        "drift_hot_pct": drift[1],
+        **drift,
         "error_before_pct": before,
         "untrimmed_code": untrimmed_code,
         "error_after_pct": error_after_trim(figures),

@@ -136,17 +136,30 @@ def test_copy_ratios_move_the_code(checked):
     checked["master_copy_ratio"] = 1.01
     assert startcal.calibrate(checked)["code"] < 51
     checked["master_copy_ratio"] = 1.0
-    checked["output_ratio"] = 1.01
+    checked["output_ratio"] = np.full(128, 1.01)
     result = startcal.calibrate(checked)
     assert result["code"] == 51
     assert startcal.error_pct(result["i_out"], 100e-6) > 0.9
+    # a replica that reads high trims the outputs low
+    checked["output_ratio"] = np.ones(128)
+    checked["replica_ratio"] = np.full(128, 1.02)
+    assert startcal.calibrate(checked)["code"] < 51
+
+
+def test_ratios_are_read_at_the_code_in_use(checked):
+    ratio = np.ones(128)
+    ratio[51] = 1.01
+    checked["output_ratio"] = ratio
+    i_r = 0.6 / (260 * 59 / 2)
+    assert startcal.calibrate(checked)["i_out"] == pytest.approx(1.01 * i_r * (1 + 51 / 182))
+    assert startcal.untrimmed_output(checked, 50) == pytest.approx(i_r * (1 + 50 / 182))
 
 
 def test_untrimmed_output(checked):
     i_r = 0.6 / (260 * 59 / 2)
-    checked["output_ratio"] = 0.99
+    checked["output_ratio"] = np.full(128, 0.99)
     assert startcal.untrimmed_output(checked, 127) == pytest.approx(0.99 * i_r * (1 + 127 / 182))
-    checked["output_ratio"] = 1.0
+    checked["output_ratio"] = np.ones(128)
     assert startcal.untrimmed_output(checked, 0) == pytest.approx(i_r)
     assert startcal.untrimmed_output(checked, 127) == pytest.approx(i_r * (1 + 127 / 182))
     assert startcal.untrimmed_output(checked, 64, rspread=1.25) == pytest.approx(i_r / 1.25 * (1 + 64 / 182))
@@ -175,15 +188,59 @@ def test_error_after_trim(checked):
 
 # mismatch
 
-def test_drift_factor():
-    drifting = {"r_ppd_cal_ohm": 7000.0, "r_ppd_cold_ohm": 6930.0, "r_ppd_hot_ohm": 7080.0,
-                "r_high_cal_ohm": 500.0, "r_high_cold_ohm": 570.0, "r_high_hot_ohm": 420.0}
-    assert startcal.drift_factor(drifting, "cold") == pytest.approx(7500 / 7500)
-    assert startcal.drift_factor(drifting, "hot") == pytest.approx(7500 / 7500)
-    assert startcal.drift_factor(drifting, "cold", 0.0) == pytest.approx(7000 / 6930)
-    assert startcal.drift_factor(drifting, "hot", 0.0) == pytest.approx(7000 / 7080)
-    assert startcal.drift_factor(drifting, "hot", 2.0) == pytest.approx(8000 / 7920)
-    assert startcal.drift_factor(drifting, "cold", 2.0) == pytest.approx(8000 / 8070)
+def drifting(checked, resistor, circuit=(1.0, 1.0, 1.0, 1.0)):
+    """figures whose set resistor and outputs move with temperature: the output follows the resistor,
+    and the circuit adds its own factor, the first at code 0 and the second at code 127, for cold then hot"""
+    figures = dict(checked)
+    for end, (ppd, high) in resistor.items():
+        figures[f"r_ppd_{end}_ohm"] = ppd
+        figures[f"r_high_{end}_ohm"] = high
+    full_cal = resistor["cal"][0] + resistor["cal"][1]
+    low, high = checked["hold_code0_cal_a"], checked["hold_code127_cal_a"]
+    own = {"cal": (1.0, 1.0), "room": (1.0, 1.0), "cold": circuit[0:2], "hot": circuit[2:4]}
+    for end, (ppd, rhigh) in resistor.items():
+        follow = full_cal / (ppd + rhigh)
+        figures[f"hold_code0_{end}_a"] = low * follow * own[end][0]
+        figures[f"hold_code127_{end}_a"] = high * follow * own[end][1]
+    return figures
+
+
+RESISTOR = {"cal": (7000.0, 500.0), "room": (7000.0, 500.0), "cold": (6930.0, 570.0), "hot": (7080.0, 420.0)}
+
+
+def test_resistor_drift(checked):
+    figures = drifting(checked, RESISTOR)
+    assert startcal.resistor_drift(figures, "cold") == pytest.approx(7500 / 7500)
+    assert startcal.resistor_drift(figures, "hot") == pytest.approx(7500 / 7500)
+    assert startcal.resistor_drift(figures, "cold", 0.0) == pytest.approx(7000 / 6930)
+    assert startcal.resistor_drift(figures, "hot", 0.0) == pytest.approx(7000 / 7080)
+    assert startcal.resistor_drift(figures, "hot", 2.0) == pytest.approx(8000 / 7920)
+    assert startcal.resistor_drift(figures, "cold", 2.0) == pytest.approx(8000 / 8070)
+
+
+def test_circuit_drift_by_code(checked):
+    # the reference part drifts +0.1% cold, the dac part +0.4%: the output's share grows with the code
+    low = 1.001
+    dac = 127 / 182
+    high = (1.001 + 1.004 * dac) / (1 + dac)
+    figures = drifting(checked, {end: (7670.0, 0.0) for end in ("cal", "room", "cold", "hot")}, (low, high, 1, 1))
+    assert startcal.circuit_drift(figures, "cold", 0) == pytest.approx(1.001)
+    assert startcal.circuit_drift(figures, "cold", 127) == pytest.approx(high)
+    middle = startcal.circuit_drift(figures, "cold", 64)
+    assert (1.001 + 1.004 * 64 / 182) / (1 + 64 / 182) == pytest.approx(middle, rel=1e-4)
+    assert startcal.circuit_drift(figures, "hot", 64) == pytest.approx(1.0)
+    assert startcal.circuit_drift(figures, "room", 64) == pytest.approx(1.0)
+    assert startcal.drift_factor(figures, "cold", 64) == pytest.approx(middle)
+    # the resistor's own drift is divided out, so a drifting resistor leaves the circuit's share alone
+    both = drifting(checked, RESISTOR, (low, high, 1, 1))
+    assert startcal.circuit_drift(both, "cold", 64) == pytest.approx(middle)
+    assert startcal.drift_factor(both, "cold", 64, 0.0) == pytest.approx(middle * 7000 / 6930)
+
+
+def test_read_ends(checked):
+    assert startcal.read_ends(checked) == ["cold", "hot"]
+    assert startcal.read_ends(dict(checked, temp_cal=-40.0)) == ["room", "hot"]
+    assert startcal.read_ends(dict(checked, temp_cal=85.0)) == ["cold", "room"]
 
 
 def test_relative_sheet_sigma(checked):
@@ -195,19 +252,36 @@ def test_drift_widens_the_error_over_temperature(checked):
     assert np.array_equal(flat[:, :, 1], flat[:, :, 0])
     assert np.array_equal(flat[:, :, 2], flat[:, :, 0])
     # rppd alone at its own temperature coefficient
-    warm = dict(checked, r_ppd_cold_ohm=7670 * (1 - 67 * 170e-6), r_ppd_hot_ohm=7670 * (1 + 58 * 170e-6))
+    warm = drifting(checked, {"cal": (7670.0, 0.0), "room": (7670.0, 0.0), "cold": (7670 * (1 - 67 * 170e-6), 0.0),
+                              "hot": (7670 * (1 + 58 * 170e-6), 0.0)})
     errors, _ = startcal.monte_carlo(warm, 4000, 7)
     assert errors[:, :, 1].mean() == pytest.approx(flat[:, :, 0].mean() + 100 * 67 * 170e-6, abs=0.02)
     assert errors[:, :, 2].mean() == pytest.approx(flat[:, :, 0].mean() - 100 * 58 * 170e-6, abs=0.02)
     assert startcal.error_3sigma_pct(errors) > startcal.error_3sigma_pct(flat) + 0.5
+    # the circuit's own drift with an ideal resistor
+    own, _ = startcal.monte_carlo(drifting(checked, {end: (7670.0, 0.0) for end in ("cal", "room", "cold", "hot")},
+                                           (1.0, 1.0, 1.004, 1.004)), 4000, 7)
+    assert own[:, :, 2].mean() == pytest.approx(flat[:, :, 0].mean() + 0.4, abs=0.02)
+    assert np.array_equal(own[:, :, 1], flat[:, :, 1])
     # a cancelled first-order coefficient spreads with the rhigh sheet
-    cancel = dict(checked, r_ppd_cal_ohm=7100.0, r_ppd_cold_ohm=7100 * (1 - 67 * 170e-6),
-                  r_ppd_hot_ohm=7100 * (1 + 58 * 170e-6), r_high_cal_ohm=570.0,
-                  r_high_cold_ohm=570 + 7100 * 67 * 170e-6, r_high_hot_ohm=570 - 7100 * 58 * 170e-6)
+    cancel = drifting(checked, {"cal": (7100.0, 570.0), "room": (7100.0, 570.0),
+                                "cold": (7100 * (1 - 67 * 170e-6), 570 + 7100 * 67 * 170e-6),
+                                "hot": (7100 * (1 + 58 * 170e-6), 570 - 7100 * 58 * 170e-6)})
     narrow, _ = startcal.monte_carlo(cancel, 4000, 7)
     wide, _ = startcal.monte_carlo(dict(cancel, rhigh_sheet_sigma_pct=30.0), 4000, 7)
     assert np.abs(narrow[:, :, 1] - narrow[:, :, 0]).max() > 0.05
     assert np.abs(wide[:, :, 1] - wide[:, :, 0]).max() > np.abs(narrow[:, :, 1] - narrow[:, :, 0]).max()
+
+
+def test_cold_calibration_reads_room_temperature(checked):
+    # calibrated at -40 C, the part is read at 27 and 85 C, where the room reading moves most
+    figures = drifting(dict(checked, temp_cal=-40.0),
+                       {"cal": (7670.0, 0.0), "cold": (7670.0, 0.0), "room": (7670 * 0.997, 0.0),
+                        "hot": (7670 * 0.999, 0.0)})
+    errors, _ = startcal.monte_carlo(figures, 2000, 7)
+    assert errors.shape == (2000, 4, 3)
+    assert errors[:, :, 1].mean() - errors[:, :, 0].mean() == pytest.approx(100 * (1 / 0.997 - 1), abs=0.01)
+    assert errors[:, :, 2].mean() - errors[:, :, 0].mean() == pytest.approx(100 * (1 / 0.999 - 1), abs=0.01)
 
 
 def test_yield_needs_every_output():
@@ -246,6 +320,7 @@ def test_monte_carlo_uses_every_spread(checked):
 def test_summary(ideal):
     result = startcal.summary(ideal, 2000, 5)
     assert result["code_model"] == 51
+    assert result["drift_cold_pct"] == pytest.approx(0.0) and result["circuit_drift_hot_pct"] == pytest.approx(0.0)
     assert result["noise_pa"] == pytest.approx(5.0)
     assert result["yield_pct"] > 99
     assert result["error_3sigma_pct"] < 3
@@ -284,8 +359,10 @@ def test_garbled_tables_fail(ideal):
     noise = copy.deepcopy(ideal)
     noise["noise_pa"] = {"dac": "4 pA"}
     ratio = copy.deepcopy(ideal)
-    ratio["output_ratio"] = -1.0
-    for figures in (short, flat, text, noise, ratio):
+    ratio["output_ratio"] = 1.0
+    negative = copy.deepcopy(ideal)
+    negative["replica_ratio"][40] = -1.0
+    for figures in (short, flat, text, noise, ratio, negative):
         with pytest.raises(ModelError):
             startcal.check_figures(figures)
 

@@ -41,8 +41,8 @@ def test_sweep_figures_known_answer():
     figures = bench.sweep_figures(CORNER, CONSTANTS, search, hold)["figures"]
     assert figures["fold_ratio"] == pytest.approx(1.01)
     assert figures["half_fraction"] == pytest.approx(0.003)
-    assert figures["output_ratio"] == pytest.approx(0.999)
-    assert figures["replica_ratio"] == pytest.approx(1.0)
+    assert figures["output_ratio"] == pytest.approx([0.999] * 128)
+    assert figures["replica_ratio"] == pytest.approx([1.0] * 128)
     assert figures["master_copy_ratio"] == pytest.approx(1.0)
     assert figures["dac_gain"][64] == pytest.approx(64 / 28)
     assert figures["ota_offset_mv"] == pytest.approx(0.0, abs=1e-9)
@@ -136,11 +136,12 @@ def test_resistor_figures(tmp_path):
                                                       ("res_wcs", 1700, 286.0))))
     corner = SimpleNamespace(header_text=f".lib {kit} res_wcs\n", rspread=1.25, temp=-40.0)
     values = {"full_cal": 8000.0, "ppd_cal": 7500.0, "full_cold": 8000.0, "ppd_cold": 7450.0,
-              "full_hot": 8010.0, "ppd_hot": 7600.0}
+              "full_hot": 8010.0, "ppd_hot": 7600.0, "full_room": 8020.0, "ppd_room": 7530.0}
     figures = bench.resistor_figures(corner, values)
     assert figures["r_high_cal_ohm"] == pytest.approx(500.0)
     assert figures["r_high_cold_ohm"] == pytest.approx(550.0)
     assert figures["r_high_hot_ohm"] == pytest.approx(410.0)
+    assert figures["r_high_room_ohm"] == pytest.approx(490.0)
     assert figures["r_set_ohm"] == pytest.approx(8000.0)
     assert figures["r_set_typical_ohm"] == pytest.approx((7500 * 260 / 286 + 500 * 1360 / 1700) / 1.25)
     assert figures["temp_cal"] == -40.0
@@ -148,3 +149,80 @@ def test_resistor_figures(tmp_path):
         bench.resistor_figures(corner, dict(values, ppd_hot=8100.0))
     with pytest.raises(ModelError):
         bench.resistor_figures(corner, {name: value for name, value in values.items() if name != "full_cold"})
+
+
+def test_sweep_figures_keep_the_ratios_by_code():
+    search, hold = tables()
+    ramp = 1 + 0.004 * (np.arange(128) / 127 - 0.5)
+    hold.update({f"i(vout{out})": hold[f"i(vout{out})"] * ramp for out in range(1, 5)})
+    figures = bench.sweep_figures(CORNER, CONSTANTS, search, hold)["figures"]
+    assert figures["output_ratio"][0] == pytest.approx(0.999 * 0.998)
+    assert figures["output_ratio"][127] == pytest.approx(0.999 * 1.002)
+    # a ratio far from one is a point gone astray
+    hold["i(vout2)"] = hold["i(vout2)"].copy()
+    hold["i(vout2)"][70] *= 1.5
+    with pytest.raises(ModelError, match="output ratio"):
+        bench.sweep_figures(CORNER, CONSTANTS, search, hold)
+
+
+def hold_table(scale=1.0, vdd=1.2):
+    temps = np.arange(85.0, -41.0, -1.0)
+    current = -scale * 100e-6 * (1 + 1e-5 * (temps - 27))
+    table = {"temp-sweep": temps, "v(vdd)": np.full(temps.size, vdd)}
+    table.update({f"i(vout{out})": current for out in range(1, 5)})
+    return table
+
+
+def test_hold_figures():
+    figures = bench.hold_figures(CORNER, {0: hold_table(0.78), 127: hold_table(1.33)})
+    assert figures["hold_code0_cal_a"] == pytest.approx(78e-6)
+    assert figures["hold_code0_room_a"] == pytest.approx(78e-6)
+    assert figures["hold_code127_cold_a"] == pytest.approx(133e-6 * (1 - 67e-5))
+    assert figures["hold_code127_hot_a"] == pytest.approx(133e-6 * (1 + 58e-5))
+    cold = SimpleNamespace(**dict(vars(CORNER), temp=-40.0))
+    assert bench.hold_figures(cold, {0: hold_table()})["hold_code0_cal_a"] == pytest.approx(100e-6 * (1 - 67e-5))
+
+
+def test_hold_figures_reject_a_garbled_sweep():
+    short = {name: values[:60] for name, values in hold_table().items()}
+    reversed_sweep = {name: values[::-1] for name, values in hold_table().items()}
+    dead = hold_table()
+    dead["i(vout3)"] = np.zeros(126)
+    for table in (short, reversed_sweep, dead, hold_table(vdd=0.9)):
+        with pytest.raises(ModelError):
+            bench.hold_figures(CORNER, {0: table})
+    with pytest.raises(ModelError):
+        bench.hold_figures(CORNER, {0: {"v(vdd)": np.full(126, 1.2)}})
+
+
+def whole_values(code=50, offset_mv=0.0, margins=None):
+    values = {"code": float(code)}
+    for bit in range(7):
+        values[f"margin_{bit}"] = (margins or {}).get(bit, 1e-3 * offset_mv + (-2e-3 if code >> bit & 1 else 2e-3))
+    for fixed in (code, 0, 64, 127):
+        values[f"frozen_{fixed}_vdd"] = 1.2
+        values.update({f"frozen_{fixed}_i{out}": 78e-6 * (1 + fixed / 182) for out in range(1, 5)})
+    return values
+
+
+def test_whole_figures():
+    code, frozen = bench.whole_figures(CORNER, whole_values(50), 0.0)
+    assert code == 50
+    assert frozen[127] == pytest.approx([78e-6 * (1 + 127 / 182)] * 4)
+    assert set(frozen) == {50, 0, 64, 127}
+    # a bit decided against the offset, not against zero
+    values = whole_values(51, 1.0, {0: 0.5e-3})
+    assert bench.whole_figures(CORNER, values, 1.0)[0] == 51
+    with pytest.raises(ModelError, match="does not follow"):
+        bench.whole_figures(CORNER, values, 0.0)
+
+
+def test_whole_figures_reject_garbled_values():
+    values = whole_values(50)
+    del values["frozen_64_i2"]
+    with pytest.raises(ModelError, match="frozen_64_i2"):
+        bench.whole_figures(CORNER, values, 0.0)
+    with pytest.raises(ModelError, match="supply"):
+        bench.whole_figures(CORNER, dict(whole_values(50), frozen_0_vdd=1.0), 0.0)
+    with pytest.raises(ModelError, match="no current"):
+        bench.whole_figures(CORNER, dict(whole_values(50), frozen_127_i4=0.0), 0.0)

@@ -1,3 +1,5 @@
+.csparam code_top = {code_top}
+
 * the pad as the board loads it
 rpad rext 0 {rext}
 cpad rext 0 {cpin}
@@ -29,4 +31,17 @@ alterparam replica_on=0
 reset
 noise v(n1) vrefsrc lin 1 100k 100k 1
 print all > output_noise.txt
+
+* still after DONE, the lowest and the highest code over the temperature range, from which the
+* drift of the reference part and of the dac part of the output follows at any code
+set wr_singlescale
+set wr_vecnames
+destroy all
+alter vcode dc = 0
+dc temp 85 -40 -1
+wrdata hold_code0.txt i(vout1) i(vout2) i(vout3) i(vout4) v(vdd)
+destroy all
+alter vcode dc = $&code_top
+dc temp 85 -40 -1
+wrdata hold_code127.txt i(vout1) i(vout2) i(vout3) i(vout4) v(vdd)
 .endc

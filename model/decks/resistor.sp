@@ -16,7 +16,7 @@ let ppd_cal = volts / -i(vppd)
 print full_cal
 print ppd_cal
 
-* at both ends of the range
+* at both ends of the range and between them
 option temp=-40
 op
 let full_cold = volts / -i(vfull)
@@ -29,4 +29,10 @@ let full_hot = volts / -i(vfull)
 let ppd_hot = volts / -i(vppd)
 print full_hot
 print ppd_hot
+option temp=27
+op
+let full_room = volts / -i(vfull)
+let ppd_room = volts / -i(vppd)
+print full_room
+print ppd_room
 .endc
