@@ -30,17 +30,17 @@ With the set resistor of rppd alone (2 by 59 um), the drift bench at tt found co
 
 ## Drift bench
 
-benches/drift.py is a command bench. For each direction it writes one deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST with benches/frozen.inc and benches/trim_search.inc, runs the DC trim search at one end of -40 to 85 C, and reads the four outputs at 0.6 V at the frozen code, first at the calibration temperature and then at the other end. It prints change_pct, the largest change of any output in either direction in % of VREF / REXT, with each direction's signed and unsigned figure and both codes.
+benches/drift.py is a command bench. It writes one deck from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, the level files and `benches/drift_search.sp`, which includes `benches/frozen.inc`. The deck runs the DC trim search at -40, 27 and 85 C, then freezes each code that it found (replica and fold off, as after DONE) and reads the four outputs at 0.6 V at all three temperatures. drift.py prints change_pct, the largest change of any output from a calibration temperature to either of the other two, in % of VREF / REXT, beside the six signed changes and the three codes.
 
-A plain deck cannot do this. `option temp` in a .control block does move the next analysis, but every `reset` restores the temperature of the deck's `.temp` line, and the trim search resets before each trial. The bench therefore writes a `.temp` line after the header, which a reset keeps, and changes the temperature with `option temp` only for the last reading, after the search.
+Every `reset` restores the temperature of the deck's own `.temp` line and reloads the circuit, so the deck never resets. It sets the code lines with `alter` on the sources of frozen.inc (vc0 to vc6, vdone, vrepl) and the temperature of an operating point with `option temp`. A trial whose code agrees at several temperatures is one DC sweep of the temperature from 85 to -40 C in 1 C steps, read at the points that it needs. Only the first point of a sweep is solved from scratch, and that point costs about as much as the whole sweep. A temperature whose code has parted from the others takes an operating point of its own. A resistor of 1000 ppm/K on a 1 mA source senses the temperature of every reading, and the bench fails when a trial or a reading lies more than 0.01 C from where it belongs. It also fails on ngspice errors, on a missing or garbled value, on a code that does not follow from its own trials' margins, on a sweep that stops short and on a supply off its value.
 
 A parameter that only a row's `at` sets is written by signoff as a `.param` line in the header. In a plain deck signoff repeats the corner's parameters at the end of the deck, after the level files, so that value replaces the default in refloop.spice. A command bench gets the value as SIGNOFF_RHSPREAD but includes refloop.spice after the header, so drift.py writes the `.param` line again after the level file. A bench that does not set rhspread takes the default of 1. model/bench.py includes refloop.spice in the same way, so it runs at rhspread 1.
 
-At fast_hot, ngspice warns of a singular matrix at the set resistor's inner nodes during source stepping and then completes the stepping. The bench does not treat that warning as a failure. It fails on ngspice errors, on a missing or garbled value, on a supply sweep that stops short and on readings at the wrong temperatures.
+At fast_hot, ngspice warns of a singular matrix at the set resistor's inner nodes during source stepping and then completes the stepping. The bench does not treat that warning as a failure.
 
 ## Results
 
-Every figure was simulated with `signoff sim signoff/startcal.toml drift` on the extracted core (the other blocks are transistor netlists). A change is positive when the output rises from the calibration temperature to the other end.
+The figures of this section and the two after it are from the first drift bench, which calibrated at one end of the range and read at the other. Every figure was simulated with `signoff sim signoff/startcal.toml drift` on the extracted core (the other blocks are transistor netlists). A change is positive when the output rises from the calibration temperature to the other end.
 
 | Corner | rppd sheet | rhigh sheet | rhspread | Code at -40 C | Code at 85 C | Calibrated cold, read hot | Calibrated hot, read cold | change_pct | Limit |
 |---|---|---|---|---|---|---|---|---|---|
@@ -94,6 +94,28 @@ With the master's drain held at VREF, the circuit's own drift at fast_hot fell f
 | drift_rhigh_low_cold | slow_cold | 0.6 | 0.538% |
 | drift_rhigh_high_hot | fast_hot | 1.6667 | 0.589% |
 
+## Calibration at room temperature
+
+The first bench calibrated only at the ends of the range. Calibrated at 27 C at tt and read at -40 and 85 C, the outputs moved by -0.12% and -0.23%, twice the end-to-end figure of 0.10%, because the composite resistor's second-order coefficient puts its value at room temperature away from both ends. The first-order cancellation at the typical sheets makes the ends equal, so an end-to-end reading sees little of the bow. The bench now calibrates at each of the three temperatures and judges the worst of the six changes, which every drift row reads as change_pct.
+
+`signoff sim signoff/startcal.toml drift --samples 0`, each row at its own corner and at-values, extracted core:
+
+| Row | Corner | rhspread | Codes at -40, 27, 85 C | Worst change | Direction | End to end | Limit |
+|---|---|---|---|---|---|---|---|
+| drift | tt | 1 | 50, 50, 50 | 0.225% | 27 to 85 C, -0.225% | 0.104% | 0.5 |
+| drift | slow_cold | 1 | 77, 76, 76 | 0.294% | -40 to 27 C, +0.294% | 0.208% | 0.5 |
+| drift | fast_hot | 1 | 25, 25, 26 | 0.320% | 85 to -40 C, +0.320% | 0.320% | 0.5 |
+| drift_rhigh_spread | tt | 0.75 | 46, 47, 48 | 0.524% | 85 to -40 C, +0.524% | 0.524% | 0.7 |
+| drift_rhigh_spread | tt | 1.25 | 54, 53, 53 | 0.345% | -40 to 27 C, +0.345% | 0.298% | 0.7 |
+| drift_rhigh_low_cold | slow_cold | 0.6 | 69, 69, 70 | 0.558% | 85 to -40 C, +0.558% | 0.558% | 0.7 |
+| drift_rhigh_high_hot | fast_hot | 1.6667 | 32, 31, 31 | 0.565% | 85 to -40 C, -0.565% | 0.565% | 0.7 |
+
+Every row is met. Where the codes differ between temperatures, the change from the code's own calibration temperature is counted, so an end-to-end figure and its reverse need not be equal.
+
 ## Run time
 
-The bench takes 232 s of CPU at tt, 160 s at slow_cold and 69 s at fast_hot. The trim search dominates. At tt the search at -40 C takes about 180 s, because each of its seven trials fails source stepping at zero supply and falls back to the search's 30 us transient operating point. The search at 85 C takes about 20 s. The two readings take about 5 s each.
+Each trial of the search is a fresh operating point, and nearly all of the bench's time goes into solving those from scratch. A point that continues from the one before costs about a thousandth of one. The first bench reached each trial by a DC sweep of the supply from zero, reloaded the circuit before each trial, and ran one deck for each direction. It took 493 s of CPU for its five runs at tt with its own rows (about 99 s a run) on a machine shared with other simulations.
+
+The deck now parses the circuit once, sets the code lines by `alter` instead of a reload, and shares one temperature sweep between the temperatures whose codes still agree, which at tt is every trial. The seven runs at their rows' corners took 37 to 73 s each, 362 s together, two at a time on a shared machine; the longest was tt with rhspread 1.25, where one trial fell back to the 10 us power-up transient.
+
+An operating point from scratch for each trial and temperature gave the same codes but needed 20 to 25 of them, against 8 to 12. Trials reached by the supply sweep, as in trim_search.inc, gave the same codes and margins within 5 uV at all seven cases. Nodesets of every node from one operating point did not help: Newton converged from them only at the code they were taken at, and at every other code fell back to source stepping. KLU gave fewer iterations a point but more fallbacks, and at tt a trial taken through the transient fallback found code 56 at -40 C where every other method finds 50, so the deck keeps the default solver.
