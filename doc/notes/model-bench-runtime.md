@@ -13,3 +13,13 @@ The DAC bench found a fresh operating point at each of the 128 codes, and each o
 The code of the DAC bench is now one swept voltage, decoded into the seven bit lines by behavioural sources, so the 128 codes are one DC sweep that continues from point to point (5 s at tt). The mismatch structures run as three decks with 25 cores, 30 folds, and 200 units with 100 pairs. The frozen code's outputs are read from the operating point that the search leaves behind, instead of from a sweep of their own. The slow_cold search is left as trim_search.inc runs it, because the noise bench and the model must find the same code.
 
 With these changes the bench took 109 s at tt, 280 s at slow_cold (203 s of it in the deck of the whole IP) and 105 s at fast_hot, each on one thread through `signoff sim` with the machine also running other simulations. slow_cold stays above the 4-minute target.
+
+## Without the transient calibration
+
+The model bench of commit 4f373d7 took 420 s of CPU at tt, 717 s at slow_cold and 513 s at fast_hot (`signoff sim signoff/startcal.toml model`, one corner at a time, extracted core, on a machine shared with other simulations). The transient calibration of the whole IP took 250, 396 and 314 s of that, and the single mismatch deck 71, 75 and 68 s.
+
+The transient is gone. The model is compared instead with the whole analog part at DC (`model/decks/whole.sp`, benches/frozen.inc with the real interface cells and the pins' loads): the trim search decides each bit where the comparator bench puts the comparator's mean offset, and the outputs are read with the code frozen, the replica and fold off and the unselected DAC units switched off, at the code found and at codes 0, 64 and 127. The model's decks never hold this netlist. What the DC search cannot show, kickback, settling within a decision, the logic and the switching edge at DONE, is judged on the whole IP's transient by the cal rows at every corner. Against the transient the agreement had been 0.0102%, 0.0042% and 0.0709% at tt, slow_cold and fast_hot, and against the DC search it is 0.0006%, 0.0052% and 0.0709%, with the same codes.
+
+The cores of the mismatch run have a deck of their own. Solved in one matrix with the fold, DAC unit and pair copies, the gate lines that every core copy shares gave the sparse solver enough fill-in to take 40 s for 34 Newton iterations at tt, where the cores alone take 2 s and the rest 11 s. KLU would solve the whole deck at once, but it refuses a nodeset on a node without a diagonal entry (a node between two kit resistors, or one that only gates and sources touch), and the deck depends on its nodesets.
+
+The bench now takes 182 s at tt, 348 s at slow_cold and 185 s at fast_hot on the same machine, 715 s against 1,650. Of that, the comparator bench (`benches/comparator.sp`, eleven transients with a reload each) takes 40 to 50 s a corner, the code sweeps 47 to 61 s, and the noise deck 28 to 118 s. At slow_cold the noise deck's first operating point alone takes about 57 s, because source stepping needs 6,600 iterations there, and its operating point after DONE comes from the 10 us transient fallback. A copy of the deck that took the searching state through that fallback alone ended with the master's copy at 86.5 uA, against 70.4 uA from source stepping and from the code sweep, so the noise figure after DONE at slow_cold may come from an unsettled or wrong state. It was not rerun another way.
