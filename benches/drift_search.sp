@@ -10,9 +10,10 @@ set num_threads=1
 * where source stepping fails, a 10 us power-up transient at full supply gives the point
 optran 0 0 1 10n 10u 0
 
+save v(rext) v(vref) v(tsense) v(vdd) vout1#branch vout2#branch vout3#branch vout4#branch
+
 * vectors made before the first analysis live in the constant plot and survive the destroy
 * before each analysis, which keeps a failed analysis from reading the last one's values
-save v(rext) v(vref) v(tsense) v(vdd) vout1#branch vout2#branch vout3#branch vout4#branch
 let supply = @vsupply[dc]
 let temps = vector(3)
 let temps[0] = -40
@@ -35,7 +36,7 @@ set names = ( cold room hot )
 
 * search: the temperatures whose codes agree so far share a trial, one sweep over the range
 * that continues from point to point, so a trial costs one operating point from scratch
-* whatever the number of temperatures; a temperature on its own takes an operating point.
+* whatever the number of temperatures. A temperature on its own takes an operating point.
 * The code lines are set by alter, since a reset would restore the deck's own temperature.
 foreach bit 6 5 4 3 2 1 0
   let decided = vector(3) * 0
