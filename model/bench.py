@@ -212,6 +212,22 @@ def sweep_figures(corner, constants, search, hold):
     }
 
 
+def sweep_nodesets(corner, code):
+    """every node of the searching state at one code, from the code sweep's raw file, which is then
+    removed, since it holds some 20 MB"""
+    path = corner.folder / "search_sweep.raw"
+    names, values = measure.read_raw(path)
+    points = np.flatnonzero(np.abs(values[:, 0] - gray_index(code)) < 1e-6)
+    if points.size != 1:
+        raise ModelError(f"the code sweep has no point at code {code}")
+    nodes = measure.raw_nodes(names, values[points[0]])
+    for name in ("ng", "mt", "repl", "xref.x"):
+        if name not in nodes:
+            raise ModelError(f"the code sweep's raw file has no node {name}")
+    path.unlink()
+    return [f".nodeset v({name})={value:.10e}" for name, value in nodes.items()]
+
+
 # the hold state over temperature at the lowest and highest code
 
 def hold_figures(corner, tables):
@@ -374,10 +390,11 @@ def main():
     code_model = startcal.calibrate(startcal.check_figures(provisional))["code"]
 
     # noise at that code
-    # noise at that code, then the hold state over temperature
+    # noise at that code, then the hold state over temperature, starting from the sweep's point there
     noise = run_deck(corner, "noise", deck(corner, "noise at the model's code, hold state over temperature", "noise.sp",
                                            {"code": gray_index(code_model), "code_top": gray_index(startcal.CODES - 1)},
-                                           levels=levels, netlist=copies + [f".include {DECKS / 'analog.inc'}"]))
+                                           levels=levels, netlist=copies + [f".include {DECKS / 'analog.inc'}"]
+                                           + sweep_nodesets(corner, code_model)))
     if measure.require(noise, "search_points") != 1:
         raise ModelError("the operating point at the model's code failed")
     blocks, noise_total = measure.noise_blocks((corner.folder / "output_noise.txt").read_text(),

@@ -55,6 +55,42 @@ def read_columns(path):
     return {name: rows[:, index] for index, name in enumerate(names)}
 
 
+def read_raw(path):
+    """names and values of an ngspice binary raw file of real vectors: a row a point"""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise ModelError(f"raw file unreadable: {error}") from None
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ModelError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    counts = [re.search(rf"^No\. {label}: (\d+)$", header, re.MULTILINE) for label in ("Variables", "Points")]
+    if not all(counts) or not re.search(r"^Flags: real\s*$", header, re.MULTILINE):
+        raise ModelError(f"{path} has no counts of real vectors")
+    variables, points = (int(count.group(1)) for count in counts)
+    names = re.findall(r"^\t(\d+)\t(\S+)\t\S+$", header, re.MULTILINE)
+    if [int(index) for index, _ in names] != list(range(variables)):
+        raise ModelError(f"{path} lists its variables out of order")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * variables * points:
+        raise ModelError(f"{path} holds {len(body)} bytes, not {variables} vectors of {points} points")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, variables)
+    return [name for _, name in names], values
+
+
+def raw_nodes(names, row):
+    """node voltages of one point, without the sweep, device-internal nodes and branch currents"""
+    nodes = {}
+    for name, value in zip(names[1:], row[1:]):
+        match = re.match(r"^v\((.+)\)$", name)
+        node = match.group(1) if match else name
+        if "#" in node or node.startswith("n.") or name.startswith("i("):
+            continue
+        nodes[node] = float(value)
+    return nodes
+
+
 def require(values, name):
     if name not in values:
         raise ModelError(f"simulation printed no {name}")

@@ -599,3 +599,32 @@ def test_set_resistor_matches_refloop():
     root = Path(__file__).resolve().parents[1]
     segments = measure.set_resistor((root / "cells/refloop.spice").read_text())
     assert all("rspread" in segment["params"] for segment in segments)
+
+
+def write_raw(path, names, rows, points=None):
+    header = ["Title: test", "Plotname: DC transfer characteristic", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+
+
+def test_read_raw(tmp_path):
+    path = tmp_path / "sweep.raw"
+    names = ["v(v-sweep)", "v(ng)", "vitop#branch", "v(n.xcore.xm1.nsg13_lv_nmos#gp)", "v(xref.x)"]
+    write_raw(path, names, [[0.0, 0.45, 1e-5, 0.1, 0.6], [0.125, 0.46, 2e-5, 0.2, 0.601]])
+    read, values = measure.read_raw(path)
+    assert read == names
+    assert values[1].tolist() == [0.125, 0.46, 2e-5, 0.2, 0.601]
+    assert measure.raw_nodes(read, values[1]) == {"ng": 0.46, "xref.x": 0.601}
+
+
+def test_read_raw_garbled_fails(tmp_path):
+    path = tmp_path / "sweep.raw"
+    write_raw(path, ["v(v-sweep)", "v(ng)"], [[0.0, 0.45], [1.0, 0.46]], points=3)
+    with pytest.raises(ModelError, match="bytes"):
+        measure.read_raw(path)
+    path.write_text("Title: test\nNo. Variables: 2\nValues:\n 0 0.0\n")
+    with pytest.raises(ModelError, match="binary"):
+        measure.read_raw(path)
+    with pytest.raises(ModelError):
+        measure.read_raw(tmp_path / "missing.raw")

@@ -226,3 +226,21 @@ def test_whole_figures_reject_garbled_values():
         bench.whole_figures(CORNER, dict(whole_values(50), frozen_0_vdd=1.0), 0.0)
     with pytest.raises(ModelError, match="no current"):
         bench.whole_figures(CORNER, dict(whole_values(50), frozen_127_i4=0.0), 0.0)
+
+
+def test_sweep_nodesets(tmp_path):
+    names = ["v(v-sweep)", "v(ng)", "v(mt)", "v(repl)", "v(xref.x)", "vitop#branch"]
+    rows = [[bench.gray_index(code) + shift, 0.4 + code * 1e-3, 0.6, 0.62, 0.6, 1e-5]
+            for code in range(128) for shift in (-0.5, 0.0)]
+    rows.sort()
+    header = ["Title: sweep", "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path = tmp_path / "search_sweep.raw"
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(rows, dtype="<f8").tobytes())
+    corner = SimpleNamespace(folder=tmp_path)
+    lines = bench.sweep_nodesets(corner, 77)
+    assert ".nodeset v(ng)=4.7700000000e-01" in lines
+    assert len(lines) == 4 and not any("#" in line for line in lines)
+    assert not path.exists()
+    with pytest.raises(ModelError):
+        bench.sweep_nodesets(corner, 77)

@@ -14,6 +14,10 @@ option numdgt=10
 * eight points a code, so that newton follows the switching bit from one whole code to the next
 dc vcode 0 127 0.125
 wrdata search.txt v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) i(vitop) i(vidac) i(vdout) i(vrepl) i(vset_sense) v(xref.x) i(vpad) v(vdd)
+* every node at every point, from which the noise deck takes nodesets at the model's code: from
+* scratch, source stepping took 6,600 iterations (57 s) for that point at slow_cold
+set filetype=binary
+write search_sweep.raw
 
 * with the replica and fold off, as after DONE; the unselected dac units stay steered to their
 * dump, because with every switch of a unit open its nodes float and no code point converges

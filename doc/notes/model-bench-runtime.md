@@ -22,4 +22,16 @@ The transient is gone. The model is compared instead with the whole analog part 
 
 The cores of the mismatch run have a deck of their own. Solved in one matrix with the fold, DAC unit and pair copies, the gate lines that every core copy shares gave the sparse solver enough fill-in to take 40 s for 34 Newton iterations at tt, where the cores alone take 2 s and the rest 11 s. KLU would solve the whole deck at once, but it refuses a nodeset on a node without a diagonal entry (a node between two kit resistors, or one that only gates and sources touch), and the deck depends on its nodesets.
 
-The bench now takes 182 s at tt, 348 s at slow_cold and 185 s at fast_hot on the same machine, 715 s against 1,650. Of that, the comparator bench (`benches/comparator.sp`, eleven transients with a reload each) takes 40 to 50 s a corner, the code sweeps 47 to 61 s, and the noise deck 28 to 118 s. At slow_cold the noise deck's first operating point alone takes about 57 s, because source stepping needs 6,600 iterations there, and its operating point after DONE comes from the 10 us transient fallback. A copy of the deck that took the searching state through that fallback alone ended with the master's copy at 86.5 uA, against 70.4 uA from source stepping and from the code sweep, so the noise figure after DONE at slow_cold may come from an unsettled or wrong state. It was not rerun another way.
+The noise deck now starts from nodesets of every node at the model's code, taken from the searching sweep, which writes all its points to a binary raw file for this (about 20 MB a corner, removed once read). From scratch, source stepping had needed 6,600 iterations (57 s) for that point at slow_cold, and the decision-noise analysis as much again. From the nodesets Newton takes 5 iterations, and the noise deck at slow_cold fell from 118 s to 46 s with its figures unchanged to 0.005%. Its operating point after DONE, which had come from the 10 us transient fallback there, now converges by source stepping, and the output noise moved from 10.1206 to 10.1201 pA/rtHz.
+
+With both changes, `signoff sim signoff/startcal.toml model --samples 0 -j 2` took 739 s of CPU for its three runs on the same shared machine (196 s at tt, 318 s at slow_cold, 227 s at fast_hot), against 1,650 s for the bench of commit 4f373d7. The rows' figures are those of the run without the nodesets. What remains is spread out:
+
+| Deck | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| code sweeps | 51 s | 61 s | 60 s |
+| comparator bench | 41 s | 57 s | 53 s |
+| noise and hold state over temperature | 34 s | 46 s | 33 s |
+| mismatch, cores and the rest | 43 s | 43 s | 50 s |
+| whole analog part at DC | 27 s | 111 s | 30 s |
+
+The comparator bench is `benches/comparator.sp` as the comparator rows run it, eleven transients with a reload each. At slow_cold the whole part's reading at code 127 fails source stepping and takes the 30 us transient fallback.
