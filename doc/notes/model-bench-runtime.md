@@ -24,7 +24,7 @@ The cores of the mismatch run have a deck of their own. Solved in one matrix wit
 
 The noise deck now starts from nodesets of every node at the model's code, taken from the searching sweep, which writes all its points to a binary raw file for this (about 20 MB a corner, removed once read). From scratch, source stepping had needed 6,600 iterations (57 s) for that point at slow_cold, and the decision-noise analysis as much again. From the nodesets Newton takes 5 iterations, and the noise deck at slow_cold fell from 118 s to 46 s with its figures unchanged to 0.005%. Its operating point after DONE, which had come from the 10 us transient fallback there, now converges by source stepping, and the output noise moved from 10.1206 to 10.1201 pA/rtHz.
 
-With both changes, `signoff sim signoff/startcal.toml model --samples 0 -j 2` took 739 s of CPU for its three runs on the same shared machine (196 s at tt, 318 s at slow_cold, 227 s at fast_hot), against 1,650 s for the bench of commit 4f373d7. The rows' figures are those of the run without the nodesets. What remains is spread out:
+With both changes, `signoff sim signoff/startcal.toml model --samples 0 -j 2` took 739 s of CPU for its three runs on the same shared machine (196 s at tt, 318 s at slow_cold, 227 s at fast_hot), against 1,650 s for the bench of commit 4f373d7, with every row's figure as in the run without the nodesets. What remains is spread out:
 
 | Deck | tt | slow_cold | fast_hot |
 |---|---|---|---|
