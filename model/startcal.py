@@ -12,8 +12,9 @@ SPREAD_LOW = 0.8
 SPREAD_HIGH = 1.25
 THREE_SIGMA_SHARE = 99.73
 
-# the code is frozen where the part was calibrated and read at each of these temperatures; room
-# temperature is among them because the composite set resistor bows above both ends
+# the code is frozen where the part was calibrated and read at each of these temperatures. Room
+# temperature is among them, since the composite set resistor's curvature puts its value there
+# outside the values at both ends.
 TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 85.0}
 TEMP_COLD = TEMPERATURES["cold"]
 TEMP_HOT = TEMPERATURES["hot"]
