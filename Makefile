@@ -19,7 +19,7 @@ all: venv tables logic layout
 
 tables: build/tables/nmos_tt.csv
 
-build/tables/nmos_tt.csv: tools/devtables.py
+build/tables/nmos_tt.csv: tools/devtables.py tools/device_sweep.sp tools/cell_delay.sp model/spice.py
 	$(PYTHON) tools/devtables.py build/tables
 
 logic: build/sar_cosim.so

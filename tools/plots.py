@@ -25,6 +25,9 @@ import matplotlib.ticker  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import spice  # noqa: E402
+
 
 def rerun(run_dir, marker, extra, folder):
     run_dir = Path(run_dir)
@@ -33,8 +36,7 @@ def rerun(run_dir, marker, extra, folder):
         raise SystemExit(f"{run_dir}/run.sp has no line '{marker}'")
     deck = deck.replace(marker, marker + "\n" + extra, 1)
     shutil.copy(run_dir / "cells.spice", folder / "cells.spice")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    spice.write_spiceinit(folder)
     (folder / "run.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True)
