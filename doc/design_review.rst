@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn by working concrete cases thr
      - A filter bypass that opened two clocks after DONE stays shorted if the host stops CLK at DONE.
      - low
      - The filter needs no bypass, so everything switches on the edge that raises DONE.
-     - ``cal`` stops CLK at 30 us in every run
+     - ``cal`` stops CLK at 36 us, 5.5 us after DONE, in every run
    * - R9
      - A one-sided figure that meets its maximum only by being negative fails, as the leakage shift and a settling time counted from the end of a slow ramp do.
      - medium
@@ -273,3 +273,50 @@ The plan's answer to rows D3 and E2 of the last round, a regulated master, was r
      - medium-high
      - The DAC adds into MT through PMOS steering switches, whose wells are on VDD, because a well on the cascode drain forward biased a selected bit's dump switch once DONE rose (doc/notes/dac-switch-well.md).
      - ``headroom`` prints ``master_offset_mv``, the master's main drain against the replica's: project row ``master_offset`` (at most 5 mV); ``drift``
+
+A second review of the landed IP read its netlists, logic, benches and model, and its documents as an integrator would, and rows E3 to E7 are its findings. A review of the plan's answer to them found Q4 and Q5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E3
+     - The pins CODE[6:0] and DONE were the DAC's switch-gate nets, each driven by one buffer, so a keeper, a pull-down or a tester on a pin could flip DAC bits by up to 64 LSB while DONE is high.
+     - medium
+     - iface drives the pins from buffers of their own, and the switch gates are internal nets of ``startcal_analog``.
+     - ``observe`` bench: each pin forced to the opposite level through 1 kohm after DONE with CLK stopped (project row ``observe_pins``, at most 0.05% at every corner)
+   * - E4
+     - The run flops reset asynchronously on PGOOD while DONE's input came from them, so a PGOOD fall just before the last edge could latch DONE high on the fallback code, and a new search then ran under DONE.
+     - medium
+     - PGOOD passes through the synchroniser and acts only synchronously. EN low, gated with the power-on reset, is the only asynchronous clear, and a search starts only while DONE is low.
+     - ``logic`` bench, PGOOD sweep (with Q5, project row ``logic_disturbed_done``); ``logic_reset``
+   * - E5
+     - cal and trim never checked that the transient reached its stop time, and a failed reading kept its old value. A stalled trim transient gave a flat tail and a step of 0, which passes min_step, and cal could print err_pct 0.
+     - medium
+     - Every deck whose figure comes from a reading checks the last time point and each reading, and prints no figure if either fails.
+     - ``tests/test_truncated_bench.py``: copies of trim and cal with the stop time cut print no figure
+   * - E6
+     - The model's drift term held the set resistor only, not the circuit's own drift (+0.39% at fast_hot in the landed design), its untrimmed-current row compared the sweep it was built from with itself, and a note said that the ratio was kept per code while the code used one ratio at code 64.
+     - medium
+     - The drift term comes from the model's own analog path held in its after-DONE state and swept from 85 to -40 C at codes 0 and 127, so it holds the circuit's drift as well as the set resistor's, and each part is read at -40, 27 and 85 C. The untrimmed row compares with the whole analog part at DC (``model/decks/whole.sp``), which the model is not built from, and the replica and output ratios are kept per code (doc/notes/model-drift-terms.md, doc/notes/model-output-ratio-by-code.md).
+     - ``model`` rows ``model_untrimmed`` and ``model_error_3sigma``; ``model_agreement`` and ``model_code`` against the whole IP's transient calibration inside the model bench; the model's tests
+   * - E7
+     - The README and the datasheet said that VREF's error cancels. The outputs are VREF / R_ext, so VREF's error at the search, and its drift and noise afterwards, pass 1:1.
+     - medium
+     - The documents say so, and the datasheet's board section turns VREF's accuracy, temperature coefficient and noise into requirements.
+     - ``noise`` prints ``vref_pa_per_nv``; the datasheet's board requirements
+   * - Q4
+     - The error budget had no ground-drop line.
+     - low
+     - A ground-drop line of 0.05 mV in the datasheet's error budget. The drawn core's drop is 0.0065 mV.
+     - ``core_ground`` (signoff/core.toml), the layout script's ground figure
+   * - Q5
+     - PGOOD reached the logic two clocks and a deglitch late, so a dip in the search's last 2.5 us left up to 3 LSB decided below 1.0 V under DONE.
+     - medium
+     - Three guard clocks follow the seventh decision, and DONE rises only if the synchronised PGOOD stayed high through the search and the guard, otherwise the search restarts. DONE rises at clock 29, and cal stops CLK at 36 us.
+     - ``logic`` bench: PGOOD falls in 50 ns steps over the last four clock periods and the guard, no run ends with DONE high on a disturbed code (project row ``logic_disturbed_done``); ``brownout`` dip to 1.0 V over the search's last decisions at slow_cold (project rows ``brownout_search_done``, ``brownout_search_code`` and ``brownout_search_pgood``)

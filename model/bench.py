@@ -32,6 +32,9 @@ FOLD_WINDOW = 0.1
 DRAWS = 20000
 MODEL_SEED = 7
 
+# the whole ip's calibration runs to this long after the enable edge at 2 us; DONE comes at 30.5 us
+CALIBRATION_STOP = 36e-6
+
 # temperature sweeps of the hold state run from 85 to -40 C in steps of 1 C
 SWEEP_TEMPERATURES = np.arange(85.0, -41.0, -1.0)
 
@@ -84,9 +87,11 @@ def run_deck(corner, name, text):
 
 def deck(corner, title, body, params=None, header=None, levels=(), netlist=()):
     """a deck of the model's own: the corner's models and cells, level files, typed-out lines, a body file"""
-    includes = [header or corner.header, corner.netlist] + [ROOT / "cells" / f"{level}.spice" for level in levels]
+    includes = [header or corner.header, corner.netlist]
+    # level files inlined, so that $ROOT in startcal's d_cosim line is resolved
+    lines = [spice.expand_includes(ROOT / "cells" / f"{level}.spice") for level in levels]
     # after refloop's own default, as signoff places a row's parameters
-    lines = [f".param rhspread={corner.rhspread}"] + list(netlist)
+    lines += [f".param rhspread={corner.rhspread}"] + list(netlist)
     lines += [f".param {name}={value}" for name, value in (params or {}).items()]
     return spice.deck(f"model: {title}", includes, lines, DECKS / body)
 
@@ -426,8 +431,20 @@ def main():
     whole = run_deck(corner, "whole", deck(
         corner, "whole analog part at dc: trim search at the comparator's offset, outputs at fixed codes",
         "whole.sp", {"offset": 1e-3 * figures["offset_mean_mv"]}, levels=("startcal_analog", "refloop")))
-    code_transistors, frozen = whole_figures(corner, whole, figures["offset_mean_mv"])
-    out_transistors = float(np.mean(frozen[code_transistors]))
+    code_search, frozen = whole_figures(corner, whole, figures["offset_mean_mv"])
+
+    # the whole ip's own calibration, with its comparator and logic
+    calibration = run_deck(corner, "calibration", deck(
+        corner, "whole ip calibration to just past DONE", "calibration.sp", {"stop": CALIBRATION_STOP},
+        levels=("startcal", "startcal_analog", "refloop"),
+        netlist=[spice.expand_includes(ROOT / "benches/powerup.inc")]))
+    if measure.require(calibration, "calibration_stop") < CALIBRATION_STOP * (1 - 1e-6):
+        raise ModelError("the calibration transient stopped short")
+    done_time = measure.require(calibration, "done_time")
+    if not 0 < done_time < CALIBRATION_STOP - 2e-6:
+        raise ModelError(f"DONE rose at {done_time * 1e6:.2f} us, too late to read the outputs after it")
+    code_transistors = int(measure.require(calibration, "code"))
+    out_transistors = float(np.mean([measure.require(calibration, f"calibrated_{out}") for out in range(1, 5)]))
 
     checked = startcal.check_figures(figures)
     result = startcal.summary(checked, DRAWS, MODEL_SEED)
@@ -452,6 +469,7 @@ def main():
         "error_after_pct": result["error_after_pct"],
         "code_model": result["code_model"],
         "code_transistors": code_transistors,
+        "code_dc_search": code_search,
         "code_untrimmed": result["untrimmed_code"],
         "i_out_model_ua": result["i_out_model_ua"],
         "i_out_transistors_ua": 1e6 * out_transistors,

@@ -16,7 +16,7 @@ CLK, EN, PGOOD ──▶ [iface] ──▶ [sar: sequencer and 7-bit SAR] ◀─
                                    └─▶ CODE[6:0], REPL_EN, COMP_EN, DONE
 ```
 
-The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 uA. A cascoded PMOS mirror copies I_R into MT, the drain of the master's cascode, and 2/13 of I_R into the DAC. An NMOS turnaround doubles that into a reference diode of 56 PMOS unit fingers, so each unit carries I_R / 182, and every selected unit adds its current into MT through a PMOS steering switch. A small amplifier, mreg, holds MT at VREF by driving the master's gate line NG, so the master carries I_R (1 + code / 182) with its drain at the outputs' 0.6 V, and every transistor in the signal path stays saturated at 1.08 V. The outputs copy NG through a gate filter, and a fifth unit output, the replica, copies it without the filter. The replica is folded into REXT, and a StrongARM latch compares that node with VREF while the SAR searches. A half-LSB source at the fold input makes the search round rather than truncate. After seven decisions the code is held, DONE rises and the replica path switches off. The calibration removes the spread of the on-chip resistor and of every mirror ratio, and the calibrated output is VREF / R_ext to within the matching of replica, fold and outputs, so the accuracy of VREF and of the external resistor passes to the outputs unchanged.
+The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 uA. A cascoded PMOS mirror copies I_R into MT, the drain of the master's cascode, and 2/13 of I_R into the DAC. An NMOS turnaround doubles that into a reference diode of 56 PMOS unit fingers, so each unit carries I_R / 182, and every selected unit adds its current into MT through a PMOS steering switch. A small amplifier, mreg, holds MT at VREF by driving the master's gate line NG, so the master carries I_R (1 + code / 182) with its drain at the outputs' 0.6 V, and every transistor in the signal path stays saturated at 1.08 V. The outputs copy NG through a gate filter, and a fifth unit output, the replica, copies it without the filter. The replica is folded into REXT, and a StrongARM latch compares that node with VREF while the SAR searches. A half-LSB source at the fold input makes the search round rather than truncate. After seven decisions the code is held, DONE rises and the replica path switches off. The calibration removes the spread of the on-chip resistor and of every mirror ratio, and the calibrated output is VREF / R_ext to within the matching of replica, fold and outputs, so the accuracy of VREF and of the external resistor passes to the outputs unchanged. Once the code is frozen the outputs follow I_R = VREF / R_set, so VREF's drift and noise after the search pass 1:1 as well, and the datasheet's board requirements turn that into limits on the reference.
 
 ## Results
 

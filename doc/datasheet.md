@@ -19,12 +19,12 @@ During calibration the replica current is folded by a cascoded PMOS mirror into 
 | VREF | input | 0.6 V, gates only |
 | REXT | analog | external 6 kohm to ground, with its pin capacitance |
 | IOUT1 to IOUT4 | output | 100 uA sinks, 0.4 to 0.9 V |
-| DONE | output | calibration finished |
-| CODE[6:0] | output | trim code, for observation |
+| DONE | output | calibration finished, from a buffer of its own |
+| CODE[6:0] | output | trim code, for observation, from buffers of their own |
 
 ## Sequence
 
-Until a calibration ends, the logic is held in reset while EN or the internal PGOOD is low. PGOOD rises once VDD is above its rising trip and I_R flows, and falls at its falling trip, 15 to 20 mV lower. A deglitch of about 0.3 us keeps shorter supply glitches from moving PGOOD. The trips below are from the pgood bench (slow supply ramps, schematic) of the run in the table below.
+EN low is the only reset of the logic. The internal power-on reset reaches the logic as EN low. PGOOD rises once VDD is above its rising trip and I_R flows, and falls at its falling trip, 15 to 20 mV lower. A deglitch of about 0.3 us keeps shorter supply glitches from moving PGOOD. PGOOD passes through a two-stage synchroniser and acts only on the clock: until DONE, PGOOD low returns the sequencer to idle with the fallback code, and the search starts again from settling once PGOOD is back. The trips below are from the pgood bench (slow supply ramps, schematic) of the run in the table below.
 
 | Level (V) | tt | slow_cold | fast_hot | slow_cold, 20 mismatch samples |
 |---|---|---|---|---|
@@ -33,17 +33,22 @@ Until a calibration ends, the logic is held in reset while EN or the internal PG
 | power-on reset releases | 0.730 | 0.870 | 0.613 | |
 | power-on reset asserts | 0.629 | 0.723 | 0.533 | |
 
-CLK may stop once DONE is high. A PGOOD fall after DONE then changes nothing: the code and DONE are held through a supply dip, and the outputs return with the supply. Only EN low or the internal power-on reset clears DONE and loads the fallback code, 50 (`FALLBACK_CODE` in `rtl/sar.sv`), which gives about 100 uA at the typical sheet and 27 C. The power-on reset asserts when the supply falls to 0.53 to 0.72 V, where the flip-flops may lose their state, and reaches the logic as EN low. A host that stops CLK must restart it when DONE falls, and a new calibration then runs.
-
 | Event | Clock after EN and PGOOD | Time (us) |
 |---|---|---|
-| reset release synchronised | 2 | 2 |
-| replica, fold and comparator on | 3 | 3 |
+| PGOOD synchronised | 2 | 2 |
+| replica and fold on | 3 | 3 |
+| comparator clocked | 17 | 17 |
 | bit 6 set | 19 | 19 |
 | seven decisions | 20 to 26 | 26 |
-| DONE, replica and fold off | 26 | 26 |
+| comparator off | 26 | 26 |
+| guard, PGOOD checked | 27 to 29 | 29 |
+| DONE, replica and fold off | 29 | 29 |
 
-In the cal bench of that run, EN rises at 2 us and DONE at 27.5 us at every corner. The logic's own testbench (`tests/logic/`) checks these clock numbers exactly for all 128 target codes, with EN and PGOOD falling during the search and after DONE, and a new calibration following each time.
+DONE rises only if the synchronised PGOOD stayed high from the start of the search through the three guard clocks. A supply dip late in the search, seen by the logic a deglitch and two clocks after the supply fell, therefore restarts the search instead of leaving bits decided at a low supply under DONE. In the cal bench, EN rises at 2 us and DONE at 30.5 us at every corner.
+
+CLK may stop once DONE is high. A PGOOD fall after DONE changes nothing: the code and DONE are held through a supply dip, and the outputs return with the supply. Only EN low or the internal power-on reset clears DONE and loads the fallback code, 50 (`FALLBACK_CODE` in `rtl/sar.sv`), which gives about 100 uA at the typical sheet and 27 C. The power-on reset asserts when the supply falls to 0.53 to 0.72 V, where the flip-flops may lose their state. A host that stops CLK must restart it when DONE falls, and a new calibration then runs.
+
+The logic's own testbench (`tests/logic/`) checks these clock numbers exactly for all 128 target codes, with EN and PGOOD falling during the search and after DONE and a new calibration following each time, and sweeps a PGOOD fall in 50 ns steps across the search's last four clock periods and the guard (280 runs, none ends with DONE high on a disturbed code).
 
 ## Electrical characteristics
 
@@ -110,19 +115,13 @@ At the four crossing corners (doc/crossings.md, `make crossings` on commit 603ee
 
 ## Temperature drift
 
-The code is found once, at the temperature of the power-up, and then held. The drift bench runs the DC trim search at one end of -40 to 85 C and reads the outputs at the other end with the code frozen, in both directions, at the corner's process and supply. The figure is the largest change of any output in either direction, in % of the 100 uA target. Because the kit draws the rppd and rhigh sheets independently, the bench also scales the rhigh segment alone (rhspread) to its own bcs and wcs sheets while rppd stays at the corner's.
+The code is found once, at the temperature of the power-up, and then held. The drift bench runs the DC trim search at -40, 27 and 85 C at the corner's process and supply, reads each code at the other two temperatures, and reports the largest of the six changes of any output, in % of the 100 uA target. Because the kit draws the rppd and rhigh sheets independently, the bench also scales the rhigh segment alone (rhspread) to its own bcs and wcs sheets while rppd stays at the corner's.
 
-| Case | Codes, -40 C and 85 C | Change (%) | Limit (%) |
+| Case | Codes at -40, 27 and 85 C | Change (%) | Limit (%) |
 |---|---|---|---|
-| tt | 51, 51 | 0.045 | 0.5 |
-| slow_cold | 77, 76 | 0.110 | 0.5 |
-| fast_hot | 25, 25 | 0.053 | 0.5 |
-| tt, rhigh at its bcs sheet (rhspread 0.75) | 47, 48 | 0.371 | 0.7 |
-| tt, rhigh at its wcs sheet (rhspread 1.25) | 55, 54 | 0.448 | 0.7 |
-| slow_cold (rppd wcs), rhigh at bcs (rhspread 0.6) | 69, 70 | 0.666 | 0.7 |
-| fast_hot (rppd bcs), rhigh at wcs (rhspread 1.667) | 33, 31 | 0.916 | 0.7, not met |
+DRIFT_TABLE
 
-The last case is not met. There the rhigh segment outweighs the rppd's coefficient, and the rest of the circuit drifts by itself at fast_hot in the same sense, so no length of the segment meets it together with the slow_cold case (doc/notes/set-resistor-drift.md). With rppd alone the same search at tt found codes 48 and 53 and the outputs moved 1.9% (same note, schematic of the earlier resistor). The composite resistor is not flat at 27 C: a part calibrated at tt and 27 C reads about 0.2% low at both ends of the range, which the model's error over temperature includes. All figures are from the drift bench of the run in the table above (extracted core).
+The composite resistor is not flat at 27 C. Its second-order coefficient bows the value at room temperature away from both ends, so a part calibrated at room temperature and read at an end drifts more than one calibrated at one end and read at the other (0.225% against 0.104% at tt, doc/notes/set-resistor-drift.md). With the master's drain held at VREF by mreg, the circuit's own drift with an ideal set resistor is -0.03% at fast_hot, against +0.39% with the diode-connected master (same note). DRIFT_RUN
 
 ## Supply dips and the fallback code
 
@@ -146,6 +145,27 @@ The error before trim is that of an IP whose code is held at the value that the 
 | fast_hot | 25.00 | 0.253 | 1.00 | 1.16 | 100 | 0.550 | 26, 25 |
 
 The model reads its block figures from simulations at the corner, each block biased by its neighbours: the analog path (reference loop, DAC, core, filter and fold) swept over every code gives the DAC's gain, the copy ratios and the fold's transfer with its half-LSB offset (0.50 LSB), read with the pad held at VREF. The comparator's systematic offset comes from one search with the real source networks (-0.0125 mV at tt), the decision noise from .noise of the comparator's input difference up to the clock frequency with an estimate of the pair's own thermal noise (0.085 mV at tt), the output noise from .noise, and the spreads from DC mismatch copies on the bias lines of one real analog path under the model's own statistical header. The spreads at tt are 0.28% for the replica against an output, 0.18% for the fold, 1.17% for one DAC unit and 0.82 mV for the comparator pair. The model finds the code as the SAR does and gives the calibrated current. The bench then runs the whole IP's own calibration, with its comparator and logic, to 8 us past DONE. Against it the model's calibrated current agrees within 0.087% at tt, 0.33% at slow_cold and 0.099% at fast_hot, and its code is one away at slow_cold and fast_hot. On the output before trim at codes 0, 64 and 127, where the copy ratios read at code 64 are held for every code, it agrees within 0.68%.
+
+### Error budget
+
+The design budget below splits the 3% limit between the error terms at the worst corner. Random terms add in quadrature at 3 sigma, and systematic terms add linearly. The model's measured error at 3 sigma, in the table above, takes the place of this sum in every row of the results.
+
+| Term | Budget |
+|---|---|
+| rounded quantisation, half an LSB of the output | 0.27% |
+| comparator offset, 3 sigma of 1.5 mV against 0.6 V | 0.75% |
+| comparator mean offset with its real source networks | 0.08% |
+| replica against an output, 3 sigma of 0.3% | 0.9% |
+| fold mirror, 3 sigma of 0.25% | 0.75% |
+| drain voltage of an output at 0.6 V against the replica's | 0.2% |
+| gate leakage through the filter | 0.2% |
+| switching residue at DONE | 0.1% |
+| ground drop between an output and the replica, 0.05 mV (0.0065 mV in the drawn core) | 0.04% |
+| worst total at the calibration temperature | 2.2% |
+| drift with the code frozen, calibrated at any temperature of -40 to 85 C and read at any other | 0.7% |
+| worst total over temperature | 2.9% |
+
+VREF and R_ext are not in the budget. Their errors add to it 1:1 (Board requirements).
 
 ![Output current against resistor spread](spread.png)
 
