@@ -5,15 +5,23 @@ compliance: output change over 0.4 to 0.9 V at dc, code frozen
 .include $ROOT/benches/trim_search.inc
 
 .control
-* each output in turn from 50 mV to 50 mV below the supply, the others held at 0.6 V
+* each output in turn from 50 mV to 50 mV below the supply, the others held at 0.6 V; each
+* sweep's first point starts from the frozen state's seed levels, so the circuit is not reloaded
 * the row's range is read on the source voltage and the datasheet levels on the pin, which
 * lies 1 mV lower across the 10 ohm load resistor
-let top = @vsupply[dc] - 0.05
-set worst = 0
-set measured = 0
+let top_level = @vsupply[dc] - 0.05
+set top = "$&top_level"
+set changes = ( )
+set shape = ( )
 foreach out 1 2 3 4
   save vout{$out}#branch v(iout{$out})
-  dc vout$out 0.05 $&top 0.005
+  dc vout$out 0.05 $top 0.005
+  let last = length(v(iout{$out})) - 1
+  let reached = v(iout{$out})[last]
+  if reached lt $top - 0.01
+    echo "error: sweep of output $out stopped at $&reached V"
+    quit 1
+  end
   let nominal = 0
   let high = 0
   let low = 0
@@ -25,16 +33,11 @@ foreach out 1 2 3 4
     quit 1
   end
   let change = abs(high - low) / abs(nominal) * 100
-  echo "change$out = $&change"
-  if change gt $worst
-    set worst = "$&change"
-  end
-  let measured = $measured + 1
-  set measured = "$&measured"
+  set changes = ( $changes $&change )
 
   * output 1 outside the range, in % of its value at 0.6 V, names in mV
   if $out eq 1
-    foreach level 100 150 200 250 300 350 400
+    foreach level 100 150 200 250 300 350 400 900 950 1000
       let volts = $level / 1000
       let reading = 0
       meas dc reading find vout1#branch when v(iout1)=$&volts
@@ -43,18 +46,7 @@ foreach out 1 2 3 4
         quit 1
       end
       let shift = 100 * (reading - nominal) / nominal
-      echo "low_$level = $&shift"
-    end
-    foreach level 900 950 1000
-      let volts = $level / 1000
-      let reading = 0
-      meas dc reading find vout1#branch when v(iout1)=$&volts
-      if reading eq 0
-        echo "error: no reading at $level mV"
-        quit 1
-      end
-      let shift = 100 * (reading - nominal) / nominal
-      echo "high_$level = $&shift"
+      set shape = ( $shape $&shift )
     end
     let knee_level = 0.98 * nominal
     let knee = 0
@@ -63,13 +55,28 @@ foreach out 1 2 3 4
       echo "error: no knee"
       quit 1
     end
-    echo "knee_v = $&knee"
+    set knee_v = "$&knee"
   end
   destroy
-  reset
 end
-if $measured eq 4
-  echo "change_pct = $worst"
+
+* figures once every sweep and reading is in
+set worst = 0
+let index = 0
+foreach change $changes
+  let index = index + 1
+  echo "change$&index = $change"
+  if $change gt $worst
+    set worst = "$change"
+  end
 end
+set names = ( low_100 low_150 low_200 low_250 low_300 low_350 low_400 high_900 high_950 high_1000 )
+let index = 0
+foreach shift $shape
+  let index = index + 1
+  echo "$names[$&index] = $shift"
+end
+echo "knee_v = $knee_v"
+echo "change_pct = $worst"
 .endc
 .end

@@ -95,7 +95,12 @@ set points = 0
 let supply_now = @vsupply[dc]
 set corner_supply = "$&supply_now"
 
-* after DONE with the replica and fold off, then during the search at the same code
+* after DONE with the replica and fold off, then during the search at the same code, each
+* state from its own seed levels, which the trim search kept
+if $#seed_search eq 0
+  echo "error: the trim search kept no search state"
+  quit 1
+end
 alterparam probe=1
 foreach search 0 1
   set state = run
@@ -103,12 +108,18 @@ foreach search 0 1
     set state = search
     alterparam done=0
     alterparam repl=1
+    let index = 0
+    foreach level $seed_search
+      let index = index + 1
+      set name = "s$&index"
+      alterparam $name = $level
+    end
   end
+  reset
   foreach supply 1.08 1.32
-    * each supply end is reached by a dc sweep from the corner's own supply, where the
-    * operating point converges; at ss, 1.32 V, -40 C source stepping fails and the
-    * transient fallback takes a minute a point
-    reset
+    * each supply end is reached by a dc sweep from the corner's own supply, where the seed
+    * levels hold; at ss, 1.32 V, -40 C a fresh operating point at the other end failed
+    * source stepping and the transient fallback took a minute a point
     let span = $supply - $corner_supply
     if abs(span) lt 1e-6
       op
