@@ -44,7 +44,15 @@ run
 * lines, both cascode lines, the master's top and one output. The pmos lines are timed by
 * their drop below vdd, which sets the mirror current, so a supply ramp's own tail is not
 * counted as settling.
+* a run cut short by a failed time step gives no figure, since every settling time is read
+* against its last point
 let t_ref = v(tref)[0]
+let t_end = time[length(time) - 1]
+let t_stop = v(tend)[0]
+if t_end lt 0.999*t_stop
+  echo "error: transient stopped at $&t_end s"
+  quit 1
+end
 let vx = v(xref.x)
 let n_end = length(vx) - 1
 let final_x = vx[n_end]
@@ -88,12 +96,6 @@ if final_x lt 0.9*final_vref
   let settle_us = 1000
 end
 
-* a run cut short by a failed time step reports 1000 us as well
-let t_end = time[n_end]
-let t_stop = v(tend)[0]
-if t_end lt 0.999*t_stop
-  let settle_us = 1000
-end
 print final_x
 print settle_us
 .endc

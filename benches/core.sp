@@ -92,28 +92,37 @@ foreach bit 0 1 2 3 4 5 6
 end
 
 set worst = 0
-set measured = 0
+set currents = ( )
+set changes = ( )
 foreach out 1 2 3 4
   dc vout$out 0.4 0.9 0.01
   let sweep = v(out$out)
+  if length(sweep) ne 51
+    echo "error: sweep of output $out stopped short"
+    quit 1
+  end
   let current = -i(vout$out)
   let nominal = current[20]
   let change = 100 * (vecmax(current) - vecmin(current)) / abs(nominal)
   let loop_error = abs(v(xref.x)[20] - v(vref)[20])
   let microamps = 1e6 * nominal
-  echo "iout$out = $&microamps"
   * a figure counts only with the reference loop settled and the output trimmed
-  if abs(sweep[20] - 0.6) lt 1e-6 & loop_error lt 2e-3 & abs(nominal - target) lt 2u
-    echo "change$out = $&change"
-    if change gt $worst
-      set worst = "$&change"
-    end
-    let measured = $measured + 1
-    set measured = "$&measured"
+  if abs(sweep[20] - 0.6) gt 1e-6 or loop_error gt 2e-3 or abs(nominal - target) gt 2u
+    echo "error: output $out read at $&microamps uA with the loop $&loop_error V off"
+    quit 1
+  end
+  set currents = ( $currents $&microamps )
+  set changes = ( $changes $&change )
+  if change gt $worst
+    set worst = "$&change"
   end
 end
-if $measured eq 4
-  echo "change_pct = $worst"
+let index = 0
+foreach microamps $currents
+  let index = index + 1
+  echo "iout$&index = $microamps"
+  echo "change$&index = $changes[$&index]"
 end
+echo "change_pct = $worst"
 .endc
 .end

@@ -35,8 +35,15 @@ run
 * lines, both cascode lines, the master's top and one output. The pmos lines are timed by
 * their drop below vdd, which sets the mirror current, so a supply ramp's own tail is not
 * counted as settling.
+* a run cut short by a failed time step gives no figure, since every settling time is read
+* against its last point
 let vx = v(xref.x)
 let n_end = length(vx) - 1
+let t_end = time[n_end]
+if t_end lt 29.97e-6
+  echo "error: transient stopped at $&t_end s"
+  quit 1
+end
 let final_x = vx[n_end]
 let settle_us = 0
 foreach node xref.x ncas ng mt
@@ -75,17 +82,12 @@ if final_x lt 0.9*final_vref
   let settle_us = 1000
 end
 
-* so does a run that did not begin dead, which happens when the initial operating point
-* falls back to ngspice's transient op and drops the .ic
+* a run that did not begin dead, which happens when the initial operating point falls back
+* to ngspice's transient op and drops the .ic, gives no figure
 let initial_x = vx[0]
 if initial_x gt 0.1*final_vref
-  let settle_us = 1000
-end
-
-* a run cut short by a failed time step reports 1000 us as well
-let t_end = time[n_end]
-if t_end lt 29.97e-6
-  let settle_us = 1000
+  echo "error: the run began with the loop at $&initial_x V, not dead"
+  quit 1
 end
 print initial_x final_x
 print settle_us

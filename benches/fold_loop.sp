@@ -48,8 +48,13 @@ let phase_deg = 180/pi*cph(loopgain)
 
 * unity crossing and phase there, from the vectors
 * a missing crossing or a loop with no gain at dc reports a margin of -180
-let below = gain_db lt 0
 let freq_hz = real(frequency)
+let points = length(freq_hz)
+if freq_hz[points - 1] lt 0.99e9 or length(ac1.vv) ne points
+  echo "error: ac sweep stopped short"
+  quit 1
+end
+let below = gain_db lt 0
 let mark_f = freq_hz*below + 1e30*(1 - below)
 let ugf_hz = vecmin(mark_f)
 let at_ugf = freq_hz eq ugf_hz

@@ -51,8 +51,15 @@ if stop_time lt 9.99u
   quit 1
 end
 
+* a failed meas keeps the value it had, so each reading starts where no real one can be
+let supply = 0
+let level = -1
 meas tran supply avg i(vsupply) from=5u to=10u
 meas tran level avg v(cmp) from=5u to=10u
+if supply eq 0 or level lt 0
+  echo "error: no supply or output reading"
+  quit 1
+end
 let idd = abs(supply) * 1e9
 echo "idd_na = $&idd"
 echo "cmp_v = $&level"

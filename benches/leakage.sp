@@ -68,6 +68,11 @@ set num_threads=1
 let supply_top = @vsupply[dc]
 dc vsupply 0 $&supply_top 0.01
 let last = length(v(vdd)) - 1
+let reached = v(vdd)[last]
+if abs(reached - supply_top) gt 0.01
+  echo "error: supply sweep stopped at $&reached V"
+  quit 1
+end
 let reference = -i(vrepl_drain)[last]
 let shift = 0
 let output = 1

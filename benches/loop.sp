@@ -37,17 +37,16 @@ op
 print v(xref.x) v(pg) v(pcas) v(ncas) v(ng) v(mt) v(idac) v(dg) v(dcas) v(repl) v(rext) v(pgood_a)
 
 * voltage injection, then current injection, at each probe in turn; the other loop stays closed
+set margins = ( )
 foreach probe 1 2
   if $probe = 1
     set vsource = vprobe
     set isource = iprobe
     set driver = pgota
-    set figure = pm_deg
   else
     set vsource = vprobe_ng
     set isource = iprobe_ng
     set driver = ngreg
-    set figure = mreg_pm_deg
   end
   alter $vsource ac = 1
   ac dec 60 10 1g
@@ -68,8 +67,13 @@ foreach probe 1 2
 
   * unity crossing and phase there, from the vectors
   * a missing crossing or a loop with no gain at dc reports a margin of -180
-  let below = gain_db lt 0
   let freq_hz = real(frequency)
+  let points = length(freq_hz)
+  if freq_hz[points - 1] lt 0.99e9 or length(vv) ne points
+    echo "error: ac sweep at $driver stopped short"
+    quit 1
+  end
+  let below = gain_db lt 0
   let mark_f = freq_hz*below + 1e30*(1 - below)
   let ugf_hz = vecmin(mark_f)
   let at_ugf = freq_hz eq ugf_hz
@@ -93,7 +97,11 @@ foreach probe 1 2
     let margin = -180
   end
   echo "$driver: dc_gain_db = $&dc_gain_db, ugf_hz = $&ugf_hz"
-  echo "$figure = $&margin"
+  set margins = ( $margins $&margin )
 end
+
+* figures once both loops are read
+echo "pm_deg = $margins[1]"
+echo "mreg_pm_deg = $margins[2]"
 .endc
 .end

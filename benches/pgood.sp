@@ -41,10 +41,19 @@ end
 let half = v(vdd) / 2
 let pgood_above = v(pgood_a) - half
 let good_above = v(supply_good) - half
+* a failed meas keeps the value it had, so each reading starts below zero and is checked
+let pgood_rise = -1
+let pgood_fall = -1
+let por_release = -1
+let por_assert = -1
 meas tran pgood_rise find v(vdd) when pgood_above=0 rise=1 td=10u
 meas tran pgood_fall find v(vdd) when pgood_above=0 fall=1 td=44u
 meas tran por_release find v(vdd) when good_above=0 rise=1 td=5u
 meas tran por_assert find v(vdd) when good_above=0 fall=1 td=76u
+if pgood_rise lt 0 or pgood_fall lt 0 or por_release lt 0 or por_assert lt 0
+  echo "error: a trip level was not crossed"
+  quit 1
+end
 echo "rise_v = $&pgood_rise"
 echo "fall_v = $&pgood_fall"
 echo "por_release_v = $&por_release"

@@ -41,6 +41,8 @@ set names = ( corner min max trip )
 set ends = ( 40u 80u 120u 160u )
 let worst = 0
 let fold_worst = 0
+set report_names = ( )
+set report_values = ( )
 let index = 0
 foreach name $names
   let index = index + 1
@@ -79,7 +81,8 @@ foreach name $names
       let worst = diff
     end
   end
-  echo "v_repl_$name = $&drain"
+  set report_names = ( $report_names v_repl_$name )
+  set report_values = ( $report_values $&drain )
 
   * fold transfer, rext current over replica current, against the corner's own supply
   let transfer = pad / @rpad[resistance] / repl_now
@@ -106,17 +109,27 @@ foreach name $names
     let vsg = supply_level - gate
     let unit_vsd = supply_level - unit_source
     let cascode_vsd = unit_source - drain
-    echo "vsg_$name = $&vsg"
-    echo "unit_vsd_$name = $&unit_vsd"
-    echo "cascode_vsd_$name = $&cascode_vsd"
-    echo "tail_vds_$name = $&tail"
+    set report_names = ( $report_names vsg_$name unit_vsd_$name cascode_vsd_$name tail_vds_$name )
+    set report_values = ( $report_values $&vsg $&unit_vsd $&cascode_vsd $&tail )
   end
+end
+
+* supply at which pgood falls on the last ramp: the trip level above must lie below it
+let trip_supply = -1
+meas tran trip_supply find v(vdd) when v(pgood_a)=0.5 fall=1 td=121u
+if trip_supply lt 0
+  echo "error: pgood did not fall on the last ramp"
+  quit 1
+end
+
+* figures once every reading is in
+let index = 0
+foreach value $report_values
+  let index = index + 1
+  echo "$report_names[$&index] = $value"
 end
 echo "fold_shift_pct = $&fold_worst"
 echo "diff_pct = $&worst"
-
-* supply at which pgood falls on the last ramp: the trip level above must lie below it
-meas tran trip_supply find v(vdd) when v(pgood_a)=0.5 fall=1 td=121u
 echo "pgood_fall_v = $&trip_supply"
 .endc
 .end
