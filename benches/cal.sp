@@ -76,7 +76,6 @@ end
 let half = supply_level / 2
 let code = 0
 let weight = 1
-let last_bit = 0
 foreach bit 0 1 2 3 4 5 6
   let level = -1
   meas tran level find v(code$bit) at=79u
@@ -86,9 +85,6 @@ foreach bit 0 1 2 3 4 5 6
   end
   if level gt half
     let code = code + weight
-    if weight eq 1
-      let last_bit = 1
-    end
   end
   let weight = weight * 2
 end
@@ -108,11 +104,8 @@ if replica eq 0
   quit 1
 end
 
-* each output's change across DONE, where the replica and fold switch off; bit 0 is set
-* until the last decision, so one dac unit, a ratio of (182 + code + 1) / (182 + code),
-* is taken out where that decision cleared it
-let code_before = code + 1 - last_bit
-let unit_ratio = (182 + code_before) / (182 + code)
+* each output's change across DONE, where the replica and fold switch off; the window before
+* it lies in the guard clocks, where the code is already final
 set shifts = ( )
 set worst_shift = 0
 foreach out 1 2 3 4
@@ -124,7 +117,7 @@ foreach out 1 2 3 4
     echo "error: no reading across DONE on output $out"
     quit 1
   end
-  let shift = (after / before * unit_ratio - 1) * 100
+  let shift = (after / before - 1) * 100
   set shifts = ( $shifts $&shift )
   let shift_size = abs(shift)
   if shift_size gt $worst_shift

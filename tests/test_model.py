@@ -1,7 +1,6 @@
 import copy
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -564,14 +563,12 @@ def test_design_constants():
         measure.design_constants(PMIRROR.replace("xnda idac idac", "xnda idac idac_off"))
 
 
-def test_design_constants_match_the_cells_and_the_cal_bench():
+def test_design_constants_match_the_cells():
     root = Path(__file__).resolve().parents[1]
     cells = "\n".join((root / "cells" / name).read_text() for name in ("pmirror.spice", "dac7.spice"))
     constants = measure.design_constants(cells)
     assert constants["dac_copy"] == pytest.approx(2 / 13)
-    # the cal bench takes one dac unit out of the master at the last decision
-    divider = re.findall(r"\((\d+) \+ code_before\) / \((\d+) \+ code\)", (root / "benches/cal.sp").read_text())
-    assert divider and all(float(first) == float(second) == constants["lsb_divider"] for first, second in divider)
+    assert constants["lsb_divider"] == pytest.approx(182)
 
 
 REFLOOP = """.subckt refloop vdd vss en vref pgota pg pcas ncas itop idac pgood_a
