@@ -133,7 +133,7 @@ foreach search 0 1
       let node_m = v(xdut.xcore.m)
       let node_replica = v(xdut.xcore.repl_src)
       foreach bit 0 1 2 3 4 5 6
-        let bits[$bit] = v(b$bit)
+        let bits[$bit] = v(xdut.b$bit)
       end
     else
       let step = span / 12
@@ -149,7 +149,7 @@ foreach search 0 1
       let node_m = v(xdut.xcore.m)[last]
       let node_replica = v(xdut.xcore.repl_src)[last]
       foreach bit 0 1 2 3 4 5 6
-        let bits[$bit] = v(b$bit)[last]
+        let bits[$bit] = v(xdut.b$bit)[last]
       end
     end
 

@@ -22,6 +22,21 @@ During calibration the replica current is folded by a cascoded PMOS mirror into 
 | DONE | output | calibration finished, from a buffer of its own |
 | CODE[6:0] | output | trim code, for observation, from buffers of their own |
 
+## Board requirements
+
+The calibrated output is VREF / R_ext times the fixed ratio of one output to the replica, so the reference and the external resistor set the absolute current. Their errors reach the outputs 1:1 and do not cancel: 1% of VREF, or of R_ext, is 1% of output current, at the search and at every moment after it, since the code is frozen at DONE and the outputs then follow I_R = VREF / R_set.
+
+| Item | Requirement | Basis |
+|---|---|---|
+| R_ext | 6 kohm to VSS, as close to the REXT pin as the package allows | the IP's own error below is with an exact 6 kohm |
+| REXT pin capacitance | up to 5 pF, board and pad together | every bench runs with 5 pF (cpin) |
+| VREF | 0.6 V, DC, from a source of at most 1 kohm with 10 pF at the pin | every bench feeds VREF through 1 kohm and 10 pF; the pin meets MOS gates and the comparator's input network only, so it draws no DC current |
+| VREF noise at 100 kHz | at most 45 nV/rtHz | the output takes 0.165 pA/rtHz per nV/rtHz (noise bench, vref_pa_per_nv, 0.156 to 0.165 over the three corners and both resistor spreads), added in quadrature to the IP's own worst 12.82 pA/rtHz, against the 15 pA/rtHz limit |
+| accuracy of VREF and R_ext | initial error plus drift over -40 to 85 C, of the two together, at most 1.5% | the IP's own error at 3 sigma over temperature is at most 1.41% (model, the clean-clone CI run of commit 6c50a71), against the 3% limit |
+| CLK | 1 MHz, may stop once DONE is high | every bench; a host that stops CLK restarts it when DONE falls |
+
+A temperature coefficient counts over the whole range, because the part may be calibrated at any temperature and read at any other: 25 ppm/K is 0.31% over 125 K. For example, a reference of 0.5% initial accuracy and 25 ppm/K with a 0.1% resistor of 25 ppm/K takes 1.22% of the 1.5%.
+
 ## Sequence
 
 EN low is the only reset of the logic. The internal power-on reset reaches the logic as EN low. PGOOD rises once VDD is above its rising trip and I_R flows, and falls at its falling trip, 15 to 20 mV lower. A deglitch of about 0.3 us keeps shorter supply glitches from moving PGOOD. PGOOD passes through a two-stage synchroniser and acts only on the clock: until DONE, PGOOD low returns the sequencer to idle with the fallback code, and the search starts again from settling once PGOOD is back. The trips below are from the pgood bench (slow supply ramps, schematic) of the run in the table below.
@@ -119,32 +134,39 @@ The code is found once, at the temperature of the power-up, and then held. The d
 
 | Case | Codes at -40, 27 and 85 C | Change (%) | Limit (%) |
 |---|---|---|---|
-DRIFT_TABLE
+| tt | 50, 50, 50 | 0.225 | 0.5 |
+| slow_cold | 77, 76, 76 | 0.294 | 0.5 |
+| fast_hot | 25, 25, 26 | 0.320 | 0.5 |
+| tt, rhigh at its bcs sheet (rhspread 0.75) | 46, 47, 48 | 0.524 | 0.7 |
+| tt, rhigh at its wcs sheet (rhspread 1.25) | 54, 53, 53 | 0.345 | 0.7 |
+| slow_cold (rppd wcs), rhigh at bcs (rhspread 0.6) | 69, 69, 70 | 0.558 | 0.7 |
+| fast_hot (rppd bcs), rhigh at wcs (rhspread 1.667) | 32, 31, 31 | 0.565 | 0.7 |
 
-The composite resistor is not flat at 27 C. Its second-order coefficient bows the value at room temperature away from both ends, so a part calibrated at room temperature and read at an end drifts more than one calibrated at one end and read at the other (0.225% against 0.104% at tt, doc/notes/set-resistor-drift.md). With the master's drain held at VREF by mreg, the circuit's own drift with an ideal set resistor is -0.03% at fast_hot, against +0.39% with the diode-connected master (same note). DRIFT_RUN
+The composite resistor is not flat at 27 C. Its second-order coefficient bows the value at room temperature away from both ends, so a part calibrated at room temperature and read at an end drifts more than one calibrated at one end and read at the other (0.225% against 0.104% at tt, doc/notes/set-resistor-drift.md). With the master's drain held at VREF by mreg, the circuit's own drift with an ideal set resistor is -0.03% at fast_hot, against +0.39% with the diode-connected master (same note). The figures in the table are from the drift bench of the clean-clone CI run of commit 6c50a71 (extracted core).
 
 ## Supply dips and the fallback code
 
-With CLK stopped after DONE, the brownout bench dips the supply for 2 us with 1 us edges (whole IP with its logic, extracted core, run above).
+The brownout bench dips the supply for 2 us with 1 us edges (whole IP with its logic, extracted core, the clean-clone CI run of commit 6c50a71).
 
-| Dip | Corner | PGOOD | DONE after the dip | Code | Outputs |
-|---|---|---|---|---|---|
-| to 1.0 V | slow_cold | fell | high | 77, held | 0.192% from 100 uA once the supply is back |
-| to 0 V | fast_hot | fell | low | 50, the fallback code | 0.057% from 100 uA 50 us after CLK restarts and a new calibration has run |
+| Dip | Corner | When | PGOOD | DONE | Code | Outputs |
+|---|---|---|---|---|---|---|
+| to 1.0 V | slow_cold | over the search's last decisions | fell | low to the end of the run | 50, the fallback code, search restarted | |
+| to 1.0 V | fast_hot | after DONE, CLK stopped | fell | high throughout | 26, held | 0.247% from 100 uA once the supply is back |
+| to 0 V | fast_hot | after DONE, CLK stopped | fell | low | 50, the fallback code | 0.247% from 100 uA 50 us after CLK restarts and a new calibration has run |
 
-The shallow dip runs at slow_cold, where PGOOD trips most readily from the 1.08 V supply and the outputs sag most. The deep dip runs at fast_hot, where the fallback code lies furthest from the trimmed one (25). Before the restart the fallback code gives the untrimmed spread of the part (24.8 to 25.0% over the resistor spread, see Calibration accuracy), so a host that stops CLK must restart it when DONE falls. In ngspice the verilated logic keeps its state through any dip, and its bridges read a dead supply as EN low with or without the power-on reset, so the reset cell's own levels come from the pgood bench (Sequence).
+The dip during the search runs at slow_cold, where PGOOD trips most readily from the 1.08 V supply. The guard clocks then keep DONE low, so no bit decided at the low supply is left under DONE. The two dips after DONE share one calibration at fast_hot, where the fallback code lies furthest from the trimmed one and the dip to 1.0 V from 1.32 V is the largest supply step. Before the restart the fallback code gives the untrimmed spread of the part (about 25% over the resistor spread, see Calibration accuracy), so a host that stops CLK must restart it when DONE falls. In ngspice the verilated logic keeps its state through any dip, and its bridges read a dead supply as EN low with or without the power-on reset, so the reset cell's own levels come from the pgood bench (Sequence).
 
 ## Calibration accuracy
 
-The error before trim is that of an IP whose code is held at the value that the typical set resistor needs, over the set resistor's spread of -20 to +25% about its typical value. The error after trim is that of the nominal devices over the same spread. The error at 3 sigma and the calibration yield add the mismatch of the replica against the outputs, the fold mirror, the DAC units and the comparator input pair, the noise at each of the seven decisions, and the drift of the set resistor with the code frozen, read where the part was calibrated and at both ends of -40 to 85 C with the rhigh sheet drawn apart from the rppd sheet (20,000 draws with a fixed seed, resistor spread uniform). A part counts towards the yield only if all four outputs are within 3% at every temperature read. All figures are from the model bench of the run above.
+The error before trim is that of an IP whose code is held at the value that the typical set resistor needs, over the set resistor's spread of -20 to +25% about its typical value. The error after trim is that of the nominal devices over the same spread. The error at 3 sigma and the calibration yield add the mismatch of the replica against the outputs, the fold mirror, the DAC units and the comparator input pair, the noise at each of the seven decisions, and the drift of the set resistor with the code frozen, read where the part was calibrated and at both ends of -40 to 85 C with the rhigh sheet drawn apart from the rppd sheet (20,000 draws with a fixed seed, resistor spread uniform). A part counts towards the yield only if all four outputs are within 3% at every temperature read.
 
 | Corner | Error before trim (%) | Error after trim (%) | Error at 3 sigma, calibration temperature (%) | Error at 3 sigma over temperature (%) | Yield (%) | LSB (% of I_R) | Code, model and transistors |
 |---|---|---|---|---|---|---|---|
-| tt | 24.82 | 0.266 | 1.12 | 1.22 | 100 | 0.550 | 50, 50 |
-| slow_cold | 24.74 | 0.260 | 1.33 | 1.43 | 100 | 0.548 | 76, 77 |
-| fast_hot | 25.00 | 0.253 | 1.00 | 1.16 | 100 | 0.550 | 26, 25 |
+| tt | 25.07 | 0.268 | 1.07 | 1.17 | 100 | 0.556 | 50, 50 |
+| slow_cold | 25.18 | 0.263 | 1.21 | 1.41 | 100 | 0.547 | 77, 77 |
+| fast_hot | 24.75 | 0.272 | 0.97 | 1.37 | 100 | 0.561 | 26, 26 |
 
-The model reads its block figures from simulations at the corner, each block biased by its neighbours: the analog path (reference loop, DAC, core, filter and fold) swept over every code gives the DAC's gain, the copy ratios and the fold's transfer with its half-LSB offset (0.50 LSB), read with the pad held at VREF. The comparator's systematic offset comes from one search with the real source networks (-0.0125 mV at tt), the decision noise from .noise of the comparator's input difference up to the clock frequency with an estimate of the pair's own thermal noise (0.085 mV at tt), the output noise from .noise, and the spreads from DC mismatch copies on the bias lines of one real analog path under the model's own statistical header. The spreads at tt are 0.28% for the replica against an output, 0.18% for the fold, 1.17% for one DAC unit and 0.82 mV for the comparator pair. The model finds the code as the SAR does and gives the calibrated current. The bench then runs the whole IP's own calibration, with its comparator and logic, to 8 us past DONE. Against it the model's calibrated current agrees within 0.087% at tt, 0.33% at slow_cold and 0.099% at fast_hot, and its code is one away at slow_cold and fast_hot. On the output before trim at codes 0, 64 and 127, where the copy ratios read at code 64 are held for every code, it agrees within 0.68%.
+The model reads its block figures from simulations at the corner, each block biased by its neighbours: the analog path (reference loop, DAC, core, filter and fold) swept over every code gives the DAC's gain, the replica and output ratios at each code and the fold's transfer with its half-LSB offset. The comparator's systematic offset comes from its trip search with the real source networks, the decision noise from .noise of the comparator's input difference with an estimate of the pair's own thermal noise, the output noise from .noise, and the spreads from DC mismatch copies on the bias lines of one real analog path under the model's own statistical header. The drift term comes from the analog path held in its after-DONE state and swept from 85 to -40 C at codes 0 and 127, so it holds the circuit's own drift as well as the set resistor's, and each part is read at -40, 27 and 85 C (doc/notes/model-drift-terms.md). The model finds the code as the SAR does and gives the calibrated current. The bench then runs the whole IP's own calibration, with its comparator and logic, to 5.5 us past DONE: against it the model's calibrated current agrees within 0.012% at tt, 0.0036% at slow_cold and 0.071% at fast_hot, with the same code at every corner. On the output before trim at codes 0, 64 and 127 it agrees within 0.11% with the whole analog part at DC (`model/decks/whole.sp`), which the model is not built from. All figures are from the model bench of the clean-clone CI run of commit 6c50a71.
 
 ### Error budget
 
@@ -173,9 +195,11 @@ VREF and R_ext are not in the budget. Their errors add to it 1:1 (Board requirem
 
 | Condition | tt | slow_cold | fast_hot | From |
 |---|---|---|---|---|
-| after calibration, outputs excluded (uA) | 271.2 | 249.5 | 296.4 | extracted core, `cal` |
-| after calibration, rspread 0.8 (uA) | 310.0 | | | extracted core, `cal` |
-| EN low, before the enable edge (uA) | 0.10 | 0.02 | 1.52 | extracted core, `cal` |
+| after calibration, outputs excluded (uA) | 289.8 | 264.4 | 319.4 | extracted core, `cal` |
+| after calibration, rspread 0.8 (uA) | 332.9 | | | extracted core, `cal` |
+| EN low, before the enable edge (uA) | 0.11 | 0.02 | 1.86 | extracted core, `cal` |
+
+All three rows are from the cal bench of the clean-clone CI run of commit 6c50a71.
 
 The EN-low figure is the mean supply current from 1 to 1.9 us of the cal bench, before EN rises at 2 us, with the supply at its full value and CLK running. With EN low the comparator's output latch is held low, and over 20 mismatch samples at slow_cold the comparator and its interface cells draw 3.6 nA (idle bench, schematic).
 
@@ -193,13 +217,17 @@ The output falls 2% below its value at 0.6 V at 0.220 V. The figures are from th
 
 ## Noise
 
-Each output's current noise at 100 kHz, with the code frozen, is 10.45 pA/rtHz at tt, 11.21 at slow_cold and 9.81 at fast_hot (`noise`, extracted core). At rspread 1.25, where the code and the DAC's share of the noise are largest, it reaches 13.85 pA/rtHz at tt, 13.90 at slow_cold and 12.61 at fast_hot. The gate filter's 59 ohm resistor adds under 1 pA/rtHz (doc/notes/filter-noise.md). The stretch goal of 8 pA/rtHz is not met. ngspice's .noise runs with the code frozen and the clock stopped, so the figures hold after DONE, and no figure is given for the calibration itself.
+Each output's current noise at 100 kHz, with the code frozen, is 10.18 pA/rtHz at tt, 10.12 at slow_cold and 10.40 at fast_hot (`noise`, extracted core, the clean-clone CI run of commit 6c50a71). At rspread 1.25, where the code and the DAC's share of the noise are largest, it reaches 12.82 pA/rtHz at tt, 12.16 at slow_cold and 12.61 at fast_hot, within the 12.9 pA/rtHz that leaves room for the 25 uA tap still to be built. The gate filter's resistor adds under 1 pA/rtHz (doc/notes/filter-noise.md). The stretch goal of 8 pA/rtHz is not met. ngspice's .noise runs with the code frozen and the clock stopped, so the figures hold after DONE, and no figure is given for the calibration itself.
+
+VREF's noise reaches the outputs through I_R at 0.164 pA/rtHz per nV/rtHz at tt (0.156 to 0.165 over the corners and both resistor spreads, noise bench, vref_pa_per_nv), close to the 100 uA / 0.6 V = 0.167 of an ideal copy. The figures above are for a noiseless reference, and a reference's noise adds in quadrature (Board requirements).
 
 ![Output current noise](noise.png)
 
 ## Logic
 
-The sequencer and SAR (`rtl/sar.sv`) take 160 standard cells and 2,475 um2 after the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`). With a 1 MHz clock and a 5% derate, the worst setup slack is 98.87 ns (slow corner, 1.08 V, 125 C) and the worst hold slack 0.137 ns (fast corner, 1.32 V, -40 C), from OpenSTA on the routed database with its extracted parasitics, one corner loaded at a time. The router and check_antennas report no violations. The Icarus reset test holds EN (after the power-on reset gate) and PGOOD low from time zero and finds no output unknown after any reset, including a power-on reset after DONE with the clock stopped.
+The sequencer and SAR (`rtl/sar.sv`) take 177 standard cells and 2,690.8 um2 after the stock OpenROAD flow for ihp-sg13g2 (`flow/run.sh`, the clean-clone CI run of commit 6c50a71). With a 1 MHz clock and a 5% derate, the worst setup slack is 98.92 ns (slow corner, 1.08 V, 125 C) and the worst hold slack 0.135 ns (fast corner, 1.32 V, -40 C), from OpenSTA on the routed database with its extracted parasitics, one corner loaded at a time. The router and check_antennas report no violations. The Icarus reset test holds EN (after the power-on reset gate) and PGOOD low from time zero and finds no output unknown after any reset, including a power-on reset after DONE with the clock stopped.
+
+CODE[6:0] and DONE are driven by buffers of their own (sg13g2_buf_1), apart from the DAC's switch gates, so a keeper, a pull-down or a tester on a pin leaves the outputs unmoved. With the code frozen after DONE and CLK stopped, each pin forced in turn to its opposite level through 1 kohm moves the outputs by at most 0.00054% (observe bench, extracted core, same run).
 
 ## Core layout
 
@@ -219,4 +247,4 @@ The plots are drawn by `tools/plots.py` from the run above. The calibration, tri
 
 ## Not characterised
 
-The second output range and the ratioed 25 uA tap are not built. The noise stretch goal is missed, as given above. Two rows of the project's own are not met and stay in `signoff/pending`: the drift with rppd at bcs and rhigh at wcs at fast_hot (Temperature drift), and the headroom of every main device and cascode but the master's cascode, which must keep 50 mV above V_DSAT at both supply ends. The headroom bench finds -2.6 mV at tt and -3.2 mV at slow_cold in the DAC turnaround and -53.5 mV at fast_hot in its cascode, all in the search state at 1.08 V, where the pmirror units and the turnaround are short of supply (doc/notes/cascode-headroom.md).
+The second output range and the ratioed 25 uA tap are not built. The noise stretch goal of 8 pA/rtHz is missed, as given under Noise. Both are listed in `signoff/pending`.
