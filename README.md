@@ -22,9 +22,7 @@ The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 
 
 The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), the drawn geometry itself (the ground drop), the Python model (whose inputs are simulated on the extracted core at the same corner), the RTL in its own testbench, or the logic routed by the stock OpenROAD flow. signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
 
-Run: `.ci/run` on a clean clone of commit 384a6aa, 2026-12-26, with an empty HOME. The whole of `.ci/run` took 1,470 s (24.5 minutes) on 8 cores: the virtual environment, pytest (175 tests), the build, the kit-rule script, `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` (its simulations 1,176 s, its planted faults 239 s). signoff/core.toml ends in SIGNOFF PASS: the drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault (tests/faults/layout_column_sign.patch) is caught by LVS. signoff/startcal.toml ends in SIGNOFF OPEN: all 20 rows that gate in the locked limits are met, and 25 of the 27 rows of the project's own. The two that are not, the headroom row and the drift row with the two resistor sheets at opposite corners at fast_hot, are listed in `signoff/pending` with their figures. Its three planted faults are caught: a Miller network on the wrong node of the op-amp (tests/faults/ota_miller_node.patch) by the loop row, a DAC bit drawn with one unit missing (tests/faults/dac_bit4_unit.patch) by trim_step, and a SAR that keeps the bit under test on the wrong comparator level (tests/faults/sar_compare_sense.patch) by logic_codes. Of the stretch rows, the calibrated error of 1.5% and the calibration yield of 99.7% are met, and the noise of 8 pA/rtHz is missed (11.21 pA/rtHz at slow_cold). signoff noted that in the noise, compliance, supply, cal_ramp and headroom benches an operating point converged only by ngspice's transient fallback (doc/notes/trim-search-operating-point.md). Two clean-clone runs came before it: on commit 0eb2fdb the 1 us ramp calibration stalled at tt (doc/notes/ramp-step-limit.md), and on commit e3d087d the run was green but took 1,808 s, which the changes of doc/notes/bench-reload-runtime.md brought down. A last clean-clone run on commit f6a25c5, which changes only the documents, the plots, the pending list and one line of the results-table script, was green in 1,611 s with the same verdicts and the same table.
-
-The table is still that of the diode-connected master. The regulated master, the rebuilt DAC reference chain and PMOS mirror have not yet had a green whole run: a clean-clone run of commit 0f0c2e3 passed signoff/core.toml (DRC 0, LVS match, both core rows met) but lost the trim bench at slow_cold to its first operating point on the extracted core, which mreg's held internal nodes have since mended (doc/notes/trim-enable-low-operating-point.md, doc/notes/mreg-off-state.md). The figures of the current design are in the notes that name their runs: doc/notes/set-resistor-drift.md (drift), doc/notes/mreg-loop.md (mreg's margin and the settling), doc/notes/dac-turnaround-supply.md (supply change) and doc/notes/trim-search-operating-point.md, each from `signoff sim` and each saying whether the core was the schematic or extracted.
+Run: `.ci/run` on a clean clone of commit 6c50a71, 2026-12-27, with an empty HOME, on 8 cores that other simulations shared for the whole run (a load of 9 to 12). The whole of `.ci/run` took 3,057 s (51 minutes), over the 30-minute goal, and exited with code 2, and its simulations 2,360 s. signoff/core.toml ended in SIGNOFF PASS: the drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault is caught by LVS. In signoff/startcal.toml 53 of its 55 spec items passed, its three planted faults were caught (551 s), and it ended in SIGNOFF FAIL. The two that failed are the headroom and master_offset rows: the headroom bench still read the DAC's switch gates at the top level, where the separate pin buffers of this commit had made them internal nets, and printed no figure at any corner. Commit 9ab3a03 reads them inside `startcal_analog`, and `signoff sim signoff/startcal.toml headroom --corner tt` on it gave 52.46 mV (at least 50) and a master drain offset of 0.058 mV (at most 5); slow_cold and fast_hot and the whole of CI were not rerun on it. The clean-clone run before it, on commit 4f373d7 with the regulated master but before the pin buffers, the PGOOD guard and the bench reading checks, was green in every row (headroom 52.46, 52.48 and 53.34 mV, the opposite-sheet drift rows 0.558 and 0.566%) but took 2,330 s on idle cores. signoff noted that in the noise, supply, cal_ramp and observe benches an operating point still converged only by ngspice's transient fallback. `tools/results_table.py` stops at the headroom row of that run, which holds no figure, so the table below is still the one typed out from the 384a6aa run of the diode-connected master, before the regulated master, the rebuilt DAC reference chain, the pin buffers and the PGOOD guard; the figures of the current design are in the datasheet, each with its run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
@@ -83,32 +81,34 @@ The table is still that of the diode-connected master. The regulated master, the
 
 ### Run time of each bench
 
-Every run is one ngspice thread. The table is typed out by `tools/bench_times.py build/signoff/startcal/spec` from the run folders of the same run (from the deck to the last line of the log, so on a machine with a core a run it is the run's CPU time). signoff starts the runs in the order of the rows, and the project's rows of the longest runs come first.
+Every run is one ngspice thread. The table is typed out by `tools/bench_times.py build/signoff/startcal/spec` from the run folders of the 6c50a71 run, from the deck to the last line of the log. On that run the machine carried more runs than cores, so the figures are wall times of shared cores and overstate CPU time by up to half. On the idle 4f373d7 run the benches summed to 13,856 s (cal 3,087, model 1,525, comparator 1,411). The comparator's trip search now takes one transient of about 8 to 13 s a run, and the comparator is clocked only from two clocks before the first trial to the last decision, which cut a cal run at tt from 418 to 306 s of CPU time under the same load (doc/notes/comparator-clock-window.md). The total is not yet a third below the 9,211 s of 384a6aa.
 
 | Bench | Runs | Sum of runs (s) | Longest run (s) | Where |
 |---|---|---|---|---|
-| cal | 12 | 2147 | 193 | fast_hot |
-| comparator | 33 | 1117 | 40 | tt_sample_23 |
-| drift | 7 | 1116 | 237 | tt_rhspread_1.25 |
-| model | 3 | 950 | 355 | slow_cold |
-| cal_ramp | 3 | 685 | 246 | slow_cold_tramp_1e-06 |
-| trim | 5 | 635 | 135 | fast_hot |
-| brownout | 2 | 591 | 434 | fast_hot_dip_0 |
-| noise | 6 | 408 | 161 | slow_cold_rspread_1.25 |
-| pgood | 23 | 388 | 20 | slow_cold |
-| headroom | 3 | 241 | 165 | slow_cold |
-| supply | 3 | 211 | 152 | slow_cold |
-| compliance | 1 | 199 | 199 | slow_cold |
-| bias_start | 9 | 182 | 36 | tt_tramp_0.001 |
-| replica | 3 | 152 | 53 | tt |
-| flow | 1 | 68 | 68 | tt |
-| loop | 6 | 40 | 9 | slow_cold_rspread_0.8 |
-| dead_start | 3 | 36 | 12 | tt |
-| fold_loop | 3 | 15 | 7 | slow_cold |
-| idle | 20 | 14 | 1 | slow_cold_sample_7 |
-| logic | 1 | 8 | 8 | tt |
-| leakage | 3 | 6 | 2 | tt_temp_85 |
-| all | 150 | 9211 | | |
+| cal | 12 | 5814 | 777 | slow_cold |
+| model | 3 | 2254 | 1005 | slow_cold |
+| trim | 5 | 1548 | 324 | fast_hot |
+| cal_ramp | 3 | 1499 | 501 | slow_cold_tramp_1e-06 |
+| brownout | 2 | 1396 | 881 | fast_hot_dip_0 |
+| pgood | 23 | 1096 | 60 | slow_cold_sample_1 |
+| settle | 9 | 773 | 102 | slow_cold_rspread_1.25 |
+| noise | 6 | 658 | 262 | fast_hot_rspread_1.25 |
+| drift | 7 | 622 | 145 | tt |
+| bias_start | 9 | 455 | 92 | slow_cold_tramp_0.001 |
+| replica | 3 | 413 | 155 | slow_cold |
+| comparator | 33 | 276 | 13 | tt |
+| headroom | 3 | 272 | 129 | tt |
+| supply | 3 | 246 | 131 | tt |
+| observe | 3 | 221 | 150 | slow_cold |
+| flow | 1 | 168 | 168 | tt |
+| loop | 6 | 163 | 45 | slow_cold_rspread_1.25 |
+| dead_start | 3 | 101 | 39 | slow_cold |
+| compliance | 1 | 94 | 94 | slow_cold |
+| idle | 20 | 37 | 3 | slow_cold_sample_6 |
+| fold_loop | 3 | 36 | 14 | slow_cold |
+| logic | 1 | 16 | 16 | tt |
+| leakage | 3 | 10 | 4 | tt_temp_85 |
+| all | 162 | 18168 | | |
 
 ## Use
 
