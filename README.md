@@ -22,7 +22,7 @@ The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 
 
 The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), the drawn geometry itself (the ground drop), the Python model (whose inputs are simulated on the extracted core at the same corner), the RTL in its own testbench, or the logic routed by the stock OpenROAD flow. signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
 
-Run: `.ci/run` on a clean clone of commit 6c50a71, 2026-12-27, with an empty HOME, on 8 cores that other simulations shared for the whole run (a load of 9 to 12). The whole of `.ci/run` took 3,057 s (51 minutes), over the 30-minute goal, and exited with code 2, and its simulations 2,360 s. signoff/core.toml ended in SIGNOFF PASS: the drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault is caught by LVS. In signoff/startcal.toml 53 of its 55 spec items passed, its three planted faults were caught (551 s), and it ended in SIGNOFF FAIL. The two that failed are the headroom and master_offset rows: the headroom bench still read the DAC's switch gates at the top level, where the separate pin buffers of this commit had made them internal nets, and printed no figure at any corner. Commit 9ab3a03 reads them inside `startcal_analog`, and `signoff sim signoff/startcal.toml headroom --corner tt` on it gave 52.46 mV (at least 50) and a master drain offset of 0.058 mV (at most 5); slow_cold and fast_hot and the whole of CI were not rerun on it. The clean-clone run before it, on commit 4f373d7 with the regulated master but before the pin buffers, the PGOOD guard and the bench reading checks, was green in every row (headroom 52.46, 52.48 and 53.34 mV, the opposite-sheet drift rows 0.558 and 0.566%) but took 2,330 s on idle cores. signoff noted that in the noise, supply, cal_ramp and observe benches an operating point still converged only by ngspice's transient fallback. `tools/results_table.py` stops at the headroom row of that run, which holds no figure, so the table below is still the one typed out from the 384a6aa run of the diode-connected master, before the regulated master, the rebuilt DAC reference chain, the pin buffers and the PGOOD guard; the figures of the current design are in the datasheet, each with its run.
+Run: `.ci/run` on a clean clone of commit 6c50a71, 2026-12-27, with an empty HOME, on 8 cores that other simulations shared for the whole run (a load of 9 to 12). The whole of `.ci/run` took 3,057 s (51 minutes), over the 30-minute goal, and exited with code 2, and its simulations 2,360 s. signoff/core.toml ended in SIGNOFF PASS: the drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault is caught by LVS. In signoff/startcal.toml 53 of its 55 spec items passed, its three planted faults were caught (551 s), and it ended in SIGNOFF FAIL. The two that failed are the headroom and master_offset rows: the headroom bench still read the DAC's switch gates at the top level, where the separate pin buffers of this commit had made them internal nets, and printed no figure at any corner. Commit 9ab3a03 reads them inside `startcal_analog`, and `signoff sim signoff/startcal.toml headroom --corner tt` on it and `--corner slow_cold,fast_hot` gave 52.46, 52.48 and 53.34 mV (at least 50) and master drain offsets of 0.058, 0.048 and 0.052 mV (at most 5); the whole of CI was not rerun on it. The clean-clone run before it, on commit 4f373d7 with the regulated master but before the pin buffers, the PGOOD guard and the bench reading checks, was green in every row (headroom 52.46, 52.48 and 53.34 mV, the opposite-sheet drift rows 0.558 and 0.566%) but took 2,330 s on idle cores. signoff noted that in the noise, supply, cal_ramp and observe benches an operating point still converged only by ngspice's transient fallback. `tools/results_table.py` stops at the headroom row of that run, which holds no figure, so the table below is still the one typed out from the 384a6aa run of the diode-connected master, before the regulated master, the rebuilt DAC reference chain, the pin buffers and the PGOOD guard; the figures of the current design are in the datasheet, each with its run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
