@@ -51,8 +51,9 @@ module sar (
     // sequencer and successive approximation
     // Clocks count rising edges from the first one after en and pgood are both high: good by
     // clock 2, replica on at 3, comparator on at 17, bit 6 set at 19, decisions taken on 20
-    // to 26, comparator off at 26, guard on 27 to 29 and done on clock 29. Until done, good low returns the sequencer to
-    // idle with the fallback code, and the search starts again from settle once good is back.
+    // to 26, comparator off at 26, guard on 27 to 29 and done on clock 29. Until done, good
+    // low returns the sequencer to idle with the fallback code, and the search starts again
+    // from settle once good is back.
     always_ff @(posedge clk or negedge clear_n) begin
         if (!clear_n) begin
             state   <= IDLE;
