@@ -274,7 +274,7 @@ The plan's answer to rows D3 and E2 of the last round, a regulated master, was r
      - The DAC adds into MT through PMOS steering switches, whose wells are on VDD, because a well on the cascode drain forward biased a selected bit's dump switch once DONE rose (doc/notes/dac-switch-well.md).
      - ``headroom`` prints ``master_offset_mv``, the master's main drain against the replica's: project row ``master_offset`` (at most 5 mV); ``drift``
 
-A second review of the landed IP read its netlists, logic, benches and model, and its documents as an integrator would, and rows E3 to E7 are its findings. A review of the plan's answer to them found Q4 and Q5.
+A second review of the landed IP read its netlists, logic, benches and model, and its documents as an integrator would, and rows E3 to E8 are its findings. A review of the plan's answer to them found Q4 and Q5.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +310,11 @@ A second review of the landed IP read its netlists, logic, benches and model, an
      - medium
      - The documents say so, and the datasheet's board section turns VREF's accuracy, temperature coefficient and noise into requirements.
      - ``noise`` prints ``vref_pa_per_nv``; the datasheet's board requirements
+   * - E8
+     - The results tables of the README and datasheet were still of the diode-connected master, with its supply change of 0.11% against 0.80% now.
+     - low
+     - Both retyped from one whole CI run.
+     - ``tools/results_table.py`` on that run's reports
    * - Q4
      - The error budget had no ground-drop line.
      - low

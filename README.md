@@ -22,93 +22,101 @@ The op-amp forces VREF across the set resistor, so I_R = VREF / R_set, about 78 
 
 The table is typed out by `tools/results_table.py signoff/core.toml signoff/startcal.toml` from the reports of the last whole run, which is named with it. The column From says where each figure comes from: the core netlist extracted from the drawn GDS (with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice), the schematic alone (benches that hold no core), the drawn geometry itself (the ground drop), the Python model (whose inputs are simulated on the extracted core at the same corner), the RTL in its own testbench, or the logic routed by the stock OpenROAD flow. signoff's own status lines read "on the schematic" for every simulated row, because the blocks other than the core are not drawn.
 
-Run: `.ci/run` on a clean clone of commit 6c50a71, 2026-12-27, with an empty HOME, on 8 cores that other simulations shared for the whole run (a load of 9 to 12). The whole of `.ci/run` took 3,057 s (51 minutes), over the 30-minute goal, and exited with code 2, and its simulations 2,360 s. signoff/core.toml ended in SIGNOFF PASS: the drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault is caught by LVS. In signoff/startcal.toml 53 of its 55 spec items passed, its three planted faults were caught (551 s), and it ended in SIGNOFF FAIL. The two that failed are the headroom and master_offset rows: the headroom bench still read the DAC's switch gates at the top level, where the separate pin buffers of this commit had made them internal nets, and printed no figure at any corner. Commit 9ab3a03 reads them inside `startcal_analog`, and `signoff sim signoff/startcal.toml headroom --corner tt` on it and `--corner slow_cold,fast_hot` gave 52.46, 52.48 and 53.34 mV (at least 50) and master drain offsets of 0.058, 0.048 and 0.052 mV (at most 5); the whole of CI was not rerun on it. The clean-clone run before it, on commit 4f373d7 with the regulated master but before the pin buffers, the PGOOD guard and the bench reading checks, was green in every row (headroom 52.46, 52.48 and 53.34 mV, the opposite-sheet drift rows 0.558 and 0.566%) but took 2,330 s on idle cores. signoff noted that in the noise, supply, cal_ramp and observe benches an operating point still converged only by ngspice's transient fallback. `tools/results_table.py` stops at the headroom row of that run, which holds no figure, so the table below is still the one typed out from the 384a6aa run of the diode-connected master, before the regulated master, the rebuilt DAC reference chain, the pin buffers and the PGOOD guard; the figures of the current design are in the datasheet, each with its run.
+Run: `.ci/run` on a clean clone of commit 09a9d9b, 2026-12-27, with an empty HOME, on 8 cores that carried nothing else. The whole of `.ci/run` took 1,889 s (31.5 minutes), over the 30-minute goal, and exited with code 0. signoff/core.toml ended in SIGNOFF PASS: the drawn core has zero DRC errors, an LVS match, core_compliance and the ground row met and an area of 7,008.7 um2, and its planted layout fault is caught by LVS. signoff/startcal.toml met all 55 of its spec items (1,417 s), caught its three planted faults (335 s) and ended in SIGNOFF PASS. Its one missed row is the noise stretch row, which gates nothing and is listed in `signoff/pending`. signoff noted that in the noise, supply, cal_ramp, headroom and observe benches an operating point converged only by ngspice's transient fallback.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.529141 | % | slow_cold | 0.529141 | 0.529141 | met | extracted core |
+| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.529477 | % | slow_cold | 0.529477 | 0.529477 | met | extracted core |
 | Ground drop seen by an output after DONE against the replica during the search, from the drawn source network | at most 0.2 | 0.006517 | mV | tt | 0.006517 | 0.006517 | met | drawn geometry |
-| Calibrated output error, typical corner | at most 3 | 0.07582 | % | tt | 0.07582 | 0.07582 | met | extracted core |
-| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.1913 | % | slow_cold | 0.0573 | 0.1913 | met | extracted core |
-| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.6603 | % | tt sample 4 | 0.2443 | 0.6603 | met | extracted core |
-| Calibrated output error, stretch | at most 1.5 | 0.1913 | % | slow_cold | 0.0573 | 0.1913 | met (stretch) | extracted core |
-| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00630478 | % | tt | 0 | 0.0063048 | met | extracted core |
-| Supply current after calibration, outputs excluded | at most 350 | 271.249 | uA | tt | 271.249 | 271.249 | met | extracted core |
-| Output current noise at 100 kHz, code frozen | at most 15 | 11.2096 | pA/rtHz | slow_cold | 9.8133 | 11.21 | met | extracted core |
-| Output current noise at 100 kHz, stretch | at most 8 | 11.2096 | pA/rtHz | slow_cold | 9.8133 | 11.21 | missed (stretch) | extracted core |
-| Output change over 0.4 to 0.9 V | at most 2 | 0.525384 | % | slow_cold | 0.525384 | 0.525384 | met | extracted core |
-| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.110193 | % | slow_cold | 0.043875 | 0.11019 | met | extracted core |
-| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 69.81495 | deg | slow_cold rspread=0.8 | 69.815 | 88.679 | met | extracted core |
-| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 1.415349 | us | slow_cold tramp=0 | 0 | 1.4153 | met | extracted core |
-| Largest output step between adjacent codes | at most 0.6 | 0.542325 | % | tt | 0.53596 | 0.54232 | met | extracted core |
-| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.75798 | LSB | tt rspread=0.8 | 3.758 | 18.521 | met | extracted core |
-| StrongARM input offset, standard deviation | at most 2 | 0.9785575 | mV | tt, sigma of 30 samples | 0.9785575 | 0.9785575 | met | schematic |
-| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.000250531 | % | fast_hot temp=85 | 2.5642e-05 | 0.00025053 | met | extracted core |
-| Model against transistors on calibrated current | at most 1 | 0.325262 | % | slow_cold | 0.087343 | 0.32526 | met | model |
+| Calibrated output error, typical corner | at most 3 | 0.0582 | % | tt | 0.0582 | 0.0582 | met | extracted core |
+| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.2469 | % | fast_hot | 0.0582 | 0.2469 | met | extracted core |
+| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.56094 | % | tt sample 4 | 0.14936 | 0.56094 | met | extracted core |
+| Calibrated output error, stretch | at most 1.5 | 0.2469 | % | fast_hot | 0.0582 | 0.2469 | met (stretch) | extracted core |
+| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00329808 | % | tt | 0 | 0.0032981 | met | extracted core |
+| Supply current after calibration, outputs excluded | at most 350 | 289.769 | uA | tt | 289.769 | 289.769 | met | extracted core |
+| Output current noise at 100 kHz, code frozen | at most 15 | 10.4025 | pA/rtHz | fast_hot | 10.12 | 10.402 | met | extracted core |
+| Output current noise at 100 kHz, stretch | at most 8 | 10.4025 | pA/rtHz | fast_hot | 10.12 | 10.402 | missed (stretch) | extracted core |
+| Output change over 0.4 to 0.9 V | at most 2 | 0.525985 | % | slow_cold | 0.525985 | 0.525985 | met | extracted core |
+| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.802652 | % | slow_cold | 0.24151 | 0.80265 | met | extracted core |
+| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 76.7577 | deg | fast_hot rspread=1.25 | 76.758 | 92.566 | met | extracted core |
+| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 2.122151 | us | slow_cold tramp=0 | 0 | 2.1222 | met | extracted core |
+| Largest output step between adjacent codes | at most 0.6 | 0.562116 | % | fast_hot | 0.54782 | 0.56212 | met | extracted core |
+| Trim range beyond the target at both ends of the resistor spread | at least 2 | 4.53175 | LSB | tt rspread=0.8 | 4.5317 | 21.186 | met | extracted core |
+| StrongARM input offset, standard deviation | at most 2 | 1.145542 | mV | tt, sigma of 30 samples | 1.145542 | 1.145542 | met | schematic |
+| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.00025076 | % | fast_hot temp=85 | 2.562e-05 | 0.00025076 | met | extracted core |
+| Model against transistors on calibrated current | at most 1 | 0.0707681 | % | fast_hot | 0.0035716 | 0.070768 | met | model |
 | Calibration yield over resistor spread and mismatch, from the model | at least 99.7 | 100 | % | tt | 100 | 100 | met (stretch) | model |
 | SAR codes found exactly by the self-checking bench, of 128 | at least 128 | 128 | codes | tt | 128 | 128 | met | RTL |
 | Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
-| Worst setup slack, slow and fast | at least 0 | 98.8694 | ns | tt | 98.8694 | 98.8694 | met | routed logic |
-| Worst hold slack, slow and fast | at least 0 | 0.1367 | ns | tt | 0.1367 | 0.1367 | met | routed logic |
+| Worst setup slack, slow and fast | at least 0 | 98.9169 | ns | tt | 98.9169 | 98.9169 | met | routed logic |
+| Worst hold slack, slow and fast | at least 0 | 0.1349 | ns | tt | 0.1349 | 0.1349 | met | routed logic |
 | Routing and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic |
-| Output error once the supply is back from a 2 us dip to 1.0 V with CLK stopped after DONE | at most 3 | 0.1923 | % | slow_cold dip=1.0 | 0.1923 | 0.1923 | met | extracted core |
-| DONE still high once the supply is back from the 1.0 V dip | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
-| PGOOD fell during the 1.0 V dip, so the hold was exercised | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
+| DONE low from a 2 us dip to 1.0 V over the search's last decisions until 1.5 us after DONE would have risen, so the disturbed search was abandoned | at most 0 | 0 | flag | slow_cold dip=1.0 | 0 | 0 | met | extracted core |
+| Code at the end of that run against the fallback code held before EN: no disturbed code is left on the DAC | at least 0, at most 0 | 0 | codes | slow_cold dip=1.0 | 0 | 0 | met | extracted core |
+| PGOOD fell during the dip in the search, so the guard was exercised | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
+| Output error once the supply is back from a 2 us dip to 1.0 V with CLK stopped after DONE | at most 3 | 0.2469 | % | fast_hot dip=0 | 0.2469 | 0.2469 | met | extracted core |
+| DONE high throughout the 1.0 V dip and once the supply is back | at least 1 | 1 | flag | fast_hot dip=0 | 1 | 1 | met | extracted core |
+| PGOOD fell during the 1.0 V dip, so the hold was exercised | at least 1 | 1 | flag | fast_hot dip=0 | 1 | 1 | met | extracted core |
 | DONE low after a 2 us dip to 0 V, before CLK runs again | at most 0 | 0 | flag | fast_hot dip=0 | 0 | 0 | met | extracted core |
 | Code after the dip to 0 V against the fallback code held before EN | at least 0, at most 0 | 0 | codes | fast_hot dip=0 | 0 | 0 | met | extracted core |
-| Output error 50 us after CLK restarts following the dip to 0 V | at most 3 | 0.0573 | % | fast_hot dip=0 | 0.0573 | 0.0573 | met | extracted core |
-| Output change with the code frozen, calibrated at one end of -40 to 85 C and read at the other, worst of both directions | at most 0.5 | 0.1095 | % | slow_cold | 0.045 | 0.1095 | met | extracted core |
-| Temperature drift with the rhigh sheet alone at its bcs and wcs values | at most 0.7 | 0.4483 | % | tt rhspread=1.25 | 0.371 | 0.4483 | met | extracted core |
-| Temperature drift with rppd at wcs and rhigh at bcs | at most 0.7 | 0.6664 | % | slow_cold rhspread=0.6 | 0.6664 | 0.6664 | met | extracted core |
-| Temperature drift with rppd at bcs and rhigh at wcs | at most 0.7 | 0.9162 | % | fast_hot rhspread=1.6666667 | 0.9162 | 0.9162 | not met | extracted core |
-| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.192 | % | slow_cold tramp=1e-06 | 0.0573 | 0.192 | met | extracted core |
-| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 13.8953 | pA/rtHz | slow_cold rspread=1.25 | 12.613 | 13.895 | met | extracted core |
-| Supply current after calibration at rspread 0.8 | at most 350 | 309.996 | uA | tt rspread=0.8 | 309.996 | 309.996 | met | extracted core |
-| Least V_DS less V_DSAT of the main devices and cascodes in core, dac7, pmirror and fold at the frozen code, at 1.08 V and 1.32 V, the master's cascode excepted | at least 50 | -53.461 | mV | fast_hot | -53.461 | -2.5755 | not met | extracted core |
-| PGOOD rising trip over mismatch samples, below the 1.08 V minimum supply | at most 1.07 | 1.06278 | V | slow_cold sample 16 | 1.0528 | 1.0628 | met | extracted core |
-| PGOOD rising trip: no calibration starts below 1.0 V | at least 1 | 1.04338 | V | fast_hot | 1.0434 | 1.0576 | met | extracted core |
-| Supply at which the power-on reset asserts on a falling supply, below the 1.0 V dip floor | at most 0.95 | 0.723182 | V | slow_cold | 0.5334 | 0.72318 | met | extracted core |
-| Supply at which the power-on reset releases, above the level where PGOOD's output is not yet defined | at least 0.5 | 0.612698 | V | fast_hot | 0.6127 | 0.86994 | met | extracted core |
-| Supply current of the comparator and its interface cells with EN low, from a transient, over mismatch samples | at most 50 | 3.59801 | nA | slow_cold sample 9 | 3.5743 | 3.598 | met | schematic |
-| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.317824 | % | fast_hot | 0.31782 | 0.32039 | met | extracted core |
-| Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | -0.0125 | mV | tt | -0.0125 | 0.0125 | met | schematic |
-| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.329564 | us | slow_cold | 1.4839 | 2.3296 | met | extracted core |
-| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00143045 | % | fast_hot | 0.00062263 | 0.0014304 | met | extracted core |
-| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 66.85573 | deg | fast_hot | 66.856 | 72.037 | met | extracted core |
-| Model's trim code against the whole IP's transient calibration | at most 1 | 1 | codes | slow_cold | 0 | 1 | met | model |
-| Model against transistors on the output before trim, worst of codes 0, 64 and 127, with the copy ratios read at code 64 | at most 1 | 0.677617 | % | fast_hot | 0.33968 | 0.67762 | met | model |
-| Calibrated output error at 3 sigma over resistor spread, mismatch, decision noise and temperature with the code frozen, from the model | at most 3 | 1.43014 | % | slow_cold | 1.1585 | 1.4301 | met | model |
+| Output error 50 us after CLK restarts following the dip to 0 V | at most 3 | 0.2469 | % | fast_hot dip=0 | 0.2469 | 0.2469 | met | extracted core |
+| Output change with the code frozen, calibrated at each of -40, 27 and 85 C and read at the other two, worst of the six changes | at most 0.5 | 0.320049 | % | fast_hot | 0.22535 | 0.32005 | met | extracted core |
+| Temperature drift with the rhigh sheet alone at its bcs and wcs values | at most 0.7 | 0.52395 | % | tt rhspread=0.75 | 0.34503 | 0.52395 | met | extracted core |
+| Temperature drift with rppd at wcs and rhigh at bcs | at most 0.7 | 0.558195 | % | slow_cold rhspread=0.6 | 0.558195 | 0.558195 | met | extracted core |
+| Temperature drift with rppd at bcs and rhigh at wcs | at most 0.7 | 0.565335 | % | fast_hot rhspread=1.6666667 | 0.565335 | 0.565335 | met | extracted core |
+| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.2469 | % | fast_hot tramp=1e-06 | 0.0619 | 0.2469 | met | extracted core |
+| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 12.9 | 12.8181 | pA/rtHz | tt rspread=1.25 | 12.164 | 12.818 | met | extracted core |
+| Supply current after calibration at rspread 0.8 | at most 350 | 332.882 | uA | tt rspread=0.8 | 332.882 | 332.882 | met | extracted core |
+| Least V_DS less V_DSAT of the main devices and cascodes in core (the master's included), dac7, pmirror, fold and mreg at the frozen code, at 1.08 V and 1.32 V, in the search state and after DONE | at least 50 | 52.4591 | mV | tt | 52.459 | 53.339 | met | extracted core |
+| Master's main drain against the replica's during the search, as a magnitude, worst of 1.08 V and 1.32 V | at most 5 | 0.0580919 | mV | tt | 0.047731 | 0.058092 | met | extracted core |
+| PGOOD rising trip over mismatch samples, below the 1.08 V minimum supply | at most 1.07 | 1.05943 | V | slow_cold sample 8 | 1.0547 | 1.0594 | met | extracted core |
+| PGOOD rising trip: no calibration starts below 1.0 V | at least 1 | 1.04339 | V | fast_hot | 1.0434 | 1.0576 | met | extracted core |
+| Supply at which the power-on reset asserts on a falling supply, below the 1.0 V dip floor | at most 0.95 | 0.723302 | V | slow_cold | 0.53358 | 0.7233 | met | extracted core |
+| Supply at which the power-on reset releases, above the level where PGOOD's output is not yet defined | at least 0.5 | 0.612793 | V | fast_hot | 0.61279 | 0.8699 | met | extracted core |
+| Supply current of the comparator and its interface cells with EN low, from a transient, over mismatch samples | at most 50 | 3.6332 | nA | slow_cold sample 5 | 3.6035 | 3.6332 | met | schematic |
+| Largest output change with one of CODE[6:0] and DONE forced to the opposite level through 1 kohm, code frozen after DONE, CLK stopped | at most 0.05 | 0.000544727 | % | slow_cold | 0.00031894 | 0.00054473 | met | extracted core |
+| Runs that end with DONE high on a code other than the undisturbed one, with PGOOD falling in 50 ns steps across the search's last four clock periods and the guard | at most 0 | 0 | runs | tt | 0 | 0 | met | RTL |
+| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.324156 | % | slow_cold | 0.32416 | 0.32903 | met | extracted core |
+| Worst replica error from 450 ns to 1 us after the search's steps from code 64 to 32 and to 96, against its settled value | at most 0.05 | 0.039073 | % | slow_cold rspread=1.25 | 0.002186 | 0.039073 | met | extracted core |
+| Phase margin of the loop through mreg and the master that holds MT at VREF, by Tian's method at NG | at least 55 | 56.7918 | deg | fast_hot rspread=0.8 | 56.792 | 62.465 | met | extracted core |
+| Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | 0.0125 | mV | tt | -0.0125 | 0.0125 | met | schematic |
+| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 3.07006 | us | slow_cold | 1.8493 | 3.0701 | met | extracted core |
+| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.0016968 | % | fast_hot | 0.00070894 | 0.0016968 | met | extracted core |
+| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 66.03042 | deg | fast_hot | 66.03 | 71.801 | met | extracted core |
+| Model's trim code against the whole IP's transient calibration | at most 1 | 0 | codes | tt | 0 | 0 | met | model |
+| Model against the whole analog part at DC on the output before trim, worst of codes 0, 64 and 127 | at most 1 | 0.10691 | % | fast_hot | 0.0097679 | 0.10691 | met | model |
+| Calibrated output error at 3 sigma over resistor spread, mismatch, decision noise and temperature with the code frozen, read at -40, 27 and 85 C, from the model | at most 3 | 1.41037 | % | slow_cold | 1.1659 | 1.4104 | met | model |
 
 ### Run time of each bench
 
-Every run is one ngspice thread. The table is typed out by `tools/bench_times.py build/signoff/startcal/spec` from the run folders of the 6c50a71 run, from the deck to the last line of the log. On that run the machine carried more runs than cores, so the figures are wall times of shared cores and overstate CPU time by up to half. On the idle 4f373d7 run the benches summed to 13,856 s (cal 3,087, model 1,525, comparator 1,411). The comparator's trip search now takes one transient of about 8 to 13 s a run, and the comparator is clocked only from two clocks before the first trial to the last decision, which cut a cal run at tt from 418 to 306 s of CPU time under the same load (doc/notes/comparator-clock-window.md). The total is not yet a third below the 9,211 s of 384a6aa.
+Every run is one ngspice thread. The table is typed out by `tools/bench_times.py build/signoff/startcal/spec` from the run folders of the same run of 09a9d9b, from the deck to the last line of the log. The machine carried no other work, and the figures are wall times. The total of 10,978 s is not yet a third below the 9,211 s of the run of commit 384a6aa, before the regulated master, the pin buffers and the PGOOD guard.
 
 | Bench | Runs | Sum of runs (s) | Longest run (s) | Where |
 |---|---|---|---|---|
-| cal | 12 | 5814 | 777 | slow_cold |
-| model | 3 | 2254 | 1005 | slow_cold |
-| trim | 5 | 1548 | 324 | fast_hot |
-| cal_ramp | 3 | 1499 | 501 | slow_cold_tramp_1e-06 |
-| brownout | 2 | 1396 | 881 | fast_hot_dip_0 |
-| pgood | 23 | 1096 | 60 | slow_cold_sample_1 |
-| settle | 9 | 773 | 102 | slow_cold_rspread_1.25 |
-| noise | 6 | 658 | 262 | fast_hot_rspread_1.25 |
-| drift | 7 | 622 | 145 | tt |
-| bias_start | 9 | 455 | 92 | slow_cold_tramp_0.001 |
-| replica | 3 | 413 | 155 | slow_cold |
-| comparator | 33 | 276 | 13 | tt |
-| headroom | 3 | 272 | 129 | tt |
-| supply | 3 | 246 | 131 | tt |
-| observe | 3 | 221 | 150 | slow_cold |
-| flow | 1 | 168 | 168 | tt |
-| loop | 6 | 163 | 45 | slow_cold_rspread_1.25 |
-| dead_start | 3 | 101 | 39 | slow_cold |
-| compliance | 1 | 94 | 94 | slow_cold |
-| idle | 20 | 37 | 3 | slow_cold_sample_6 |
-| fold_loop | 3 | 36 | 14 | slow_cold |
-| logic | 1 | 16 | 16 | tt |
-| leakage | 3 | 10 | 4 | tt_temp_85 |
-| all | 162 | 18168 | | |
+| cal | 12 | 3636 | 488 | slow_cold |
+| model | 3 | 1251 | 558 | slow_cold |
+| trim | 5 | 1048 | 217 | fast_hot |
+| cal_ramp | 3 | 845 | 292 | tt_tramp_1e-06 |
+| brownout | 2 | 743 | 463 | fast_hot_dip_0 |
+| pgood | 23 | 579 | 30 | slow_cold_sample_6 |
+| settle | 9 | 452 | 61 | fast_hot_rspread_1 |
+| noise | 6 | 442 | 156 | fast_hot_rspread_1.25 |
+| bias_start | 9 | 372 | 78 | slow_cold_tramp_0.001 |
+| drift | 7 | 342 | 74 | tt |
+| replica | 3 | 241 | 85 | slow_cold |
+| supply | 3 | 184 | 98 | tt |
+| comparator | 33 | 171 | 7 | tt |
+| headroom | 3 | 156 | 77 | tt |
+| observe | 3 | 138 | 93 | slow_cold |
+| loop | 6 | 104 | 22 | slow_cold_rspread_1.25 |
+| flow | 1 | 76 | 76 | tt |
+| dead_start | 3 | 72 | 26 | slow_cold |
+| compliance | 1 | 68 | 68 | slow_cold |
+| fold_loop | 3 | 23 | 9 | slow_cold |
+| idle | 20 | 18 | 1 | slow_cold_sample_1 |
+| logic | 1 | 9 | 9 | tt |
+| leakage | 3 | 8 | 3 | tt_temp_85 |
+| all | 162 | 10978 | | |
 
 ## Use
 

@@ -39,14 +39,14 @@ A temperature coefficient counts over the whole range, because the part may be c
 
 ## Sequence
 
-EN low is the only reset of the logic. The internal power-on reset reaches the logic as EN low. PGOOD rises once VDD is above its rising trip and I_R flows, and falls at its falling trip, 15 to 20 mV lower. A deglitch of about 0.3 us keeps shorter supply glitches from moving PGOOD. PGOOD passes through a two-stage synchroniser and acts only on the clock: until DONE, PGOOD low returns the sequencer to idle with the fallback code, and the search starts again from settling once PGOOD is back. The trips below are from the pgood bench (slow supply ramps, schematic) of the run in the table below.
+EN low is the only reset of the logic. The internal power-on reset reaches the logic as EN low. PGOOD rises once VDD is above its rising trip and I_R flows, and falls at its falling trip, 11 to 19 mV lower. A deglitch of about 0.3 us keeps shorter supply glitches from moving PGOOD. PGOOD passes through a two-stage synchroniser and acts only on the clock: until DONE, PGOOD low returns the sequencer to idle with the fallback code, and the search starts again from settling once PGOOD is back. The trips below are from the pgood bench (slow supply ramps, extracted core) of the run named under Electrical characteristics.
 
 | Level (V) | tt | slow_cold | fast_hot | slow_cold, 20 mismatch samples |
 |---|---|---|---|---|
-| PGOOD rising trip | 1.053 | 1.058 | 1.043 | 1.053 to 1.063 |
+| PGOOD rising trip | 1.053 | 1.058 | 1.043 | 1.055 to 1.059 |
 | PGOOD falling trip | 1.037 | 1.039 | 1.032 | |
-| power-on reset releases | 0.730 | 0.870 | 0.613 | |
-| power-on reset asserts | 0.629 | 0.723 | 0.533 | |
+| power-on reset releases | 0.731 | 0.870 | 0.613 | |
+| power-on reset asserts | 0.629 | 0.723 | 0.534 | |
 
 | Event | Clock after EN and PGOOD | Time (us) |
 |---|---|---|
@@ -67,66 +67,74 @@ The logic's own testbench (`tests/logic/`) checks these clock numbers exactly fo
 
 ## Electrical characteristics
 
-From `.ci/run` on a clean clone of commit 384a6aa, 2026-12-26, with an empty HOME (1,470 s on 8 cores): `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. signoff/core.toml ended in SIGNOFF PASS and signoff/startcal.toml in SIGNOFF OPEN, with the two rows marked not met listed in `signoff/pending`. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); the drawn geometry (the ground drop); the Python model, whose inputs are simulated at the same corner on the extracted core (model); the SAR's RTL in its own testbench (RTL); or the logic placed and routed by the stock OpenROAD flow (routed logic). Rows marked stretch gate nothing. The table below is from that run and has not been typed out again since: the clean-clone run of commit 6c50a71, whose figures the sections below give, failed its headroom rows on a bench reading (README, Results), and the results-table script stops at a row without a figure.
+From `.ci/run` on a clean clone of commit 09a9d9b, 2026-12-27, with an empty HOME (1,889 s on 8 cores): `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. Both ended in SIGNOFF PASS. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); the drawn geometry (the ground drop); the Python model, whose inputs are simulated at the same corner on the extracted core (model); the SAR's RTL in its own testbench (RTL); or the logic placed and routed by the stock OpenROAD flow (routed logic). Where gives the corner of the worst figure, and Least and Greatest span the figures over the corners and cases that the row runs. Rows marked stretch gate nothing; the one missed, the noise stretch row, is listed in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
-| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.529141 | % | slow_cold | 0.529141 | 0.529141 | met | extracted core |
+| Each output of the extracted core changes by at most 2% over 0.4 to 0.9 V | at most 2 | 0.529477 | % | slow_cold | 0.529477 | 0.529477 | met | extracted core |
 | Ground drop seen by an output after DONE against the replica during the search, from the drawn source network | at most 0.2 | 0.006517 | mV | tt | 0.006517 | 0.006517 | met | drawn geometry |
-| Calibrated output error, typical corner | at most 3 | 0.07582 | % | tt | 0.07582 | 0.07582 | met | extracted core |
-| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.1913 | % | slow_cold | 0.0573 | 0.1913 | met | extracted core |
-| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.6603 | % | tt sample 4 | 0.2443 | 0.6603 | met | extracted core |
-| Calibrated output error, stretch | at most 1.5 | 0.1913 | % | slow_cold | 0.0573 | 0.1913 | met (stretch) | extracted core |
-| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00630478 | % | tt | 0 | 0.0063048 | met | extracted core |
-| Supply current after calibration, outputs excluded | at most 350 | 271.249 | uA | tt | 271.249 | 271.249 | met | extracted core |
-| Output current noise at 100 kHz, code frozen | at most 15 | 11.2096 | pA/rtHz | slow_cold | 9.8133 | 11.21 | met | extracted core |
-| Output current noise at 100 kHz, stretch | at most 8 | 11.2096 | pA/rtHz | slow_cold | 9.8133 | 11.21 | missed (stretch) | extracted core |
-| Output change over 0.4 to 0.9 V | at most 2 | 0.525384 | % | slow_cold | 0.525384 | 0.525384 | met | extracted core |
-| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.110193 | % | slow_cold | 0.043875 | 0.11019 | met | extracted core |
-| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 69.81495 | deg | slow_cold rspread=0.8 | 69.815 | 88.679 | met | extracted core |
-| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 1.415349 | us | slow_cold tramp=0 | 0 | 1.4153 | met | extracted core |
-| Largest output step between adjacent codes | at most 0.6 | 0.542325 | % | tt | 0.53596 | 0.54232 | met | extracted core |
-| Trim range beyond the target at both ends of the resistor spread | at least 2 | 3.75798 | LSB | tt rspread=0.8 | 3.758 | 18.521 | met | extracted core |
-| StrongARM input offset, standard deviation | at most 2 | 0.9785575 | mV | tt, sigma of 30 samples | 0.9785575 | 0.9785575 | met | schematic |
-| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.000250531 | % | fast_hot temp=85 | 2.5642e-05 | 0.00025053 | met | extracted core |
-| Model against transistors on calibrated current | at most 1 | 0.325262 | % | slow_cold | 0.087343 | 0.32526 | met | model |
+| Calibrated output error, typical corner | at most 3 | 0.0582 | % | tt | 0.0582 | 0.0582 | met | extracted core |
+| Each output at 0.6 V within 3% of 100 uA after trim | at most 3 | 0.2469 | % | fast_hot | 0.0582 | 0.2469 | met | extracted core |
+| Calibrated output error over a fixed-seed mismatch run | at most 3 | 0.56094 | % | tt sample 4 | 0.14936 | 0.56094 | met | extracted core |
+| Calibrated output error, stretch | at most 1.5 | 0.2469 | % | fast_hot | 0.0582 | 0.2469 | met (stretch) | extracted core |
+| Outputs within 1% of final 50 us after enable, calibration included | at most 1 | 0.00329808 | % | tt | 0 | 0.0032981 | met | extracted core |
+| Supply current after calibration, outputs excluded | at most 350 | 289.769 | uA | tt | 289.769 | 289.769 | met | extracted core |
+| Output current noise at 100 kHz, code frozen | at most 15 | 10.4025 | pA/rtHz | fast_hot | 10.12 | 10.402 | met | extracted core |
+| Output current noise at 100 kHz, stretch | at most 8 | 10.4025 | pA/rtHz | fast_hot | 10.12 | 10.402 | missed (stretch) | extracted core |
+| Output change over 0.4 to 0.9 V | at most 2 | 0.525985 | % | slow_cold | 0.525985 | 0.525985 | met | extracted core |
+| Output change from 1.08 to 1.32 V, code frozen | at most 1 | 0.802652 | % | slow_cold | 0.24151 | 0.80265 | met | extracted core |
+| Op-amp loop phase margin at both ends of the rppd spread | at least 55 | 76.7577 | deg | fast_hot rspread=1.25 | 76.758 | 92.566 | met | extracted core |
+| Reference loop leaves its zero-current state and settles to 1%: EN step at full supply (tramp 0), supply ramps of 1 us and 1 ms with EN high | at most 10 | 2.122151 | us | slow_cold tramp=0 | 0 | 2.1222 | met | extracted core |
+| Largest output step between adjacent codes | at most 0.6 | 0.562116 | % | fast_hot | 0.54782 | 0.56212 | met | extracted core |
+| Trim range beyond the target at both ends of the resistor spread | at least 2 | 4.53175 | LSB | tt rspread=0.8 | 4.5317 | 21.186 | met | extracted core |
+| StrongARM input offset, standard deviation | at most 2 | 1.145542 | mV | tt, sigma of 30 samples | 1.145542 | 1.145542 | met | schematic |
+| Output shift from gate leakage through the filter, hot | at most 0.2 | 0.00025076 | % | fast_hot temp=85 | 2.562e-05 | 0.00025076 | met | extracted core |
+| Model against transistors on calibrated current | at most 1 | 0.0707681 | % | fast_hot | 0.0035716 | 0.070768 | met | model |
 | Calibration yield over resistor spread and mismatch, from the model | at least 99.7 | 100 | % | tt | 100 | 100 | met (stretch) | model |
 | SAR codes found exactly by the self-checking bench, of 128 | at least 128 | 128 | codes | tt | 128 | 128 | met | RTL |
 | Outputs unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met | RTL |
-| Worst setup slack, slow and fast | at least 0 | 98.8694 | ns | tt | 98.8694 | 98.8694 | met | routed logic |
-| Worst hold slack, slow and fast | at least 0 | 0.1367 | ns | tt | 0.1367 | 0.1367 | met | routed logic |
+| Worst setup slack, slow and fast | at least 0 | 98.9169 | ns | tt | 98.9169 | 98.9169 | met | routed logic |
+| Worst hold slack, slow and fast | at least 0 | 0.1349 | ns | tt | 0.1349 | 0.1349 | met | routed logic |
 | Routing and antenna violations | at most 0 | 0 | violations | tt | 0 | 0 | met | routed logic |
-| Output error once the supply is back from a 2 us dip to 1.0 V with CLK stopped after DONE | at most 3 | 0.1923 | % | slow_cold dip=1.0 | 0.1923 | 0.1923 | met | extracted core |
-| DONE still high once the supply is back from the 1.0 V dip | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
-| PGOOD fell during the 1.0 V dip, so the hold was exercised | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
+| DONE low from a 2 us dip to 1.0 V over the search's last decisions until 1.5 us after DONE would have risen, so the disturbed search was abandoned | at most 0 | 0 | flag | slow_cold dip=1.0 | 0 | 0 | met | extracted core |
+| Code at the end of that run against the fallback code held before EN: no disturbed code is left on the DAC | at least 0, at most 0 | 0 | codes | slow_cold dip=1.0 | 0 | 0 | met | extracted core |
+| PGOOD fell during the dip in the search, so the guard was exercised | at least 1 | 1 | flag | slow_cold dip=1.0 | 1 | 1 | met | extracted core |
+| Output error once the supply is back from a 2 us dip to 1.0 V with CLK stopped after DONE | at most 3 | 0.2469 | % | fast_hot dip=0 | 0.2469 | 0.2469 | met | extracted core |
+| DONE high throughout the 1.0 V dip and once the supply is back | at least 1 | 1 | flag | fast_hot dip=0 | 1 | 1 | met | extracted core |
+| PGOOD fell during the 1.0 V dip, so the hold was exercised | at least 1 | 1 | flag | fast_hot dip=0 | 1 | 1 | met | extracted core |
 | DONE low after a 2 us dip to 0 V, before CLK runs again | at most 0 | 0 | flag | fast_hot dip=0 | 0 | 0 | met | extracted core |
 | Code after the dip to 0 V against the fallback code held before EN | at least 0, at most 0 | 0 | codes | fast_hot dip=0 | 0 | 0 | met | extracted core |
-| Output error 50 us after CLK restarts following the dip to 0 V | at most 3 | 0.0573 | % | fast_hot dip=0 | 0.0573 | 0.0573 | met | extracted core |
-| Output change with the code frozen, calibrated at one end of -40 to 85 C and read at the other, worst of both directions | at most 0.5 | 0.1095 | % | slow_cold | 0.045 | 0.1095 | met | extracted core |
-| Temperature drift with the rhigh sheet alone at its bcs and wcs values | at most 0.7 | 0.4483 | % | tt rhspread=1.25 | 0.371 | 0.4483 | met | extracted core |
-| Temperature drift with rppd at wcs and rhigh at bcs | at most 0.7 | 0.6664 | % | slow_cold rhspread=0.6 | 0.6664 | 0.6664 | met | extracted core |
-| Temperature drift with rppd at bcs and rhigh at wcs | at most 0.7 | 0.9162 | % | fast_hot rhspread=1.6666667 | 0.9162 | 0.9162 | not met | extracted core |
-| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.192 | % | slow_cold tramp=1e-06 | 0.0573 | 0.192 | met | extracted core |
-| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 15 | 13.8953 | pA/rtHz | slow_cold rspread=1.25 | 12.613 | 13.895 | met | extracted core |
-| Supply current after calibration at rspread 0.8 | at most 350 | 309.996 | uA | tt rspread=0.8 | 309.996 | 309.996 | met | extracted core |
-| Least V_DS less V_DSAT of the main devices and cascodes in core, dac7, pmirror and fold at the frozen code, at 1.08 V and 1.32 V, the master's cascode excepted | at least 50 | -53.461 | mV | fast_hot | -53.461 | -2.5755 | not met | extracted core |
-| PGOOD rising trip over mismatch samples, below the 1.08 V minimum supply | at most 1.07 | 1.06278 | V | slow_cold sample 16 | 1.0528 | 1.0628 | met | extracted core |
-| PGOOD rising trip: no calibration starts below 1.0 V | at least 1 | 1.04338 | V | fast_hot | 1.0434 | 1.0576 | met | extracted core |
-| Supply at which the power-on reset asserts on a falling supply, below the 1.0 V dip floor | at most 0.95 | 0.723182 | V | slow_cold | 0.5334 | 0.72318 | met | extracted core |
-| Supply at which the power-on reset releases, above the level where PGOOD's output is not yet defined | at least 0.5 | 0.612698 | V | fast_hot | 0.6127 | 0.86994 | met | extracted core |
-| Supply current of the comparator and its interface cells with EN low, from a transient, over mismatch samples | at most 50 | 3.59801 | nA | slow_cold sample 9 | 3.5743 | 3.598 | met | schematic |
-| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.317824 | % | fast_hot | 0.31782 | 0.32039 | met | extracted core |
-| Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | -0.0125 | mV | tt | -0.0125 | 0.0125 | met | schematic |
-| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 2.329564 | us | slow_cold | 1.4839 | 2.3296 | met | extracted core |
-| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.00143045 | % | fast_hot | 0.00062263 | 0.0014304 | met | extracted core |
-| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 66.85573 | deg | fast_hot | 66.856 | 72.037 | met | extracted core |
-| Model's trim code against the whole IP's transient calibration | at most 1 | 1 | codes | slow_cold | 0 | 1 | met | model |
-| Model against transistors on the output before trim, worst of codes 0, 64 and 127, with the copy ratios read at code 64 | at most 1 | 0.677617 | % | fast_hot | 0.33968 | 0.67762 | met | model |
-| Calibrated output error at 3 sigma over resistor spread, mismatch, decision noise and temperature with the code frozen, from the model | at most 3 | 1.43014 | % | slow_cold | 1.1585 | 1.4301 | met | model |
+| Output error 50 us after CLK restarts following the dip to 0 V | at most 3 | 0.2469 | % | fast_hot dip=0 | 0.2469 | 0.2469 | met | extracted core |
+| Output change with the code frozen, calibrated at each of -40, 27 and 85 C and read at the other two, worst of the six changes | at most 0.5 | 0.320049 | % | fast_hot | 0.22535 | 0.32005 | met | extracted core |
+| Temperature drift with the rhigh sheet alone at its bcs and wcs values | at most 0.7 | 0.52395 | % | tt rhspread=0.75 | 0.34503 | 0.52395 | met | extracted core |
+| Temperature drift with rppd at wcs and rhigh at bcs | at most 0.7 | 0.558195 | % | slow_cold rhspread=0.6 | 0.558195 | 0.558195 | met | extracted core |
+| Temperature drift with rppd at bcs and rhigh at wcs | at most 0.7 | 0.565335 | % | fast_hot rhspread=1.6666667 | 0.565335 | 0.565335 | met | extracted core |
+| Calibrated output error with EN tied high through a 1 us supply ramp | at most 3 | 0.2469 | % | fast_hot tramp=1e-06 | 0.0619 | 0.2469 | met | extracted core |
+| Output current noise at 100 kHz at the high end of the resistor spread, where the trim code and the DAC noise are largest | at most 12.9 | 12.8181 | pA/rtHz | tt rspread=1.25 | 12.164 | 12.818 | met | extracted core |
+| Supply current after calibration at rspread 0.8 | at most 350 | 332.882 | uA | tt rspread=0.8 | 332.882 | 332.882 | met | extracted core |
+| Least V_DS less V_DSAT of the main devices and cascodes in core (the master's included), dac7, pmirror, fold and mreg at the frozen code, at 1.08 V and 1.32 V, in the search state and after DONE | at least 50 | 52.4591 | mV | tt | 52.459 | 53.339 | met | extracted core |
+| Master's main drain against the replica's during the search, as a magnitude, worst of 1.08 V and 1.32 V | at most 5 | 0.0580919 | mV | tt | 0.047731 | 0.058092 | met | extracted core |
+| PGOOD rising trip over mismatch samples, below the 1.08 V minimum supply | at most 1.07 | 1.05943 | V | slow_cold sample 8 | 1.0547 | 1.0594 | met | extracted core |
+| PGOOD rising trip: no calibration starts below 1.0 V | at least 1 | 1.04339 | V | fast_hot | 1.0434 | 1.0576 | met | extracted core |
+| Supply at which the power-on reset asserts on a falling supply, below the 1.0 V dip floor | at most 0.95 | 0.723302 | V | slow_cold | 0.53358 | 0.7233 | met | extracted core |
+| Supply at which the power-on reset releases, above the level where PGOOD's output is not yet defined | at least 0.5 | 0.612793 | V | fast_hot | 0.61279 | 0.8699 | met | extracted core |
+| Supply current of the comparator and its interface cells with EN low, from a transient, over mismatch samples | at most 50 | 3.6332 | nA | slow_cold sample 5 | 3.6035 | 3.6332 | met | schematic |
+| Largest output change with one of CODE[6:0] and DONE forced to the opposite level through 1 kohm, code frozen after DONE, CLK stopped | at most 0.05 | 0.000544727 | % | slow_cold | 0.00031894 | 0.00054473 | met | extracted core |
+| Runs that end with DONE high on a code other than the undisturbed one, with PGOOD falling in 50 ns steps across the search's last four clock periods and the guard | at most 0 | 0 | runs | tt | 0 | 0 | met | RTL |
+| Smallest output step between adjacent codes, signed: the output rises with code | at least 0 | 0.324156 | % | slow_cold | 0.32416 | 0.32903 | met | extracted core |
+| Worst replica error from 450 ns to 1 us after the search's steps from code 64 to 32 and to 96, against its settled value | at most 0.05 | 0.039073 | % | slow_cold rspread=1.25 | 0.002186 | 0.039073 | met | extracted core |
+| Phase margin of the loop through mreg and the master that holds MT at VREF, by Tian's method at NG | at least 55 | 56.7918 | deg | fast_hot rspread=0.8 | 56.792 | 62.465 | met | extracted core |
+| Comparator offset of the nominal device with the real source networks, where kickback would show | at least -0.5, at most 0.5 | 0.0125 | mV | tt | -0.0125 | 0.0125 | met | schematic |
+| Reference loop leaves the state of no current with the supply and EN already up and the op-amp's first stage low, and settles to 1% | at most 10 | 3.07006 | us | slow_cold | 1.8493 | 3.0701 | met | extracted core |
+| Replica current against each output at 0.6 V during calibration, worst over the corner's supply, 1.08 V, 1.32 V and just below the PGOOD trip | at most 0.2 | 0.0016968 | % | fast_hot | 0.00070894 | 0.0016968 | met | extracted core |
+| Phase margin of the loop that holds the fold's input node at VREF | at least 55 | 66.03042 | deg | fast_hot | 66.03 | 71.801 | met | extracted core |
+| Model's trim code against the whole IP's transient calibration | at most 1 | 0 | codes | tt | 0 | 0 | met | model |
+| Model against the whole analog part at DC on the output before trim, worst of codes 0, 64 and 127 | at most 1 | 0.10691 | % | fast_hot | 0.0097679 | 0.10691 | met | model |
+| Calibrated output error at 3 sigma over resistor spread, mismatch, decision noise and temperature with the code frozen, read at -40, 27 and 85 C, from the model | at most 3 | 1.41037 | % | slow_cold | 1.1659 | 1.4104 | met | model |
 
 The core's area from the layout is 7,008.7 um2 (`signoff run signoff/core.toml`, same run).
 
-At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core, before the set resistor, NCAS, filter, PGOOD and power-on reset of this design; not rerun since) every row was met: the calibrated error was at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by at most 0.026% at the three corners of the run above, and moved by 0.057% at the crossings (`cal`, done_shift_pct, extracted core). Through a 1 ms supply ramp with EN tied high, the calibrated error was 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot, and DONE rose with VDD at 1.078, 1.080 and 1.071 V (`make ramp` on commit 67328f4, 2026-12-26, extracted core, outside CI, not rerun on this design). The codes were those of the calibration at full supply.
+At the four crossing corners (doc/crossings.md, `make crossings` on commit 603eeb5, extracted core, before the set resistor, NCAS, filter, PGOOD and power-on reset of this design; not rerun since) every row was met: the calibrated error was at most 0.187%, the noise at most 12.4 pA/rtHz and compliance at most 0.90%. Across DONE, when the replica and fold switch off after the code is frozen, an output moves by 0.0014% at tt, 0.0005% at slow_cold and 0.064% at fast_hot in the run of the table above, and moved by 0.057% at the crossings (`cal`, done_shift_pct, extracted core). Through a 1 ms supply ramp with EN tied high, the calibrated error was 0.082% at tt, 0.174% at slow_cold and 0.086% at fast_hot, and DONE rose with VDD at 1.078, 1.080 and 1.071 V (`make ramp` on commit 67328f4, 2026-12-26, extracted core, outside CI, not rerun on this design). The codes were those of the calibration at full supply.
 
 ## Temperature drift
 
@@ -209,9 +217,9 @@ An output holds its current within 0.53% over 0.4 to 0.9 V at slow_cold, the cor
 
 | Output voltage (V) | 0.10 | 0.15 | 0.20 | 0.25 | 0.30 | 0.35 | 0.40 | 0.90 | 0.95 | 1.00 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| change from 0.6 V (%) | -24.8 | -8.80 | -2.88 | -1.19 | -0.51 | -0.32 | -0.25 | +0.28 | +0.32 | +0.36 |
+| change from 0.6 V (%) | -24.8 | -8.79 | -2.86 | -1.18 | -0.51 | -0.32 | -0.25 | +0.28 | +0.32 | +0.36 |
 
-The output falls 2% below its value at 0.6 V at 0.220 V. The figures are from the compliance bench of the run above at slow_cold (extracted core), which sweeps each output at DC from 50 mV to 50 mV below the supply at the code of the DC trim search (doc/notes/compliance-supply-dc.md). At the crossing ff_hot_low (ff, 85 C, 1.08 V) the change over 0.4 to 0.9 V was 0.77% in one run of the same bench there (`signoff sim crossings/crossings.toml compliance --corner ff_hot_low`, extracted core, before the set resistor gained its rhigh segment), because the output cascode leaves saturation below 0.53 V there (doc/notes/compliance-ff-hot.md).
+The output falls 2% below its value at 0.6 V at 0.220 V. The figures are from the compliance bench at slow_cold of the run named under Electrical characteristics (extracted core), which sweeps each output at DC from 50 mV to 50 mV below the supply at the code of the DC trim search (doc/notes/compliance-supply-dc.md). At the crossing ff_hot_low (ff, 85 C, 1.08 V) the change over 0.4 to 0.9 V was 0.77% in one run of the same bench there (`signoff sim crossings/crossings.toml compliance --corner ff_hot_low`, extracted core, before the set resistor gained its rhigh segment), because the output cascode leaves saturation below 0.53 V there (doc/notes/compliance-ff-hot.md).
 
 ![Output current against output voltage](compliance.png)
 
@@ -243,7 +251,7 @@ The drawn core is clean in the kit's DRC, matches `cells/core.spice` in LVS, and
 
 ![Output current against trim code at tt](trim.png)
 
-The plots are drawn by `tools/plots.py` from the run above. The calibration, trim and noise decks at tt and the compliance deck at slow_cold are run again with their waveforms written out, and simulate the extracted core. The curve against resistor spread is the model's, from the block figures that the model bench wrote at each corner.
+The plots are drawn by `tools/plots.py` from the clean-clone run of commit 384a6aa, whose master was still diode-connected, and have not been redrawn from the present circuit. The calibration, trim and noise decks at tt and the compliance deck at slow_cold are run again with their waveforms written out, and simulate the extracted core. The curve against resistor spread is the model's, from the block figures that the model bench wrote at each corner.
 
 ## Not characterised
 
