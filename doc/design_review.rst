@@ -311,10 +311,10 @@ A second review of the landed IP read its netlists, logic, benches and model, an
      - The documents say so, and the datasheet's board section turns VREF's accuracy, temperature coefficient and noise into requirements.
      - ``noise`` prints ``vref_pa_per_nv``; the datasheet's board requirements
    * - E8
-     - The results tables of the README and datasheet were still of the diode-connected master, with its supply change of 0.11% against 0.80% now.
+     - The results tables held the 384a6aa run of the diode-connected master: supply change 0.11%, against 0.80% in the 09a9d9b run (extracted core).
      - low
-     - Both retyped from one whole CI run.
-     - ``tools/results_table.py`` on that run's reports
+     - Both retyped from the 09a9d9b run.
+     - ``tools/results_table.py``
    * - Q4
      - The error budget had no ground-drop line.
      - low

@@ -67,7 +67,7 @@ The logic's own testbench (`tests/logic/`) checks these clock numbers exactly fo
 
 ## Electrical characteristics
 
-From `.ci/run` on a clean clone of commit 09a9d9b, 2026-12-27, with an empty HOME (1,889 s on 8 cores): `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. Both ended in SIGNOFF PASS. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); the drawn geometry (the ground drop); the Python model, whose inputs are simulated at the same corner on the extracted core (model); the SAR's RTL in its own testbench (RTL); or the logic placed and routed by the stock OpenROAD flow (routed logic). Where gives the corner of the worst figure, and Least and Greatest span the figures over the corners and cases that the row runs. Rows marked stretch gate nothing; the one missed, the noise stretch row, is listed in `signoff/pending`.
+From `.ci/run` on a clean clone of commit 09a9d9b, 2026-12-27, with an empty HOME (1,889 s on 8 cores): `signoff run signoff/core.toml` and `signoff run signoff/startcal.toml` at tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs passives), with fixed-seed mismatch samples where a row asks for them. Both ended in SIGNOFF PASS. The column From says where a figure comes from: the core netlist extracted from the drawn GDS in the same run, with the other blocks as hand-written transistor netlists and the logic verilated inside ngspice (extracted core); the transistor netlists alone, for the comparator benches, which hold no core (schematic); the drawn geometry (the ground drop); the Python model, whose inputs are simulated at the same corner on the extracted core (model); the SAR's RTL in its own testbench (RTL); or the logic placed and routed by the stock OpenROAD flow (routed logic). Where gives the corner of the worst figure, and Least and Greatest span the figures over the corners and cases that the row runs. Rows marked stretch gate nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | From |
 |---|---|---|---|---|---|---|---|---|
